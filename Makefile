@@ -1,0 +1,25 @@
+# essotables
+
+PYTHON ?= python3.11
+VENV := .venv
+JOBS ?=
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+.PHONY: models test signoff clean
+
+models: $(VENV)/installed
+	$(VENV)/bin/essotables build $(if $(JOBS),-j $(JOBS))
+
+test: $(VENV)/installed
+	$(VENV)/bin/pytest
+
+signoff: models
+	signoff run signoff/esso_io_1v8.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+"""essotables command line"""
+
+from essotables.cli import main
+
+raise SystemExit(main())

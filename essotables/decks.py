@@ -1,0 +1,89 @@
+"""SPICE deck templates"""
+
+import os
+import re
+from pathlib import Path
+
+import jinja2
+
+from essotables.kit import ROOT, Corner, Kit
+
+DECKS = ROOT / "decks"
+CELLS = ROOT / "cells"
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(DECKS)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+_INCLUDE = re.compile(r"^\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)\s*$", re.IGNORECASE)
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def render(template: str, **values) -> str:
+    try:
+        return _environment.get_template(template).render(**values)
+    except jinja2.TemplateNotFound as error:
+        raise DeckError(f"deck template {error.name} not found in {DECKS}") from error
+    except jinja2.UndefinedError as error:
+        raise DeckError(f"deck template {template}: {error.message}") from error
+
+
+def project_header(kit: Kit, corner: Corner) -> str:
+    return render("header.spice", kit=kit, corner=corner)
+
+
+def project_netlist(cells: list[str]) -> str:
+    lines = []
+    for cell in cells:
+        path = CELLS / f"{cell}.spice"
+        if not path.is_file():
+            raise DeckError(f"no netlist for cell {cell}: {path} is missing")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def signoff_sources() -> tuple[str, str]:
+    """Header and netlist lines of a signoff bench"""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise DeckError(f"{error.args[0]} is not set; a bench runs under 'signoff run'") from error
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise DeckError(f"signoff file {path} is missing")
+    return f".include {header}", f".include {netlist}"
+
+
+def group_deck(group: str, corner: Corner, cells: list[str], header: str, netlist: str) -> str:
+    return render("group.spice", group=group, corner=corner, cells=cells, header=header, netlist=netlist)
+
+
+def expand_includes(text: str, depth: int = 0) -> str:
+    """Deck text with every included project file written in place"""
+    if depth > 20:
+        raise DeckError("project includes nest more than 20 deep")
+    lines = []
+    for line in text.splitlines():
+        match = _INCLUDE.match(line)
+        if match:
+            path = Path(match.group(1).strip("\"'")).expanduser()
+            resolved = path.resolve()
+            if resolved.is_relative_to(ROOT):
+                try:
+                    body = resolved.read_text()
+                except OSError as error:
+                    raise DeckError(f"included file {path} cannot be read: {error}") from error
+                lines.append(f"* begin {path}")
+                lines.append(expand_includes(body, depth + 1))
+                lines.append(f"* end {path}")
+                continue
+        lines.append(line)
+    return "\n".join(lines)

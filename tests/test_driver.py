@@ -1,0 +1,46 @@
+"""esso_driver_1v8 through the binding and through ngspice -b"""
+
+import numpy
+import pytest
+
+from essotables.decks import group_deck, project_header, project_netlist
+from essotables.engine import Job, batch_run, run_jobs
+from essotables.kit import find_kit, read_corners
+from essotables.measure import iv, isso
+from essotables.measure.dc import current_into_pad, index_of
+
+CELL = "esso_driver_1v8"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    kit = find_kit()
+    corners = read_corners()
+    span = max(corner.vdd for corner in corners)
+    corner = corners[0]
+    deck = group_deck("esso_io_1v8", corner, [CELL], project_header(kit, corner), project_netlist([CELL]))
+    points = {"iv": iv.points(CELL, corner, span)["iv.low"], "isso": isso.points(CELL, corner, span)["isso_pd.on"]}
+    results, stats = run_jobs([Job("second_path", deck, list(points.values()))], workers=1, cache=None)
+    print("binding:", stats)
+    return corner, span, deck, points, dict(zip(points, results["second_path"]))
+
+
+@pytest.mark.parametrize("kind", ["iv", "isso"])
+def test_batch_ngspice_gives_the_binding_value(tmp_path, typical, kind):
+    corner, span, deck, points, binding = typical
+    batch = batch_run(deck, points[kind], tmp_path)
+    voltages = iv.pad_grid(corner, span) if kind == "iv" else isso.offset_grid(span)
+    at = index_of(voltages, 0.9 if kind == "iv" else 0.1)
+    mine = current_into_pad(CELL, binding[kind], voltages)[at]
+    theirs = current_into_pad(CELL, batch, voltages)[at]
+    print(f"{kind}: binding {mine:.9e} A, ngspice -b {theirs:.9e} A")
+    assert abs(mine - theirs) <= 1e-6 * abs(theirs)
+
+
+def test_pulldown_resistance_by_hand(typical):
+    corner, span, _, _, binding = typical
+    voltages = iv.pad_grid(corner, span)
+    current = current_into_pad(CELL, binding["iv"], voltages)[index_of(voltages, 0.9)]
+    # 0.9 V over a 34 ohm pulldown is 26.5 mA; the enabled current includes the pA of leakage
+    print(f"pulldown at 0.9 V: {current * 1e3:.3f} mA, {0.9 / current:.2f} ohm")
+    assert 0.9 / current == pytest.approx(34.0, rel=0.06)

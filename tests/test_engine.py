@@ -1,0 +1,74 @@
+"""Engine: jobs, workers, cache and bad input"""
+
+from pathlib import Path
+
+import numpy
+import pytest
+
+from essotables.cache import Cache
+from essotables.engine import Job, Point, run_jobs
+from essotables.ngspice import SimulationError
+
+CASES = Path(__file__).parent / "cases" / "decks"
+
+
+def divider_points(*voltages):
+    return [Point((("vin", v),), "op", ("v(out)",), 1) for v in voltages]
+
+
+def test_second_run_loads_nothing_and_simulates_nothing(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    job = Job("divider", (CASES / "divider.spice").read_text(), divider_points(1.0, 2.0))
+    first, stats = run_jobs([job], workers=1, cache=cache)
+    print("first run:", stats)
+    assert (stats.loads, stats.runs, stats.hits) == (1, 2, 0)
+    # v(out) = vin * 3k / (1k + 3k)
+    assert [float(vectors["v(out)"][0]) for vectors in first["divider"]] == pytest.approx([0.75, 1.5])
+
+    again, stats = run_jobs([job], workers=1, cache=cache)
+    print("second run:", stats)
+    assert (stats.loads, stats.runs, stats.hits) == (0, 0, 2)
+    assert numpy.array_equal(again["divider"][1]["v(out)"], first["divider"][1]["v(out)"])
+
+
+def test_workers_have_their_own_folders(tmp_path):
+    jobs = [Job(f"divider{n}", (CASES / "divider.spice").read_text() + f"* copy {n}\n", divider_points(1.0))
+            for n in range(2)]
+    _, stats = run_jobs(jobs, workers=2, cache=None)
+    print("folders:", stats.folders)
+    assert stats.loads == 2 and len(stats.folders) >= 1
+
+
+def _fails(tmp_path, deck: str, points, match: str):
+    cache = Cache(tmp_path / "cache")
+    with pytest.raises(SimulationError, match=match) as error:
+        run_jobs([Job("bad", deck, points)], workers=1, cache=cache)
+    print("error:", str(error.value).splitlines()[0])
+    assert error.value.deck_path and error.value.deck_path.endswith("bad.spice")
+    assert not list((tmp_path / "cache").rglob("*.npz")), "a failed run was cached"
+    return error.value
+
+
+def test_garbled_netlist_fails(tmp_path):
+    _fails(tmp_path, (CASES / "garbled.spice").read_text(), divider_points(1.0), "could not load the deck")
+
+
+def test_missing_include_fails(tmp_path):
+    error = _fails(tmp_path, (CASES / "missing_include.spice").read_text(), divider_points(1.0),
+                   "could not load the deck")
+    assert any("nokit" in line for line in error.lines)
+
+
+def test_deck_that_does_not_converge_fails(tmp_path):
+    error = _fails(tmp_path, (CASES / "no_convergence.spice").read_text(), divider_points(1.0), "failed")
+    assert any("could not be simulated" in line or "aborted" in line for line in error.lines)
+
+
+def test_vector_that_is_not_finite_fails(tmp_path):
+    points = [Point((("vin", 1e300),), "op", ("vin#branch",), 1)]
+    _fails(tmp_path, (CASES / "infinite.spice").read_text(), points, "(?i)nan|inf|finite")
+
+
+def test_missing_vector_fails(tmp_path):
+    points = [Point((("vin", 1.0),), "op", ("v(nokit)",), 1)]
+    _fails(tmp_path, (CASES / "divider.spice").read_text(), points, "no vector v\\(nokit\\)")
