@@ -76,7 +76,7 @@ def build_models(workers: int | None, use_cache: bool) -> int:
     )
     IBIS_FILE.parent.mkdir(parents=True, exist_ok=True)
     ibis.write_ibs(IBIS_FILE, ibs)
-    print(f"  wrote {IBIS_FILE.relative_to(ROOT)}", flush=True)
+    print(f"  wrote {IBIS_FILE}", flush=True)
     written = ibis.read_ibs(IBIS_FILE)
     rules = prove.isso_rules(written)
     reports.write_atomic(reports.REPORTS / "isso_rules.md",

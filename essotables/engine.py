@@ -85,11 +85,14 @@ def run_jobs(jobs: list[Job], workers: int | None = None, cache: Cache | None = 
     workers = workers or os.cpu_count() or 1
     owned = executor is None
     if owned:
+        # Give every deck a fresh process, because libngspice 45 loads each
+        # further deck in one process more slowly (10 s, 24 s, 50 s here).
         executor = ProcessPoolExecutor(
             max_workers=min(workers, len(pending)),
             mp_context=multiprocessing.get_context("spawn"),
             initializer=_start_worker,
             initargs=(str(RUNS),),
+            max_tasks_per_child=1,
         )
     try:
         futures = {
@@ -114,7 +117,7 @@ def run_jobs(jobs: list[Job], workers: int | None = None, cache: Cache | None = 
                 progress(name)
     except BaseException:
         if owned:
-            executor.shutdown(wait=False, cancel_futures=True)
+            executor.shutdown(wait=True, cancel_futures=True)
         raise
     if owned:
         executor.shutdown()
