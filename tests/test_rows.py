@@ -55,3 +55,23 @@ def test_bad_input_fails():
         choose_rows(voltage, [numpy.array([0.0, 1.0])], required=[])
     with pytest.raises(RowError, match="no scale"):
         relative_error(numpy.zeros(2), numpy.zeros(2), 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.05), (0.05, 0.02)])
+def test_first_row_goes_to_the_larger_bump(first, second):
+    voltage = numpy.round(numpy.arange(0, 41) * 0.025, 9)
+    curve = 1.0 + first * (numpy.abs(voltage - 0.25) < 1e-9) + second * (numpy.abs(voltage - 0.75) < 1e-9)
+    rows = choose_rows(voltage, [curve], required=[], max_rows=3, tolerance=1e-3)
+    larger = 0.25 if first > second else 0.75
+    print("added row at", voltage[rows[1]])
+    assert list(voltage[rows]) == [0.0, larger, 1.0]
+
+
+def test_tolerance_is_a_limit():
+    # a bump whose interpolation error is just past the tolerance gets a row; one just inside does not
+    voltage = numpy.round(numpy.arange(0, 5) * 0.5, 9)
+    for bump, expected in ((1.0011e-3, 3), (0.9989e-3, 2)):
+        curve = numpy.ones(5) + bump * (voltage == 1.0)
+        rows = choose_rows(voltage, [curve], required=[], tolerance=1e-3)
+        print(f"bump {bump}: {len(rows)} rows")
+        assert len(rows) == expected
