@@ -2,7 +2,7 @@
 
 essotables characterises sky130 output drivers from the kit's device models in ngspice and writes their behavioural models. A run sweeps each driver's transistor netlist at the tt, ss and ff corners, reduces the vectors to I-V and gate-modulation tables, and writes an IBIS 5.0 file whose typ, min and max columns come from those corners. Every model is then proved through the written file against fresh ngspice runs of the transistor netlist.
 
-This release holds the first driver, esso_driver_1v8, with its [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], [ISSO PD] and [ISSO PU] tables. The parts that are not built yet are listed in signoff/pending.
+The repository holds the first driver, esso_driver_1v8, with its [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], [ISSO PD] and [ISSO PU] tables. The parts that are not built yet are listed in signoff/pending.
 
 ## Set-up and use
 
