@@ -58,8 +58,8 @@ From `bash .ci/run` in a fresh clone with an empty HOME, on the same machine.
 
 | step | time (s) |
 |---|---|
-| install | 23 |
-| main job (-j 2) | 25 |
+| install | 25 |
+| main job (-j 2) | 24 |
 | main job from cache | 1 |
-| tests | 54 |
-| signoff and pending list | 17 |
+| tests (135 passed) | 80 |
+| signoff and pending list | 20 |
