@@ -4,12 +4,11 @@ import hashlib
 import io
 import json
 import zipfile
-import os
-import tempfile
 from pathlib import Path
 
 import numpy
 
+from essotables.files import write_atomic
 from essotables.kit import ROOT
 
 CACHE = ROOT / "build" / "cache"
@@ -51,19 +50,7 @@ class Cache:
 
     def store(self, digest: str, vectors: dict[str, numpy.ndarray]) -> Path:
         path = self.path(digest)
-        path.parent.mkdir(parents=True, exist_ok=True)
-
-        # write to a private name, then rename over the entry
         buffer = io.BytesIO()
         numpy.savez(buffer, **vectors)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{digest[:8]}.", suffix=".tmp")
-        try:
-            with os.fdopen(handle, "wb") as stream:
-                stream.write(buffer.getvalue())
-                stream.flush()
-                os.fsync(stream.fileno())
-            os.replace(temporary, path)
-        except BaseException:
-            Path(temporary).unlink(missing_ok=True)
-            raise
+        write_atomic(path, buffer.getvalue())
         return path

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy
 
 from essotables import ibis
+from essotables.ibis import COLUMNS
 from essotables.cache import Cache
 from essotables.decks import group_deck, project_header, project_netlist
 from essotables.engine import Job, Stats, run_jobs
@@ -14,8 +15,6 @@ from essotables.measure.rows import choose_rows
 
 # driver libraries and their cells
 LIBRARIES = {"esso_io_1v8": ["esso_driver_1v8"]}
-
-TEMPERATURE_COLUMNS = ("typ", "min", "max")
 
 
 @dataclass
@@ -83,7 +82,7 @@ def characterise(library: str = "esso_io_1v8", workers: int | None = None, cache
 
 def _model(cell: str, corners: list[Corner], span: float, per_corner: dict) -> ibis.Model:
     by_column = {corner.column: corner for corner in corners}
-    missing = [column for column in TEMPERATURE_COLUMNS if column not in by_column]
+    missing = [column for column in COLUMNS if column not in by_column]
     if missing:
         raise ValueError(f"no corner gives the {', '.join(missing)} column")
     tables = {}
@@ -96,14 +95,14 @@ def _model(cell: str, corners: list[Corner], span: float, per_corner: dict) -> i
         "ISSO PU": (isso.offset_grid(span), isso.required_rows(corners, span)),
     }
     for name, (voltage, required) in axes.items():
-        values = [per_corner[column][name] for column in TEMPERATURE_COLUMNS]
+        values = [per_corner[column][name] for column in COLUMNS]
         rows = choose_rows(voltage, values, required)
         tables[name] = ibis.IVTable(voltage[rows], *(numpy.asarray(value)[rows] for value in values))
     return ibis.Model(
         name=cell,
         model_type="3-state",
-        voltage_range=tuple(by_column[column].vdd for column in TEMPERATURE_COLUMNS),
-        temperature_range=tuple(by_column[column].temp for column in TEMPERATURE_COLUMNS),
+        voltage_range=tuple(by_column[column].vdd for column in COLUMNS),
+        temperature_range=tuple(by_column[column].temp for column in COLUMNS),
         tables=tables,
         notes=[
             "C_comp and [Ramp] are not written yet, so this model is incomplete.",

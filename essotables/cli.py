@@ -10,6 +10,7 @@ from essotables import ibis, prove, reports
 from essotables.cache import Cache
 from essotables.characterise import LIBRARIES, characterise
 from essotables.decks import DeckError, project_header, project_netlist, render, signoff_sources
+from essotables.files import write_atomic
 from essotables.kit import ROOT, KitError, corner_by_name, find_kit, read_corners
 from essotables.measure.dc import MeasureError
 from essotables.measure.rows import RowError
@@ -79,16 +80,16 @@ def build_models(workers: int | None, use_cache: bool) -> int:
     print(f"  wrote {IBIS_FILE}", flush=True)
     written = ibis.read_ibs(IBIS_FILE)
     rules = prove.isso_rules(written)
-    reports.write_atomic(reports.REPORTS / "isso_rules.md",
+    write_atomic(reports.REPORTS / "isso_rules.md",
                          reports.rules_report(rules, f"build/ibis/{IBIS_FILE.name}", prove.RULE_BOUND_PCT))
-    reports.write_atomic(reports.REPORTS / "output_resistance.md",
+    write_atomic(reports.REPORTS / "output_resistance.md",
                          reports.resistance_report(result.resistance, result.corners))
     for (cell, corner), (pulldown, pullup) in result.resistance.items():
         print(f"  {cell} {corner}: pulldown {pulldown:.2f} ohm, pullup {pullup:.2f} ohm at Vcc/2")
     worst = max(rules, key=lambda rule: abs(rule.value))
     print(f"  worst ISSO rule: {reports.significant(abs(worst.percent))} % "
           f"({worst.model} [{worst.table}] {worst.column}, {worst.rule})")
-    print(f"  wrote build/reports/isso_rules.md and output_resistance.md")
+    print("  wrote build/reports/isso_rules.md and output_resistance.md")
     print(f"  {result.stats}; {time.monotonic() - start:.1f} s")
     return 0
 
@@ -124,7 +125,7 @@ def run_bench(cell: str, library: str, ibis_path: Path) -> int:
     header, netlist = signoff_sources()
     misses = prove.interpolation(model, corner, find_kit(), library, header, netlist)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    reports.write_atomic(folder / "interpolation.md",
+    write_atomic(folder / "interpolation.md",
                          reports.interpolation_report({(cell, corner.name): misses}, prove.INTERPOLATION_BOUND_PCT))
     worst = prove.worst(misses)
     print(f"# worst interpolation point: [{worst.table}] at {worst.voltage:.4f} V, "

@@ -4,7 +4,6 @@ import multiprocessing
 import os
 import re
 import subprocess
-import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,7 +13,7 @@ import numpy
 from essotables.cache import Cache, key
 from essotables.decks import expand_includes
 from essotables.kit import ROOT
-from essotables.ngspice import SimulationError, instance
+from essotables.ngspice import SimulationError, instance, is_error_line
 
 RUNS = ROOT / "build" / "runs"
 SCALES = ("v-sweep", "time", "frequency")
@@ -86,7 +85,7 @@ def run_jobs(jobs: list[Job], workers: int | None = None, cache: Cache | None = 
     owned = executor is None
     if owned:
         # Give every deck a fresh process, because libngspice 45 loads each
-        # further deck in one process more slowly (10 s, 24 s, 50 s here).
+        # further deck in one process more slowly (scripts/load_times.py).
         executor = ProcessPoolExecutor(
             max_workers=min(workers, len(pending)),
             mp_context=multiprocessing.get_context("spawn"),
@@ -141,14 +140,14 @@ def simulate(name: str, deck: str, points: list[Point]) -> dict:
         ngspice.load(deck, str(deck_path))
         vectors = []
         for point in points:
-            vectors.append(_run_point(ngspice, point, str(deck_path)))
+            vectors.append(run_point(ngspice, point, str(deck_path)))
         return {"error": None, "vectors": vectors, "folder": str(folder)}
     except SimulationError as error:
         return {"error": (error.message, error.deck_path or str(deck_path), list(error.lines)),
                 "vectors": [], "folder": str(folder)}
 
 
-def _run_point(ngspice, point: Point, deck_path: str) -> dict:
+def run_point(ngspice, point: Point, deck_path: str) -> dict:
     for element, value in point.alters:
         ngspice.command(f"alter {element} dc = {float(value)!r}")
     found = ngspice.run(point.analysis, point.max_points)
@@ -177,7 +176,7 @@ def batch_run(deck: str, point: Point, folder: Path) -> dict[str, numpy.ndarray]
     deck_path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True, cwd=folder)
     lines = (done.stdout + done.stderr).splitlines()
-    if done.returncode != 0 or any(re.match(r"^\s*(stderr\s+)?error", line, re.IGNORECASE) for line in lines):
+    if done.returncode != 0 or any(is_error_line(line) for line in lines):
         raise SimulationError("ngspice -b failed", str(deck_path), lines[-40:])
     return _read_wrdata(folder / "batch.data", point.vectors)
 

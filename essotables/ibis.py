@@ -1,13 +1,12 @@
 """IBIS 5.0 writer and reader."""
 
-import os
 import re
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
+from essotables.files import write_atomic
 from essotables.table import Table
 
 TABLE_KEYWORDS = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp", "ISSO PD", "ISSO PU")
@@ -218,24 +217,7 @@ def write_ibs(path, ibis: IbisFile) -> None:
     path = Path(path)
     if path.name != ibis.file_name:
         raise IbisError(f"[File Name] {ibis.file_name!r} must match the file written, {path.name!r}")
-    text = format_ibs(ibis)
-
-    # write beside the target and rename, so a reader never sees half a file
-    descriptor, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(descriptor, "w", encoding="ascii", newline="\n") as stream:
-            stream.write(text)
-            stream.flush()
-            os.fsync(stream.fileno())
-        # mkstemp makes the file private to its owner; models are shared, so open it for reading
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        try:
-            os.unlink(temporary)
-        except FileNotFoundError:
-            pass
-        raise
+    write_atomic(path, format_ibs(ibis).encode("ascii"))
 
 
 def read_ibs(path) -> IbisFile:

@@ -69,7 +69,7 @@ class SimulationError(Exception):
         return "\n".join(text)
 
 
-def _is_error(line: str) -> bool:
+def is_error_line(line: str) -> bool:
     return bool(_ERROR.search(line))
 
 
@@ -148,7 +148,7 @@ class NgSpice:
                     break
             with self._lock:
                 self.lines.append(line)
-                if _WARNING.search(line) and not _is_error(line):
+                if _WARNING.search(line) and not is_error_line(line):
                     self.warnings.append(line)
         return 0
 
@@ -187,7 +187,7 @@ class NgSpice:
         if text.strip().lower().startswith("bg_"):
             raise ValueError(f"{text!r}: background commands go through run()")
         status, printed = self._send(text)
-        errors = [line for line in printed if _is_error(line)]
+        errors = [line for line in printed if is_error_line(line)]
         if status != 0 or errors:
             reason = errors[0].strip() if errors else f"status {status}"
             raise SimulationError(f"ngspice command {text!r} failed: {reason}", self._deck_path, self.lines)
@@ -211,7 +211,7 @@ class NgSpice:
 
         # load and check
         status = self._lib.ngSpice_Circ(array)
-        errors = [line for line in self.lines if _is_error(line)]
+        errors = [line for line in self.lines if is_error_line(line)]
         if status != 0 or errors:
             reason = errors[0].strip() if errors else f"ngSpice_Circ returned {status}"
             raise SimulationError(f"ngspice could not load the deck: {reason}", path, self.lines)
@@ -245,7 +245,7 @@ class NgSpice:
         if self._points > max_points:
             raise SimulationError(f"{analysis!r} passed its limit of {max_points} points "
                                   f"(halted at point {self._points})", self._deck_path, self.lines)
-        errors = [line for line in self.lines[first:] if _is_error(line)]
+        errors = [line for line in self.lines[first:] if is_error_line(line)]
         if errors:
             raise SimulationError(f"{analysis!r} failed: {errors[0].strip()}", self._deck_path, self.lines)
         plot = self._current_plot()

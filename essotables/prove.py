@@ -5,13 +5,12 @@ from dataclasses import dataclass
 import numpy
 
 from essotables import ibis
+from essotables.ibis import COLUMNS
 from essotables.decks import group_deck
 from essotables.engine import Job, run_jobs
 from essotables.kit import Corner, Kit
 from essotables.measure.dc import State, current_into_pad, operating_point
 from essotables.measure.rows import relative_error
-
-COLUMNS = ("typ", "min", "max")
 
 # bounds of the specification, in percent
 RULE_BOUND_PCT = 0.1

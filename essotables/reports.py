@@ -1,27 +1,8 @@
-"""Reports and atomic writes"""
-
-import os
-import tempfile
-from pathlib import Path
+"""Reports"""
 
 from essotables.kit import ROOT
 
 REPORTS = ROOT / "build" / "reports"
-
-
-def write_atomic(path: Path | str, text: str) -> Path:
-    """Write to a private name in the same folder, then rename over the file"""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return path
 
 
 def significant(value: float) -> str:

@@ -1,6 +1,5 @@
 """esso_driver_1v8 through the binding and through ngspice -b"""
 
-import numpy
 import pytest
 
 from essotables.decks import group_deck, project_header, project_netlist

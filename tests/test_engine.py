@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from essotables.cache import Cache
-from essotables.engine import Job, Point, run_jobs
+from essotables.engine import Job, Point, batch_run, run_jobs
 from essotables.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases" / "decks"
@@ -72,3 +72,20 @@ def test_vector_that_is_not_finite_fails(tmp_path):
 def test_missing_vector_fails(tmp_path):
     points = [Point((("vin", 1.0),), "op", ("v(nokit)",), 1)]
     _fails(tmp_path, (CASES / "divider.spice").read_text(), points, "no vector v\\(nokit\\)")
+
+
+def test_second_path_fails_on_a_run_that_does_not_converge(tmp_path):
+    deck = (CASES / "no_convergence.spice").read_text()
+    with pytest.raises(SimulationError, match="ngspice -b failed") as error:
+        batch_run(deck, divider_points(1.0)[0], tmp_path)
+    print("ngspice -b lines:", [line for line in error.value.lines if "aborted" in line or "could not" in line])
+    assert error.value.deck_path.endswith("batch.spice")
+
+
+
+def test_second_path_fails_on_a_failed_measure(tmp_path):
+    # ngspice prints no error line for it and exits 0
+    point = Point((("vin", 1.0),), "tran 10p 2n", ("v(out)",), 1000)
+    with pytest.raises(SimulationError, match="ngspice -b failed") as error:
+        batch_run((CASES / "failed_measure.spice").read_text(), point, tmp_path)
+    print("ngspice -b lines:", [line for line in error.value.lines if "failed" in line])

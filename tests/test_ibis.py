@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+import essotables.files
 import essotables.ibis
 from essotables.ibis import (
     IbisError,
@@ -212,7 +213,7 @@ def test_failed_rename_removes_temporary(tmp_path, monkeypatch):
     def refuse(source, target):
         raise OSError("rename refused")
 
-    monkeypatch.setattr(essotables.ibis.os, "replace", refuse)
+    monkeypatch.setattr(essotables.files.os, "replace", refuse)
     changed = driver_file()
     changed.file_rev = "0.2"
     with pytest.raises(OSError, match="rename refused"):

@@ -1,9 +1,6 @@
 """esso_driver_1v8 against its Verilog model"""
 
 import re
-from pathlib import Path
-
-import pytest
 
 from essotables.decks import CELLS, group_deck, project_header, project_netlist
 from essotables.engine import Job, run_jobs

@@ -4,7 +4,7 @@ essotables measures each output driver in ngspice with the kit's device models a
 
 ## Measurement
 
-Every cell of a group sits in one fixture deck for each corner (decks/group.spice). The deck places each of the cell's ports on its own source. A and EN are set between the cell's own rails by B sources, so that they keep their logic level while a rail is swept far from its nominal value. The model library is loaded once for each corner, and every sweep is applied by `alter` on the fixture sources. Each deck runs in a worker process of its own, because libngspice 45 loads a further deck in the same process more slowly each time (10.4 s, 24.1 s and 50.4 s for three loads of one deck).
+Every cell of a group sits in one fixture deck for each corner (decks/group.spice). The deck places each of the cell's ports on its own source. A and EN are set between the cell's own rails by B sources, so that they keep their logic level while a rail is swept far from its nominal value. The model library is loaded once for each corner, and every sweep is applied by `alter` on the fixture sources. Each deck runs in a worker process of its own, because libngspice 45 loads a further deck in the same process more slowly each time. `.venv/bin/python scripts/load_times.py` shows it: three loads of the tt deck took 13.0 s, 31.0 s and 53.8 s on 2026-12-19.
 
 | table | fixture | swept | A | EN |
 |---|---|---|---|---|

@@ -50,7 +50,7 @@ From `.venv/bin/python scripts/benchmark.py`, characterising esso_driver_1v8 at 
 | 1 | 3 | 21 | 39.3 |
 | 2 | 3 | 21 | 25.2 |
 
-A model-library load takes about 10 s in a fresh process, and each of the 21 DC sweeps about 0.2 s. A second `make models` loads nothing and simulates nothing.
+From `.venv/bin/python scripts/load_times.py`, the first load of the tt deck took 13.0 s and its 7 DC sweeps 0.16 s to 0.30 s each. Further loads in the same process took 31.0 s and 53.8 s, which is why every deck runs in a fresh worker process. A second `make models` loads nothing and simulates nothing.
 
 ## CI
 
