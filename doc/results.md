@@ -58,8 +58,8 @@ From `bash .ci/run` in a fresh clone with an empty HOME, on the same machine.
 
 | step | time (s) |
 |---|---|
-| install | 25 |
-| main job (-j 2) | 24 |
+| install | 27 |
+| main job (-j 2) | 29 |
 | main job from cache | 1 |
-| tests (135 passed) | 80 |
+| tests (137 passed) | 89 |
 | signoff and pending list | 20 |
