@@ -12,10 +12,14 @@ vselen selen 0 1
 vinshape inshape 0 pwl(0 0 {{ shape.edge_start }} 0 {{ shape.edge_end }} 1)
 vpadshape padshape 0 pwl(0 0 {{ shape.ramp_start }} 0 {{ shape.ramp_top }} 1 {{ shape.ramp_fall }} 1 {{ shape.ramp_end }} 0)
 bfix fix 0 v = v(fixdc) + v(fixramp) * v(padshape)
+* timing pulse of A or EN, by its gain; a timing point sets its pwl
+vpulse pulse 0 pwl(0 0 1 0)
+vgaina gaina 0 0
+vgainen gainen 0 0
 * A and EN are set between the rails, so that they keep their logic level
 * while a rail is swept far from its nominal value
-ba a 0 v = v(vss) + (v(sela0) + (v(sela1) - v(sela0)) * v(inshape)) * (v(vdd) - v(vss))
-ben en 0 v = v(vss) + v(selen) * (v(vdd) - v(vss))
+ba a 0 v = v(vss) + (v(sela0) + (v(sela1) - v(sela0)) * v(inshape) + v(gaina) * v(pulse)) * (v(vdd) - v(vss))
+ben en 0 v = v(vss) + (v(selen) + v(gainen) * v(pulse)) * (v(vdd) - v(vss))
 {%- endmacro %}
 
 {% macro cell(cell) -%}
@@ -26,11 +30,12 @@ v{{ cell }}_a a {{ cell }}_a 0
 v{{ cell }}_en en {{ cell }}_en 0
 v{{ cell }}_pad {{ cell }}_fx {{ cell }}_pad 0
 r{{ cell }}_fix {{ cell }}_fx fix 1e-6
+c{{ cell }}_load {{ cell }}_fx 0 0
 x{{ cell }} {{ cell }}_a {{ cell }}_en {{ cell }}_pad {{ cell }}_vdd {{ cell }}_vss {{ cell }}
 {%- endmacro %}
 
 {% macro saves(cells) -%}
-.save v(a) v(fix)
+.save v(a) v(en) v(fix)
 {% for cell in cells %}
 .save v({{ cell }}_pad) v{{ cell }}_vdd#branch v{{ cell }}_vss#branch v{{ cell }}_a#branch v{{ cell }}_en#branch v{{ cell }}_pad#branch
 {% endfor %}

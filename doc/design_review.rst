@@ -22,10 +22,12 @@ stays open until its test exists.
      - high
      - No static subtraction; VDD, VSS and the fixture each have their own
        source, and Kirchhoff's law must close over the integrated charges.
-     - Open: the split itself and its report, pending row
-       essotables:charge_split. The terminals it needs are in place:
-       decks/fixture.spice meters VDD, VSS, the fixture, A and EN apart, and
-       no static current is subtracted anywhere (tests/test_edge.py).
+     - Covered: essotables/split.py splits every edge into load and
+       internal parts from the five metered charges with no static term,
+       and `essotables build` writes build/reports/charge_split.md.
+       tests/test_split.py works the split of constant currents by hand and
+       checks the open-load rising split of the build against C_comp_pulldown
+       times the swing.
    * - DR2
      - A model built from IBIS 5.0 data cannot hold the per-edge VSS bound,
        because [Composite Current] carries only VDD.
@@ -43,22 +45,36 @@ stays open until its test exists.
      - high
      - The load index is the total net capacitance; a grid point is simulated
        with the index less the pin capacitance.
-     - Open: Liberty and the OpenSTA power check, pending rows
-       essotables:liberty and essotables:power_check.
+     - Covered: tests/test_liberty_tables.py (every load index is the
+       external grid plus PAD's capacitance), the [[spec]] rows power,
+       power_lvt (OpenSTA against ngspice at 0.5 pF, off the grid, within
+       5 %), and the hand check
+       tests/test_hand_checks.py::test_rise_plus_fall_internal_energy_from_the_vdd_charge.
+       signoff's arcs check times the index as an external load, so its
+       delay and slew items stand as 'tool:' rows, and the [[spec]] rows
+       arcs and arcs_lvt stand in for them.
    * - DR4
      - OpenSTA ignores three_state when it propagates activity, so hidden
        power read 2.0e-4 W where 1.0e-6 W was true.
      - high
      - The hidden-power bench sets PAD's activity to zero with
        set_power_activity -pins.
-     - Open: the hidden-power bench, pending row essotables:power_check.
+     - Covered: sta/power.tcl zeroes PAD's activity with EN low and says
+       so, tests/test_sta.py::test_hidden shows the zeroing by hand, and the
+       [[spec]] rows hidden_power and hidden_power_lvt hold OpenSTA to
+       ngspice within 5 %.
    * - DR5
      - A three_state_disable delay cannot be measured on a capacitor; at ss
        PAD holds 1.6 V and the measure fails.
      - high
      - Disable is measured into a resistive pull to the opposite rail, with
        signoff's own fixture and threshold.
-     - Open: Liberty timing, pending row essotables:liberty.
+     - Covered: DisableRun pulls PAD through 1 kohm to the opposite rail
+       and times EN's crossing to a 10 % move of PAD from its rail, with the
+       tests in tests/test_timing.py (a PAD that holds its rail or moves the
+       wrong way fails). signoff does not simulate three_state_disable, so
+       there is no signoff deck to take the fixture from, and the fixture is
+       the project's own.
    * - DR6
      - Accuracy rows locked before their benches exist would fail CI at
        every landing.
@@ -154,15 +170,22 @@ Review of steps 2 to 4
      - high
      - Hidden energy is measured over the power check's toggle interval and
        the figure at 5 ns is reported beside it.
-     - Open: hidden.spice and the hidden-power bench, pending rows
-       essotables:charge_split and essotables:power_check.
+     - Covered: HiddenRun toggles A eight times with EN low at the power
+       check's interval, and the hidden table holds the mean energy per edge
+       of that burst. The [[spec]] rows hidden_power hold it to 5 % at
+       1.25 ns, and the stretch rows hidden_power_5ns report the figure at
+       5 ns (4.5 to 10.4 % in the run of the closing note). The dependence is
+       weaker than the review found: the burst's charge per edge grows by
+       about 6 % from 1.25 ns to 5 ns at tt (build/reports/charge_split.md).
    * - DR15
      - A driver load axis that starts at C_PAD inside the kit's ebufn range
        keeps one column, which OpenSTA reads as a table flat in load.
      - medium
      - The drivers' load axis runs from just above C_PAD to 10 pF with added
        points, and max_capacitance is written.
-     - Open: Liberty timing, pending row essotables:liberty.
+     - Covered: tests/test_liberty_tables.py requires at least seven load
+       points from just above C_PAD to about 10 pF and max_capacitance at
+       the last one.
 
 Findings of the work on complete IBIS models
 --------------------------------------------
@@ -213,3 +236,70 @@ Findings of the work on complete IBIS models
        without those four blocks, and each missing keyword stands as a
        listed expected failure.
      - tests/test_ibis_independent.py.
+
+Findings of the work on Liberty
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F5
+     - signoff's arcs check times a load index as an external capacitor of
+       the full index, so PAD's own capacitance (149 to 300 fF) is counted
+       twice. Its items missed by 5 to 25 % on slews at small loads, and
+       the same tables looked up at the load plus PAD, as OpenSTA does,
+       were within -1.9 to +4.3 % of signoff's own ngspice values.
+     - high
+     - The index stays the total net capacitance (DR3). Each missed item
+       stands as a 'tool:' row with that figure, and the project's own
+       check of unseen points stands in.
+     - The [[spec]] rows arcs and arcs_lvt (essotables/arcs.py,
+       tests/test_arcs.py), and tests/test_pending.py, which refuses a tool
+       row on an accuracy check that names no stand-in row.
+   * - F6
+     - signoff's logic check pulls a three-stated PAD with a fixed
+       conductance-time product, which moves the 150 to 300 fF PAD of these
+       drivers only 70 to 90 % of the way to a rail.
+     - medium
+     - The items stand as 'tool:' rows.
+     - tests/test_logic.py, which holds PAD at Vcc/2 with EN low and reads
+       under 1 uA.
+   * - F7
+     - Hidden charge integrated from each input's 50 % crossing over the
+       interval counted the first half of every rising ramp but not of the
+       next one, which showed 3.7 fC per period where a period in steady
+       toggling moves about 0.01 fC, about 1e-3 of the charge that each
+       edge moves and returns and below the resolution of the runs.
+     - high
+     - Windows start at the ramp, and the hidden table holds the mean of a
+       burst of eight edges from the settled state, which the power check
+       runs too.
+     - tests/test_timing.py (burst and period charges by hand) and the
+       [[spec]] rows hidden_power.
+   * - F8
+     - The kit's seven slews left the output rise slew of esso_driver_1v8
+       at ss 5.6 % off at 1.075 ns and a small load, because it bends
+       between 0.65 and 1.5 ns.
+     - medium
+     - A 1 ns point is added to the slew index.
+     - tests/test_arcs.py::test_point_that_missed_before_the_added_slew.
+   * - F9
+     - A pull on PAD made from a B source whose conductance followed a pwl
+       stopped the three-state ramp of esso_io_1v8 at ff with "timestep too
+       small", although the pull was switched off.
+     - medium
+     - Enable runs hold PAD through the fixture resistor (100 kohm) and
+       disable runs pull through it (1 kohm); the deck has no B-source pull.
+     - tests/test_timing.py (the fixture of each run).
+   * - F10
+     - ngspice 45 ended a transient whose stop time was not a round figure
+       with a 1e-24 s step and "timestep too small".
+     - low
+     - Stop times are rounded up to 10 ps and pwl times to 0.1 ps.
+     - tests/test_timing.py (the stop time of each run).

@@ -17,16 +17,31 @@ from essotables.ngspice import RUNS, SimulationError, instance, is_error_line
 SCALES = ("v-sweep", "time", "frequency")
 
 
+def alter_command(element: str, value) -> str:
+    """An ngspice alter of a value, or of a source's pwl points when given a sequence"""
+    if isinstance(value, (tuple, list)):
+        if len(value) < 4 or len(value) % 2:
+            raise ValueError(f"pwl of {element} needs time and value pairs, got {len(value)} numbers")
+        return f"alter @{element}[pwl] = [ {' '.join(repr(float(item)) for item in value)} ]"
+    return f"alter {element} = {float(value)!r}"
+
+
+def _recorded(value):
+    if isinstance(value, (tuple, list)):
+        return [repr(float(item)) for item in value]
+    return repr(float(value))
+
+
 @dataclass(frozen=True)
 class Point:
-    alters: tuple[tuple[str, float], ...]
+    alters: tuple[tuple[str, float | tuple[float, ...]], ...]
     analysis: str
     vectors: tuple[str, ...]
     max_points: int
 
     def record(self) -> dict:
         return {
-            "alters": [[name, repr(float(value))] for name, value in self.alters],
+            "alters": [[name, _recorded(value)] for name, value in self.alters],
             "analysis": self.analysis,
             "vectors": list(self.vectors),
             "max_points": self.max_points,
@@ -149,7 +164,7 @@ def simulate(name: str, deck: str, points: list[Point]) -> dict:
 
 def run_point(ngspice, point: Point, deck_path: str) -> dict:
     for element, value in point.alters:
-        ngspice.command(f"alter {element} = {float(value)!r}")
+        ngspice.command(alter_command(element, value))
     found = ngspice.run(point.analysis, point.max_points)
     kept = {}
     for name in point.vectors:
@@ -167,7 +182,7 @@ def batch_run(deck: str, point: Point, folder: Path) -> dict[str, numpy.ndarray]
     # the scale of the plot comes first in every row, so it is not named
     written = [name for name in point.vectors if name not in SCALES]
     control = ["set num_threads=1", "set wr_vecnames", "set wr_singlescale", "option numdgt=15"]
-    control += [f"alter {element} = {float(value)!r}" for element, value in point.alters]
+    control += [alter_command(element, value) for element, value in point.alters]
     control.append(point.analysis)
     control.append(f"wrdata {folder / 'batch.data'} {' '.join(written)}")
     text = re.sub(r"^\.end\s*$", "", deck.rstrip(), flags=re.MULTILINE | re.IGNORECASE)

@@ -149,3 +149,108 @@ def edges_report(measured: dict, corners) -> str:
                 f"{charges['a'] * 1e15:.3f} | {charges['en'] * 1e15:.4f} | {internal * 1e12:.4f} | "
                 f"{item.closure * 1e15:.3e} | {significant(100 * abs(item.closure) / abs(internal))} |")
     return "\n".join(lines) + "\n"
+
+
+def charge_split_report(splits, hidden) -> str:
+    if not isinstance(hidden, dict):
+        raise MeasureError(f"the charge split report needs the hidden charge of every driver and corner, "
+                           f"not {hidden!r}")
+    if not splits:
+        raise MeasureError("no edge was split")
+
+    # stop on a closure past its bound, as the build does
+    worst = max(splits, key=lambda item: item.closure_share)
+    if not 100 * worst.closure_share <= CLOSURE_BOUND_PCT:
+        raise MeasureError(f"Kirchhoff's law closes to {significant(100 * worst.closure_share)} % of the internal "
+                           f"charge of {worst.cell} {worst.load} {worst.edge} at {worst.corner}, past the bound of "
+                           f"{CLOSURE_BOUND_PCT} %")
+
+    # check the hidden charge of every driver and corner
+    def pair(cell: str, corner_name: str, kind: str) -> tuple[float, float]:
+        charges = hidden.get((cell, corner_name))
+        if charges is None:
+            raise MeasureError(f"no hidden charge was given for {cell} at {corner_name}")
+        try:
+            short, long = (float(value) for value in charges[kind])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"the {kind} hidden charge of {cell} at {corner_name} is not a pair of charges at "
+                               "1.25 ns and 5 ns") from None
+        if not (-float("inf") < short < float("inf") and -float("inf") < long < float("inf")) or short == 0.0:
+            raise MeasureError(f"the {kind} hidden charge of {cell} at {corner_name} is {short} C at 1.25 ns and "
+                               f"{long} C at 5 ns, not finite and non-zero")
+        return short, long
+
+    keys = list(dict.fromkeys([(item.cell, item.corner) for item in splits] + list(hidden)))
+    charges = {(cell, corner_name, kind): pair(cell, corner_name, kind)
+               for cell, corner_name in keys for kind in edge.EDGES}
+
+    lines = [
+        "# Charge split",
+        "",
+        "Every edge of A was run with EN high into 50 ohm to the pullup reference, 50 ohm to the pulldown reference "
+        "and 1 Gohm to the pulldown reference (open). The VDD, VSS, fixture, A and EN charges were integrated apart "
+        "over the edge's window, positive into the cell, and no static current is subtracted. The hidden charge "
+        "comes from runs of its own, in which A toggles with EN low. Charges are in coulombs.",
+        "",
+        "| part | definition |",
+        "|---|---|",
+        "| load | charge that leaves PAD into the fixture, from the fixture's own source, plus C_comp_pulldown "
+        "(rising) or C_comp_pullup (falling) times the swing |",
+        "| internal | Q_VDD less the load part, which is the charge of the pre-driver and the crowbar current |",
+        "| hidden | Q_VDD per input edge with EN low, over a toggle interval of 1.25 ns (the power check) "
+        "and of 5 ns |",
+        "",
+        "The closure is the sum of the five terminal charges as a share of the internal charge, and it must be "
+        f"within {CLOSURE_BOUND_PCT} %. The VSS departures take Q_VSS and I_VSS out of the cell through VSS, so "
+        "they are zero when the VSS current equals the VDD current, and positive when more leaves through VSS than "
+        "enters through VDD. The charge departure is (Q_VSS - Q_VDD) / Q_VDD. The peak departure is the peak of "
+        "|I_VSS - I_VDD| over the peak of |I_VDD|, both over the window. Note that Kirchhoff's law makes the "
+        "charge departure equal to (Q_fixture + Q_A + Q_EN) / Q_VDD, with all three into the cell, so into either "
+        "50 ohm load it is set by the load current. The peak departure also shows VSS current that flows at "
+        "another time than the VDD current.",
+    ]
+
+    # add one table of edges for each driver
+    cells = list(dict.fromkeys(cell for cell, _ in keys))
+    lines += ["", "## Edges"]
+    for cell in cells:
+        mine = [item for item in splits if item.cell == cell]
+        if not mine:
+            continue
+        lines += [
+            "",
+            f"### {cell}",
+            "",
+            "| corner | load | edge | Q_VDD (C) | load (C) | internal (C) | closure (% of internal) | "
+            "VSS charge departure (%) | peak departure (%) |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for item in mine:
+            lines.append(f"| {item.corner} | {item.load} | {item.edge} | {significant(item.q_vdd)} | "
+                         f"{significant(item.load_part)} | {significant(item.internal)} | "
+                         f"{significant(100 * item.closure_share)} | {significant(100 * item.charge_departure)} | "
+                         f"{significant(100 * item.peak_departure)} |")
+
+    # add one table of hidden charge for each driver
+    lines += [
+        "",
+        "## Hidden charge",
+        "",
+        "The change is the charge at 5 ns less that at 1.25 ns, as a share of the charge at 1.25 ns.",
+    ]
+    for cell in cells:
+        lines += [
+            "",
+            f"### {cell}",
+            "",
+            "| corner | input edge | at 1.25 ns (C) | at 5 ns (C) | change (%) |",
+            "|---|---|---|---|---|",
+        ]
+        for name, corner_name in keys:
+            if name != cell:
+                continue
+            for kind in edge.EDGES:
+                short, long = charges[(cell, corner_name, kind)]
+                lines.append(f"| {corner_name} | {kind} | {significant(short)} | {significant(long)} | "
+                             f"{significant(100 * (long - short) / abs(short))} |")
+    return "\n".join(lines) + "\n"

@@ -24,8 +24,8 @@ def test_one_deck_per_corner_and_every_point_by_alter(library):
         assert job.deck.count(".lib ") == 1
         for cell in cells:
             assert job.deck.count(f"x{cell} ") == 1
-        # every point sets all seven shared sources and the fixture resistor of each cell
-        assert all(len(point.alters) == 7 + len(cells) for point in job.points.values())
+        # every point sets all ten shared sources, and the fixture resistor and load of each cell
+        assert all(len(point.alters) == 10 + 2 * len(cells) for point in job.points.values())
 
 
 def test_span_is_the_highest_corner():

@@ -43,3 +43,46 @@ def test_garbled_and_missing_lists_fail(tmp_path):
         read(path)
     assert main([str(path)]) == 2
     assert main([str(tmp_path / "absent")]) == 2
+
+
+def stand_in_config(folder, row="arcs"):
+    (folder / "esso_io_1v8.toml").write_text(f'[[spec]]\nname = "{row}"\nfigure = "b.arcs_pct"\nmax = 5\n')
+
+
+def test_tool_row_with_its_stand_in_passes(tmp_path):
+    print("tool: a tool row on an arcs item stands when it names a spec row that the configuration holds")
+    stand_in_config(tmp_path)
+    path = tmp_path / "pending"
+    path.write_text("esso_io_1v8:arcs:esso_driver_1v8/tt_025C_1v80/slew/A-PAD/rise  tool: index read as an external "
+                    "load; stand-in: spec row arcs\n")
+    assert read(path)[0].accuracy and read(path)[0].tool
+    assert main([str(path)]) == 0
+
+
+@pytest.mark.parametrize("reason", [
+    "index read as an external load; stand-in: spec row arcs",
+    "tool: index read as an external load",
+    "tool: index read as an external load; stand-in: spec row arcs_lvt",
+    "tool: stand-in: arcs",
+])
+def test_tool_row_without_a_held_stand_in_fails(tmp_path, reason):
+    print(f"tool: {reason!r} may not stand")
+    stand_in_config(tmp_path)
+    path = tmp_path / "pending"
+    path.write_text(f"esso_io_1v8:arcs:esso_driver_1v8/tt_025C_1v80/slew/A-PAD/rise  {reason}\n")
+    assert main([str(path)]) == 1
+
+
+def test_tool_row_cannot_excuse_an_own_spec_row(tmp_path):
+    print("tool: the project's own accuracy row never stands, whatever its reason")
+    stand_in_config(tmp_path)
+    path = tmp_path / "pending"
+    path.write_text("esso_io_1v8:spec:arcs  tool: stand-in: spec row arcs\n")
+    assert main([str(path)]) == 1
+
+
+def test_stand_in_needs_a_readable_configuration(tmp_path):
+    print("tool: a stand-in in a configuration that cannot be read fails")
+    path = tmp_path / "pending"
+    path.write_text("esso_io_1v8:arcs:x  tool: y; stand-in: spec row arcs\n")
+    assert main([str(path)]) == 2

@@ -12,6 +12,9 @@ STEP = 0.005
 # fixture resistance that ties PAD to the fixture reference
 TIED = 1e-6
 
+# pwl of the timing pulse when no timing point uses it
+NO_PULSE = (0.0, 0.0, 1.0, 0.0)
+
 
 class MeasureError(RuntimeError):
     pass
@@ -41,8 +44,12 @@ class Fixture:
     a_end: int
     en: int
     pad_ramp: float = 0.0
+    load: float = 0.0
+    pulse: tuple[float, ...] = NO_PULSE
+    gain_a: float = 0.0
+    gain_en: float = 0.0
 
-    def alters(self, cells: list[str]) -> tuple[tuple[str, float], ...]:
+    def alters(self, cells: list[str]) -> tuple[tuple[str, float | tuple[float, ...]], ...]:
         shared = (
             ("vvdd", self.vdd),
             ("vvss", self.vss),
@@ -51,8 +58,12 @@ class Fixture:
             ("vsela0", float(self.a)),
             ("vsela1", float(self.a_end)),
             ("vselen", float(self.en)),
+            ("vpulse", tuple(float(value) for value in self.pulse)),
+            ("vgaina", float(self.gain_a)),
+            ("vgainen", float(self.gain_en)),
         )
-        return shared + tuple((f"r{cell}_fix", self.resistance) for cell in cells)
+        return (shared + tuple((f"r{cell}_fix", self.resistance) for cell in cells)
+                + tuple((f"c{cell}_load", self.load) for cell in cells))
 
 
 def grid(start: float, stop: float, step: float = STEP) -> numpy.ndarray:

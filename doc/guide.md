@@ -1,6 +1,6 @@
 # essotables user guide
 
-essotables measures each output driver in ngspice with the kit's device models and writes one IBIS 5.0 file, build/ibis/esso_drivers.ibs, with a [Model] for each driver and its VSS companion table beside it. You run it with `make models`, and you judge the result with `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml`.
+essotables measures each output driver in ngspice with the kit's device models and writes one IBIS 5.0 file, build/ibis/esso_drivers.ibs, with a [Model] for each driver and its VSS companion table beside it, and a Liberty library for each supply domain and corner in build/lib. You run it with `make models`, and you judge the result with `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml`.
 
 Every current in the file, the companion table and the reports is positive into the buffer's pin, as IBIS counts it.
 
@@ -60,6 +60,35 @@ With EN low, PAD is tied to a reference that ramps from 0 to Vcc in 1 ns, holds 
 ## Charge and Kirchhoff closure
 
 Each edge's charges are integrated over its window from the five meters. Their sum must be zero, and the closure is held to 1 % of the edge's internal charge (design review DR13). The build stops, and writes nothing, when any edge misses it. The internal charge is the VDD charge less the load part that VDD supplied. VDD supplies C_comp_pulldown times the swing on a rising edge and C_comp_pullup times the swing on a falling edge, because the other part's plate on the rail gives its charge back. Every charge that leaves PAD into the fixture is counted as VDD's. That is exact on a rising edge and an upper bound on a falling edge into the pulldown reference, so the internal charge is never overstated. build/reports/edges.md lists every charge, the closure and the 20 % to 80 % time.
+
+## Liberty
+
+`make models` writes build/lib/esso_io_1v8__CORNER.lib (esso_driver_1v8 and esso_driver_1v8_lvt) and build/lib/esso_io_3v3__CORNER.lib (esso_driver_3v3) for each corner of the domain, and a Verilog model of each driver with a specify block in build/verilog. The units, thresholds, slew derate, slew index and operating-condition style are read from the kit's sky130_fd_sc_hd tt library header with liberty-parser. Each cell follows the form of the kit's sky130_fd_sc_hd__ebufn cells.
+
+| group | related pin | when | content |
+|---|---|---|---|
+| pg_pin VDD, VSS | | | primary_power and primary_ground, named by every signal pin |
+| pin A, EN | | | capacitance (charge over swing of a rising and a falling input edge) |
+| pin PAD | | | function "A", three_state "!EN", capacitance C_comp, max_capacitance at the last load index |
+| combinational, positive_unate | A | | cell_rise, cell_fall, rise_transition, fall_transition |
+| three_state_enable, positive_unate | EN | | cell_rise (A high), cell_fall (A low), transitions |
+| three_state_disable, negative_unate | EN | | cell_rise (A low), cell_fall (A high), scalar transitions of 0 as in the kit |
+| internal_power on PAD | A | EN | rise_power, fall_power |
+| internal_power on PAD | EN | A, !A | enable energy, and the energy of a disable that moves no load |
+| internal_power on A | | !EN | hidden energy |
+| leakage_power | | each of the four states | power of every source into the cell at a DC operating point |
+
+The slew index is the kit's seven points from 0.01 to 1.5 ns. The load index is the total net capacitance on PAD, its own capacitance included, because OpenSTA adds the pin's capacitance to set_load when it looks a table up (design review DR3). A grid point of index C is therefore simulated with an external capacitor of C less PAD's capacitance. The external loads are 0.005, 0.03, 0.1, 0.3, 1, 3 and 9.85 pF, so the index runs from just above C_PAD to about 10 pF (DR15), the range of board and package loads.
+
+Every run is a transient of the fixture deck with the input driven by a straight ramp whose 20 % to 80 % time is the slew. One run carries a rising and a falling edge of A with EN high. An enable run holds PAD at the other rail through 100 kohm, which loads the driver by under 0.1 %. A disable cannot be timed on a capacitor, because a three-stated PAD holds its voltage (DR5), so a disable run pulls PAD to the other rail through 1 kohm and times EN's 50 % crossing to the point where PAD has left its rail by 10 % of Vcc. The sign-off command does not simulate three_state_disable, so this fixture is the project's own.
+
+Internal energy is the VDD energy of an edge less the part that VDD supplied to the load, less leakage over the window. The load's part is the charge that left PAD into the load on a rising edge, and C_comp_pulldown (rising) or C_comp_pullup (falling) times the swing. Over a rising and a falling edge the two internal energies add up to the cycle's supply energy less (C_load + C_PAD) Vcc^2, which OpenSTA books as switching power.
+
+Hidden energy is measured with EN low while A toggles eight times at the power check's interval of 1.25 ns (twice the ramp for ramps longer than 0.625 ns), starting from the settled state. The first period draws nearly all of it, because the stack nodes that sat at their DC levels are charged by the first edges. Later periods move about 1e-3 of the charge that each edge moves and returns, which is below the resolution of the runs. The written rise_power and fall_power are each the burst's VDD energy, less leakage, over the number of edges, because OpenSTA reads only their mean (design review DR14). The figure at a 5 ns interval is reported beside it.
+
+## Power check
+
+`essotables bench power --cell CELL` runs one instance in OpenSTA (sta/power.tcl) and in ngspice at the same load (0.5 pF on PAD), input slew (0.1 ns) and activity (one transition of A every 1.25 ns), both off the table grid. With no clock, OpenSTA refuses `-activity`, so A is given `-density` in transitions per ns. EN is held by `set_power_activity -density 0` with duty 1 or 0, because OpenSTA ignores case analysis in power. The EN-low run also sets PAD's activity to zero, because OpenSTA ignores three_state when it propagates activity (DR4). The ngspice side runs the same toggles on signoff's own header and netlist and takes the mean VDD power of the last period (EN high) or of the whole burst (EN low). The figure is |P_sta - P_ngspice| / P_ngspice, with a bound of 5 %.
 
 ## Checks
 
