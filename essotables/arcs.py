@@ -30,11 +30,13 @@ BOUND_PCT = 5.0
 FLOOR = 40e-12
 
 # the runs, and the PAD tables that each of them measures
-RUNS = ("data", "enable1", "enable0")
+RUNS = ("data", "enable1", "enable0", "disable1", "disable0")
 COMBINATIONAL = ("A", "combinational")
 ENABLE = ("EN", "three_state_enable")
+DISABLE = ("EN", "three_state_disable")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-ARC_TABLES = tuple((*arc, table) for arc in (COMBINATIONAL, ENABLE) for table in TABLE_NAMES)
+ARC_TABLES = (tuple((*arc, table) for arc in (COMBINATIONAL, ENABLE) for table in TABLE_NAMES)
+              + ((*DISABLE, "cell_rise"), (*DISABLE, "cell_fall")))
 
 # the axes of a delay table
 AXES = ("input_net_transition", "total_output_net_capacitance")
@@ -108,12 +110,14 @@ class Unseen:
     load: float
     index: float
 
-    def stimulus(self, grid: Plan) -> timing.DataRun | timing.EnableRun:
+    def stimulus(self, grid: Plan) -> timing.DataRun | timing.EnableRun | timing.DisableRun:
         ramp = grid.ramp(self.slew)
         if self.run == "data":
             return timing.DataRun(self.slew, self.load, ramp)
         if self.run in ("enable0", "enable1"):
             return timing.EnableRun(self.slew, self.load, ramp, int(self.run[-1]))
+        if self.run in ("disable0", "disable1"):
+            return timing.DisableRun(self.slew, self.load, ramp, int(self.run[-1]))
         raise ArcError(f"no run is named {self.run}")
 
 
@@ -282,6 +286,10 @@ def measure(cell: str, corner: Corner, grid: Plan, point: Unseen, vectors: dict)
         fall = timing.output_edge(run, "a", second, stimulus.stop, False, False, grid.thresholds)
         return {(*COMBINATIONAL, "cell_rise"): rise.delay, (*COMBINATIONAL, "rise_transition"): rise.slew / derate,
                 (*COMBINATIONAL, "cell_fall"): fall.delay, (*COMBINATIONAL, "fall_transition"): fall.slew / derate}
+    if point.run.startswith("disable"):
+        # a high PAD that is let go falls towards the pull, so its disable is cell_fall
+        delay = timing.disable_delay(run, stimulus.edges[1], stimulus.stop, stimulus.a, grid.header.input_threshold)
+        return {(*DISABLE, "cell_fall" if stimulus.a else "cell_rise"): delay}
     edge = timing.output_edge(run, "en", stimulus.edges[0], stimulus.stop, True, bool(stimulus.a), grid.thresholds)
     sense = "rise" if stimulus.a else "fall"
     return {(*ENABLE, f"cell_{sense}"): edge.delay, (*ENABLE, f"{sense}_transition"): edge.slew / derate}

@@ -325,3 +325,11 @@ def test_point_that_missed_before_the_added_slew(grid):
     records = simulate(grid, "ss", lambda points: [arcs.Unseen("data", slew, load, load + points[0].index
                                                                - points[0].load)])
     assert all(found.passed for found in records)
+
+
+def test_disable_points_at_tt(grid):
+    print(f"direct runs: {CELL} at tt, the first disable point of each level of A, against build/lib")
+    records = simulate(grid, "tt", lambda points: [next(point for point in points if point.run == "disable1"),
+                                                   next(point for point in points if point.run == "disable0")])
+    assert sorted(found.table for found in records) == ["cell_fall", "cell_rise"]
+    assert all(found.passed for found in records)

@@ -89,6 +89,31 @@ library ("esso_io_1v8__tt_025C_1v80") {
                         "0.1150, 0.3350, 0.5550");
                 }
             }
+            timing () {
+                related_pin : "EN";
+                timing_type : "three_state_disable";
+                timing_sense : "negative_unate";
+                cell_rise ("delay_3x3") {
+                    index_1 ("0.01, 0.1, 1.0");
+                    index_2 ("0.105, 0.2, 1.1");
+                    values ("0.1200, 0.2100, 1.1000", \
+                        "0.1600, 0.2600, 1.1700", \
+                        "0.2000, 0.3100, 1.2400");
+                }
+                cell_fall ("delay_3x3") {
+                    index_1 ("0.01, 0.1, 1.0");
+                    index_2 ("0.105, 0.2, 1.1");
+                    values ("0.1300, 0.2300, 1.1300", \
+                        "0.1700, 0.2800, 1.2000", \
+                        "0.2100, 0.3300, 1.2700");
+                }
+                rise_transition ("scalar") {
+                    values ("0.0");
+                }
+                fall_transition ("scalar") {
+                    values ("0.0");
+                }
+            }
         }
     }
 }

@@ -2,6 +2,8 @@
 
 essotables characterises sky130 output drivers from the kit's device models in ngspice and writes their behavioural models. A run sweeps and switches each driver's transistor netlist at the tt, ss and ff corners of its supply domain, reduces the vectors to I-V, gate-modulation, waveform and supply-current tables, and writes one IBIS 5.0 file whose typ, min and max columns come from those corners. Every model is then proved through the written file against fresh ngspice runs of the transistor netlist.
 
+A Liberty library is written for each supply domain and corner, build/lib/esso_io_1v8__CORNER.lib for the two 1.8 V drivers and build/lib/esso_io_3v3__CORNER.lib for the 3.3 V driver, with timing, internal, hidden and leakage power in the form of the kit's sky130_fd_sc_hd__ebufn cells, and a Verilog model of each driver with its delays in build/verilog. OpenSTA's report_power with these libraries is held to the supply power that ngspice integrates for the same instance, within 5 %.
+
 Each of the three drivers has a complete 3-state [Model]: [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], [ISSO PD] and [ISSO PU], C_comp with C_comp_pullup and C_comp_pulldown, [Ramp], and a [Rising Waveform] and a [Falling Waveform] into 50 ohm to each rail, each with its [Composite Current]. The VSS current of every edge, for which IBIS 5.0 has no keyword, is written beside the file in build/ibis/esso_drivers.vss.csv. The parts that are not built yet are listed in signoff/pending.
 
 ## Set-up and use
@@ -10,7 +12,7 @@ On a fresh machine, run the main job from the repository's root:
 
     make models
 
-This creates a Python 3.11 venv in .venv, installs the package, characterises every driver at every corner, and writes build/ibis/esso_drivers.ibs, its companion table and the reports in build/reports. Results are cached in build/cache, so a second run simulates nothing. Pass `JOBS=2` to limit the worker processes.
+This creates a Python 3.11 venv in .venv, installs the package, characterises every driver at every corner, and writes build/ibis/esso_drivers.ibs, its companion table, the Liberty libraries in build/lib, the Verilog models in build/verilog and the reports in build/reports (among them charge_split.md). Results are cached in build/cache, so a second run simulates nothing. Pass `JOBS=2` to limit the worker processes.
 
 To run the tests, which also set up the venv if it is missing:
 
@@ -18,7 +20,7 @@ To run the tests, which also set up the venv if it is missing:
 
 ## Tools
 
-You need ngspice 45 with libngspice, the sky130A kit in $PDK_ROOT, Python 3.11, git and `signoff`, the sign-off command of this machine. `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` judge the written models of each domain and print their verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+You need ngspice 45 with libngspice, the sky130A kit in $PDK_ROOT, Python 3.11, git, OpenSTA (`sta`), Yosys, Icarus Verilog and `signoff`, the sign-off command of this machine. `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` judge the written models of each domain and print their verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. Both configurations end in OPEN today: signoff's arcs check times a load index as an external capacitor, which counts each driver's own PAD capacitance twice, and its logic check pulls a three-stated PAD too weakly for these pads. Those items stand as 'tool:' rows in signoff/pending, each with the figure that the project's own check reads.
 
 ## Drivers
 
