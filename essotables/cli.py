@@ -13,7 +13,7 @@ from essotables.companion import CompanionError
 from essotables.decks import DeckError, project_header, project_netlist, render, signoff_sources
 from essotables.files import write_atomic
 from essotables.kit import ROOT, KitError, corner_by_name, find_kit, read_corners
-from essotables.measure import edge
+from essotables.measure import edge, timing
 from essotables.measure.dc import MeasureError
 from essotables.measure.rows import RowError
 from essotables.ngspice import SimulationError
@@ -24,7 +24,7 @@ LIBERTY_DIR = ROOT / "build" / "lib"
 SAMPLE = "esso_io_1v8__tt_025C_1v80.lib"
 COMPANION_FILE = IBIS_FILE.with_suffix(".vss.csv")
 COMMAND = "essotables build"
-TEMPLATES = ("iv", "isso", "edge", "offcap")
+TEMPLATES = ("iv", "isso", "edge", "offcap", "timing", "hidden")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -299,6 +299,27 @@ def run_power_bench(cell: str) -> int:
     return 0
 
 
+def hand_run(template: str, corner) -> dict:
+    """Values of a timing deck at the kit's middle slew and a 1 pF load, or of a hidden deck at the power check"""
+    header = liberty.kit_header()
+    grid = liberty_tables.plan(header)
+    if template == "timing":
+        slew = grid.slews[3]
+        run = timing.DataRun(slew, 1e-12, grid.ramp(slew))
+        found = run.point(["cell"], corner)
+        values = dict(slew=slew, load=run.load, input=round(header.input_threshold * corner.vdd, 9),
+                      output=round(header.output_threshold * corner.vdd, 9),
+                      low=round(header.slew_low * corner.vdd, 9), high=round(header.slew_high * corner.vdd, 9))
+    else:
+        run = timing.HiddenRun(liberty_tables.POWER_SLEW, grid.ramp(liberty_tables.POWER_SLEW), liberty_tables.INTERVAL)
+        found = run.point(["cell"], corner)
+        values = dict(slew=run.slew, interval=run.interval, count=len(run.edges), first=run.edges[0],
+                      last=run.edges[0] + len(run.edges) * run.interval)
+    pulse = dict(found.alters)["vpulse"]
+    return dict(values, open=f"{timing.OPEN:g}", pulse=" ".join(f"{value:.10g}" for value in pulse),
+                step=timing.MAX_STEP, stop=found.analysis.split()[2])
+
+
 def print_deck(template: str, cell: str, corner_name: str) -> int:
     library = library_of(cell)
     corners = read_corners(library)
@@ -311,5 +332,7 @@ def print_deck(template: str, cell: str, corner_name: str) -> int:
         values.update(start=round(corner.vdd - 2 * span, 9), stop=round(2 * span, 9), step=0.005)
     elif template == "isso":
         values.update(span=span, step=0.005)
+    elif template in ("timing", "hidden"):
+        values.update(hand_run(template, corner))
     sys.stdout.write(render(f"{template}.spice", **values))
     return 0

@@ -197,8 +197,8 @@ def charge_split_report(splits, hidden) -> str:
         "| load | charge that leaves PAD into the fixture, from the fixture's own source, plus C_comp_pulldown "
         "(rising) or C_comp_pullup (falling) times the swing |",
         "| internal | Q_VDD less the load part, which is the charge of the pre-driver and the crowbar current |",
-        "| hidden | Q_VDD per input edge with EN low, over a toggle interval of 1.25 ns (the power check) "
-        "and of 5 ns |",
+        "| hidden | Q_VDD per input edge with EN low: the mean of a burst of eight edges from the settled state, "
+        "at a toggle interval of 1.25 ns (the power check) and of 5 ns |",
         "",
         "The closure is the sum of the five terminal charges as a share of the internal charge, and it must be "
         f"within {CLOSURE_BOUND_PCT} %. The VSS departures take Q_VSS and I_VSS out of the cell through VSS, so "
@@ -236,7 +236,9 @@ def charge_split_report(splits, hidden) -> str:
         "",
         "## Hidden charge",
         "",
-        "The change is the charge at 5 ns less that at 1.25 ns, as a share of the charge at 1.25 ns.",
+        "The change is the charge at 5 ns less that at 1.25 ns, as a share of the charge at 1.25 ns. The first "
+        "period of a burst draws nearly all of it, because the stack nodes that sat at their DC levels are charged "
+        "by the first edges, so a rising and a falling edge hold the same mean.",
     ]
     for cell in cells:
         lines += [

@@ -47,7 +47,7 @@ def test_bench_with_an_unknown_corner_fails(monkeypatch, capsys):
     assert "unknown corner 'nokit'" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("template", ["iv", "isso", "edge", "offcap"])
+@pytest.mark.parametrize("template", ["iv", "isso", "edge", "offcap", "timing", "hidden"])
 def test_measurement_decks_render_alone(template, capsys):
     assert cli.main(["deck", template, "--cell", "esso_driver_1v8", "--corner", "ss_100C_1v60"]) == 0
     text = capsys.readouterr().out

@@ -342,3 +342,10 @@ def test_open_load_rising_load_part_of_the_build():
           f"Q_VDD {found.q_vdd / FF:.3f} fC, closure {100 * found.closure_share:.3e} %, "
           f"VSS departures {100 * found.charge_departure:+.3f} % (charge) and {100 * found.peak_departure:.3f} % (peak)")
     assert abs(found.load_part - expected) <= 0.05 * expected
+
+    # the VSS charge departure again, by Kirchhoff's law from the fixture, A and EN charges integrated here
+    others = sum(float(numpy.trapezoid(item.currents[terminal][inside], item.time[inside]))
+                 for terminal in ("fixture", "a", "en"))
+    vdd = float(numpy.trapezoid(item.currents["vdd"][inside], item.time[inside]))
+    print(f"  departure from the other three terminals: {100 * others / vdd:+.4f} %")
+    assert abs(others / vdd - found.charge_departure) <= 1e-3 * abs(found.charge_departure) + 1e-9

@@ -127,10 +127,7 @@ class EnableRun:
         return START + settle(self.load, self.ramp)
 
     def point(self, cells: list[str], corner: Corner) -> Point:
-        other = 0.0 if self.a else corner.vdd
-        fixture = Fixture(corner.vdd, 0.0, other, WEAK, self.a, self.a, 0, load=self.load,
-                          pulse=_pulse(list(self.edges), self.ramp), gain_en=1.0)
-        return Point(fixture.alters(cells), _analysis(self.stop), vectors(cells), MAX_POINTS)
+        return _en_point(self, cells, corner, WEAK)
 
 
 @dataclass(frozen=True)
@@ -150,10 +147,15 @@ class DisableRun:
         return self.edges[1] + self.ramp + SETTLE + 0.5 * PULL * (self.load + 0.3e-12)
 
     def point(self, cells: list[str], corner: Corner) -> Point:
-        other = 0.0 if self.a else corner.vdd
-        fixture = Fixture(corner.vdd, 0.0, other, PULL, self.a, self.a, 0, load=self.load,
-                          pulse=_pulse(list(self.edges), self.ramp), gain_en=1.0)
-        return Point(fixture.alters(cells), _analysis(self.stop), vectors(cells), MAX_POINTS)
+        return _en_point(self, cells, corner, PULL)
+
+
+def _en_point(run, cells: list[str], corner: Corner, resistance: float) -> Point:
+    """A held, EN pulsed, and PAD tied through the resistance to the rail A does not drive"""
+    other = 0.0 if run.a else corner.vdd
+    fixture = Fixture(corner.vdd, 0.0, other, resistance, run.a, run.a, 0, load=run.load,
+                      pulse=_pulse(list(run.edges), run.ramp), gain_en=1.0)
+    return Point(fixture.alters(cells), _analysis(run.stop), vectors(cells), MAX_POINTS)
 
 
 @dataclass(frozen=True)
@@ -179,11 +181,12 @@ class QuietRun:
 
 @dataclass(frozen=True)
 class ToggleRun:
-    """EN high, A toggles once every interval into an external load"""
+    """A toggles once every interval into an external load, with EN held"""
     slew: float
     load: float
     ramp: float
     interval: float
+    en: int = 1
 
     @property
     def edges(self) -> list[float]:
@@ -196,31 +199,16 @@ class ToggleRun:
     def point(self, cells: list[str], corner: Corner) -> Point:
         if self.ramp >= self.interval:
             raise MeasureError(f"a {self.ramp * 1e9:.4g} ns ramp does not fit a {self.interval * 1e9:.4g} ns interval")
-        fixture = Fixture(corner.vdd, 0.0, 0.0, OPEN, 0, 0, 1, load=self.load, pulse=_pulse(self.edges, self.ramp),
-                          gain_a=1.0)
+        fixture = Fixture(corner.vdd, 0.0, 0.0, OPEN, 0, 0, self.en, load=self.load,
+                          pulse=_pulse(self.edges, self.ramp), gain_a=1.0)
         return Point(fixture.alters(cells), _analysis(self.stop), vectors(cells), MAX_POINTS)
 
 
-@dataclass(frozen=True)
-class HiddenRun:
-    """EN low, A toggles once every interval"""
-    slew: float
-    ramp: float
-    interval: float
+class HiddenRun(ToggleRun):
+    """EN low and no load, A toggles once every interval"""
 
-    @property
-    def edges(self) -> list[float]:
-        return [START + index * self.interval for index in range(TOGGLE_EDGES)]
-
-    @property
-    def stop(self) -> float:
-        return self.edges[-1] + self.interval + self.ramp
-
-    def point(self, cells: list[str], corner: Corner) -> Point:
-        if self.ramp >= self.interval:
-            raise MeasureError(f"a {self.ramp * 1e9:.4g} ns ramp does not fit a {self.interval * 1e9:.4g} ns interval")
-        fixture = Fixture(corner.vdd, 0.0, 0.0, OPEN, 0, 0, 0, pulse=_pulse(self.edges, self.ramp), gain_a=1.0)
-        return Point(fixture.alters(cells), _analysis(self.stop), vectors(cells), MAX_POINTS)
+    def __init__(self, slew: float, ramp: float, interval: float):
+        super().__init__(slew, 0.0, ramp, interval, 0)
 
 
 def leakage_point(cells: list[str], corner: Corner, a: int, en: int) -> Point:

@@ -61,6 +61,8 @@ With EN low, PAD is tied to a reference that ramps from 0 to Vcc in 1 ns, holds 
 
 Each edge's charges are integrated over its window from the five meters. Their sum must be zero, and the closure is held to 1 % of the edge's internal charge (design review DR13). The build stops, and writes nothing, when any edge misses it. The internal charge is the VDD charge less the load part that VDD supplied. VDD supplies C_comp_pulldown times the swing on a rising edge and C_comp_pullup times the swing on a falling edge, because the other part's plate on the rail gives its charge back. Every charge that leaves PAD into the fixture is counted as VDD's. That is exact on a rising edge and an upper bound on a falling edge into the pulldown reference, so the internal charge is never overstated. build/reports/edges.md lists every charge, the closure and the 20 % to 80 % time.
 
+build/reports/charge_split.md gives, for every edge and load, the VDD charge, its load and internal parts and the closure, and how far the VSS current departs from the VDD current: (Q_VSS - Q_VDD) / Q_VDD with Q_VSS taken out of the cell, and the peak of |I_VSS - I_VDD| over the peak of |I_VDD|. Into either 50 ohm load the departure is set by the load current, which flows through one rail only. It also gives the hidden charge per input edge at 1.25 ns and 5 ns (see Liberty below).
+
 ## Liberty
 
 `make models` writes build/lib/esso_io_1v8__CORNER.lib (esso_driver_1v8 and esso_driver_1v8_lvt) and build/lib/esso_io_3v3__CORNER.lib (esso_driver_3v3) for each corner of the domain, and a Verilog model of each driver with a specify block in build/verilog. The units, thresholds, slew derate, slew index and operating-condition style are read from the kit's sky130_fd_sc_hd tt library header with liberty-parser. Each cell follows the form of the kit's sky130_fd_sc_hd__ebufn cells.
@@ -85,6 +87,12 @@ Every run is a transient of the fixture deck with the input driven by a straight
 Internal energy is the VDD energy of an edge less the part that VDD supplied to the load, less leakage over the window. The load's part is the charge that left PAD into the load on a rising edge, and C_comp_pulldown (rising) or C_comp_pullup (falling) times the swing. Over a rising and a falling edge the two internal energies add up to the cycle's supply energy less (C_load + C_PAD) Vcc^2, which OpenSTA books as switching power.
 
 Hidden energy is measured with EN low while A toggles eight times at the power check's interval of 1.25 ns (twice the ramp for ramps longer than 0.625 ns), starting from the settled state. The first period draws nearly all of it, because the stack nodes that sat at their DC levels are charged by the first edges. Later periods move about 1e-3 of the charge that each edge moves and returns, which is below the resolution of the runs. The written rise_power and fall_power are each the burst's VDD energy, less leakage, over the number of edges, because OpenSTA reads only their mean (design review DR14). The figure at a 5 ns interval is reported beside it.
+
+Each Verilog model in build/verilog is cells/CELL.v with a specify block whose delays come from the written tables at input slew 0.122474 ns and the third load point. Each delay is min:typ:max from the ff, tt and ss libraries, so that `-Tmin` gives the shortest delays as SDF does. (EN => PAD) takes 0z and 1z from three_state_disable and the other four from three_state_enable.
+
+## Own arc check
+
+`essotables bench arcs --cell CELL` simulates each cell on signoff's header and netlist at unseen points, drawn with a fixed seed off every grid line, and looks the written tables up at the load plus PAD's capacitance, as OpenSTA does. It covers the A edges, the enable and the disable of each level of A, six points each including the centre of the last interval of each axis. The figure is 100 |table - ngspice| / max(ngspice, 40 ps), so a bound of 5 means 5 % or 2 ps. signoff's own arcs check times a load index as an external capacitor of the full index, which counts PAD's capacitance twice on these drivers, so its missed items stand as 'tool:' rows in signoff/pending and this check stands in for them.
 
 ## Power check
 
@@ -115,7 +123,7 @@ Results are cached in build/cache under the SHA-256 of the deck text with every 
 
 ## Running a measurement by hand
 
-`essotables deck TEMPLATE --cell CELL --corner CORNER` prints a deck that you can run with `ngspice -b`. The templates are iv (the three I-V sweeps), isso (the four ISSO sweeps), edge (the 50 ohm and open edges) and offcap (the three-state ramp).
+`essotables deck TEMPLATE --cell CELL --corner CORNER` prints a deck that you can run with `ngspice -b`. The templates are iv (the three I-V sweeps), isso (the four ISSO sweeps), edge (the 50 ohm and open edges), offcap (the three-state ramp), timing (a rising and a falling edge of A at the kit's middle slew into 1 pF, with .meas of the four tables) and hidden (the burst of eight edges of A with EN low at the power check's slew and interval, with the VDD charge as .meas integ). tests/test_hand_decks.py runs the last two in ngspice -b and compares them with the written tables and the charge split report.
 
 ## Limits
 

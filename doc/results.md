@@ -67,6 +67,37 @@ From tests/test_hand_checks.py, tests/test_driver.py and tests/test_c_comp.py, a
 | 20 % to 80 % time of esso_driver_1v8 rising into 50 ohm to the pulldown reference, binding against `ngspice -b` | 43.9242 ps | 43.9242 ps |
 | pulldown current at 0.9 V, binding against `ngspice -b` | 2.718526409e-02 A | equal to ten digits |
 
+## Liberty
+
+From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` in the work tree at commit 46db124 (build/signoff/NAME/spec/values.csv), the worst of the three corners and the corner that gave it. Both runs ended in SIGNOFF OPEN, with lock, rebuilt, liberty (32 and 22 items) and spec passed, and logic and arcs open under 'tool:' rows only.
+
+| check | bound | esso_driver_1v8 | esso_driver_1v8_lvt | esso_driver_3v3 |
+|---|---|---|---|---|
+| delay and slew tables at unseen points (%, 5 % or 2 ps) | 5 | 2.043 (ff) | 2.23 (ff) | 1.372 (ff) |
+| report_power with EN high against ngspice (%) | 5 | 1.107 (ff) | 0.1402 (ff) | 0.8361 (ss) |
+| report_power with EN low against ngspice, 1.25 ns (%) | 5 | 0.4907 (ff) | 0.4658 (ff) | 2.811 (ss) |
+| the same at a 5 ns interval, reported (%) | none | 6.835 (ss) | 7.715 (ss) | 10.39 (ss) |
+
+The unseen points are drawn with a fixed seed, six for each of the five runs (the A edges, and the enable and disable of each level of A), and include the centre of the last interval of each axis. The disable tables were within 0.7 % at every point of a run of essotables.arcs.check on the project's own netlist over all cells and corners.
+
+signoff's arcs check times a load index as an external capacitor, so PAD's own capacitance enters twice. 38 of its delay and slew items on esso_io_1v8 and 21 on esso_io_3v3 missed by 5.1 to 25.2 %. Looked up at the load plus PAD's capacitance, as OpenSTA does, the same tables were within -1.94 to +4.26 % of signoff's own ngspice values at every one of those items (signoff/pending).
+
+## Charge split
+
+From `make models` (build/reports/charge_split.md). Every edge closes to at most 8.391e-8 % of its internal charge. The split of the rising edge into 50 ohm to VSS at tt, in pC:
+
+| cell | Q_VDD | load | internal |
+|---|---|---|---|
+| esso_driver_1v8 | 5.812 | 5.253 | 0.5595 |
+| esso_driver_1v8_lvt | 19.71 | 19.23 | 0.4760 |
+| esso_driver_3v3 | 45.96 | 43.80 | 2.157 |
+
+Q_VDD holds the static current into the 50 ohm load over the whole window, so it grows with the window, which ends later for the lvt and 3.3 V drivers. The VSS charge departs from the VDD charge by -2.1 to +1.8 % into the open load, by -98 to -85 % into 50 ohm to VSS and by +490 to +5600 % into 50 ohm to VDD, where the load current flows through VSS and not VDD. The peak departure runs from 0.46 to 13 % into the open load.
+
+The hidden charge per input edge, the mean of a burst of eight edges with EN low, is 0.162 fC for esso_driver_1v8 at tt at 1.25 ns and 0.171 fC at 5 ns (+5.6 %). Over the three drivers and corners the change runs from +4.4 to +8.6 %.
+
+From tests/test_hand_checks.py at tt, for esso_driver_1v8 at the grid point of 0.0531 ns and 0.1 pF: the internal energy of a rising plus a falling edge is 3.205172 pJ by hand from the VDD charge (0.86996 pC and 1.38390 pC), the index of 0.262898 pF and Vcc, and 3.205172 pJ in the tables. The leakage with A and EN high is 0.203207 nW from a fresh operating point and in the table.
+
 ## Benchmark
 
 From `.venv/bin/python scripts/benchmark.py`, characterising the three drivers at their six corners from an empty cache, with the process held to two cores of the 8-core machine (`taskset -c 4,5`).
