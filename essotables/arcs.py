@@ -38,9 +38,6 @@ TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ARC_TABLES = (tuple((*arc, table) for arc in (COMBINATIONAL, ENABLE) for table in TABLE_NAMES)
               + ((*DISABLE, "cell_rise"), (*DISABLE, "cell_fall")))
 
-# the axes of a delay table
-AXES = ("input_net_transition", "total_output_net_capacitance")
-
 # written values carry eight significant digits, so an index is matched to this
 INDEX_TOLERANCE = 1e-6
 
@@ -167,49 +164,35 @@ class Written:
     tables: dict[tuple[str, str, str], DelayTable]
 
 
-def _text(value) -> str:
-    if isinstance(value, list) and len(value) == 1:
-        value = value[0]
-    return str(getattr(value, "value", value)).strip('"')
-
-
 def read_written(path: Path, cell: str, grid: Plan, name: str | None = None) -> Written:
     """The tables of one cell, read back with liberty-parser and checked against the plan's grid"""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise ArcError(f"cannot read the library {path}: {error}") from error
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise ArcError(f"liberty-parser cannot read {path}: {error}") from error
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise ArcError(str(error)) from None
 
     # check the library's name and units
-    found_name = _text(library.args[0]) if library.args else ""
+    found_name = liberty.text(library.args[0]) if library.args else ""
     if name is not None and found_name != name:
         raise ArcError(f"{path} holds library {found_name!r}, not {name!r}")
-    if _text(library.get("time_unit")) != "1ns":
-        raise ArcError(f"{path} has time_unit {_text(library.get('time_unit'))}, not 1ns")
+    if liberty.text(library.get("time_unit")) != "1ns":
+        raise ArcError(f"{path} has time_unit {liberty.text(library.get('time_unit'))}, not 1ns")
     capacitive = library.get("capacitive_load_unit")
     try:
-        unit = (float(capacitive[0]), _text(capacitive[1]).lower())
+        unit = (float(capacitive[0]), liberty.text(capacitive[1]).lower())
     except (TypeError, IndexError, ValueError):
         unit = None
     if unit != liberty.CAPACITIVE_UNIT:
         raise ArcError(f"{path} has capacitive_load_unit {capacitive}, not 1 pf")
 
-    # find the cell, PAD and its capacitance
-    cells = library.get_groups("cell", cell)
-    if len(cells) != 1:
-        raise ArcError(f"{path} holds {len(cells)} cells named {cell}")
-    pins = cells[0].get_groups("pin", "PAD")
-    if len(pins) != 1:
-        raise ArcError(f"{path} {cell} holds {len(pins)} pins named PAD")
+    # find PAD and its capacitance
     try:
-        pad = float(_text(pins[0].get("capacitance"))) / liberty.FARADS
+        pin = liberty.output_pin(library, cell, "PAD")
+    except liberty.LibertyError as error:
+        raise ArcError(f"{path}: {error}") from None
+    try:
+        pad = float(liberty.text(pin.get("capacitance"))) / liberty.FARADS
     except ValueError:
         pad = math.nan
     if not pad >= 0:
@@ -219,29 +202,13 @@ def read_written(path: Path, cell: str, grid: Plan, name: str | None = None) -> 
     tables = {}
     for related_pin, timing_type, table_name in ARC_TABLES:
         where = f"{path} {cell} {related_pin} {timing_type} {table_name}"
-        arcs = [group for group in pins[0].get_groups("timing")
-                if _text(group.get("related_pin")) == related_pin and _text(group.get("timing_type")) == timing_type]
-        if len(arcs) != 1:
-            raise ArcError(f"{path} {cell} has {len(arcs)} {timing_type} arcs from {related_pin} to PAD")
-        groups = arcs[0].get_groups(table_name)
-        if len(groups) != 1:
-            raise ArcError(f"{where}: the arc holds {len(groups)} such tables")
-        found = groups[0]
-        template = _text(found.args[0]) if found.args else ""
-        templates = library.get_groups("lu_table_template", template)
-        if len(templates) != 1:
-            raise ArcError(f"{where}: template {template!r} is not a single lu_table_template")
-        axes = (_text(templates[0].get("variable_1")), _text(templates[0].get("variable_2")))
-        if axes != AXES:
-            raise ArcError(f"{where}: template {template} has axes {axes}, not {AXES}")
-        if "index_1" not in found or "index_2" not in found or "values" not in found:
-            raise ArcError(f"{where}: the table lacks its own index_1, index_2 or values")
         try:
-            slews = tuple(float(value) / liberty.SECONDS for value in found.get_array("index_1").ravel())
-            loads = tuple(float(value) / liberty.FARADS for value in found.get_array("index_2").ravel())
-            values = numpy.asarray(found.get_array("values"), dtype=float) / liberty.SECONDS
-        except Exception as error:
-            raise ArcError(f"{where}: the table cannot be read as numbers: {error}") from error
+            index_1, index_2, found = liberty.delay_table(library, cell, "PAD", related_pin, timing_type, table_name)
+        except liberty.LibertyError as error:
+            raise ArcError(f"{path}: {error}") from None
+        slews = tuple(float(value) / liberty.SECONDS for value in index_1)
+        loads = tuple(float(value) / liberty.FARADS for value in index_2)
+        values = found / liberty.SECONDS
         try:
             tables[(related_pin, timing_type, table_name)] = DelayTable(slews, loads, values)
         except ArcError as error:

@@ -372,3 +372,84 @@ def _table(name: str, table: Table, templates: dict, power: bool, indent: str) -
         lines.append(f'{indent}    values ("{", ".join(number(value) for value in table.values)}");')
     lines.append(f"{indent}}}")
     return lines
+
+
+# reading written libraries back
+
+DELAY_AXES = ("input_net_transition", "total_output_net_capacitance")
+
+
+def read(path: Path):
+    """A library parsed by liberty-parser"""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read the library {path}: {error}") from error
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"liberty-parser cannot read {path}: {error}") from error
+
+
+def text(value) -> str:
+    """A parsed attribute as plain text, without its quotes"""
+    if isinstance(value, list) and len(value) == 1:
+        value = value[0]
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def library_name(library) -> str:
+    return text(library.args[0]) if library.args else "library"
+
+
+def output_pin(library, cell: str, pin: str):
+    """The one pin group of a cell"""
+    name = library_name(library)
+    cells = library.get_groups("cell", cell)
+    if len(cells) != 1:
+        raise LibertyError(f"{name} holds {len(cells)} cells named {cell}")
+    pins = cells[0].get_groups("pin", pin)
+    if len(pins) != 1:
+        raise LibertyError(f"{name} {cell} holds {len(pins)} pins named {pin}")
+    return pins[0]
+
+
+def delay_table(library, cell: str, pin: str, related_pin: str, timing_type: str,
+                table: str) -> tuple[numpy.ndarray, numpy.ndarray, numpy.ndarray]:
+    """index_1 (slew), index_2 (load) and values of one delay or slew table, in library units"""
+    name = library_name(library)
+    where = f"{name} {cell} {related_pin} {timing_type} {table}"
+    arcs = [group for group in output_pin(library, cell, pin).get_groups("timing")
+            if text(group.get("related_pin")) == related_pin and text(group.get("timing_type")) == timing_type]
+    if len(arcs) != 1:
+        raise LibertyError(f"{name} {cell} has {len(arcs)} {timing_type} arcs from {related_pin} to {pin}")
+    groups = arcs[0].get_groups(table)
+    if len(groups) != 1:
+        raise LibertyError(f"{where}: the arc holds {len(groups)} such tables")
+    found = groups[0]
+
+    # check the template's axes, since a position or a lookup names a slew and a load
+    template = text(found.args[0]) if found.args else ""
+    templates = library.get_groups("lu_table_template", template)
+    if len(templates) != 1:
+        raise LibertyError(f"{where}: template {template!r} is not a single lu_table_template, "
+                           "so the table has no slew and load axes")
+    axes = (text(templates[0].get("variable_1")), text(templates[0].get("variable_2")))
+    if axes != DELAY_AXES:
+        raise LibertyError(f"{where}: template {template} has axes {axes}, not {DELAY_AXES}")
+
+    # take the table's own indexes, because the template's are placeholders
+    if "index_1" not in found or "index_2" not in found or "values" not in found:
+        raise LibertyError(f"{where}: the table lacks its own index_1, index_2 or values")
+    try:
+        slews = numpy.asarray(found.get_array("index_1"), dtype=float).ravel()
+        loads = numpy.asarray(found.get_array("index_2"), dtype=float).ravel()
+        values = numpy.asarray(found.get_array("values"), dtype=float)
+    except Exception as error:
+        raise LibertyError(f"{where}: the table cannot be read as numbers: {error}") from error
+    if values.shape != (len(slews), len(loads)):
+        raise LibertyError(f"{where}: {values.shape} values for {len(slews)} slews and {len(loads)} loads")
+    return slews, loads, values

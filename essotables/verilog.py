@@ -5,10 +5,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from essotables import liberty
 from essotables.characterise import LIBRARIES
 from essotables.files import write_atomic
 from essotables.kit import ROOT, KitError, read_corners
-from essotables.liberty import number
+from essotables.liberty import LibertyError, number
 
 COMMAND = "essotables build"
 SOURCES = ROOT / "cells"
@@ -67,76 +68,24 @@ class Delay:
 
 def read_library(path: Path):
     """A written library, parsed by liberty-parser"""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise VerilogError(f"cannot read the library {path}: {error}") from error
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise VerilogError(f"liberty-parser cannot read {path}: {error}") from error
-    unit = _text(library.get("time_unit"))
+        library = liberty.read(path)
+    except LibertyError as error:
+        raise VerilogError(str(error)) from None
+    unit = liberty.text(library.get("time_unit"))
     if unit != TIME_UNIT:
         raise VerilogError(f"{path} has time_unit {unit}, and the models are written in {TIME_UNIT}")
     return library
 
 
-def _text(value) -> str:
-    if isinstance(value, list) and len(value) == 1:
-        value = value[0]
-    return str(getattr(value, "value", value))
-
-
-def _library_name(library) -> str:
-    return _text(library.args[0]) if library.args else "library"
-
-
 def table_entry(library, cell: str, related_pin: str, timing_type: str, table: str,
                 slew_position: int = SLEW_POSITION, load_position: int = LOAD_POSITION) -> Entry:
     """The entry of one PAD delay table at the named slew and load positions"""
-    name = _library_name(library)
-    where = f"{name} {cell} {related_pin} {timing_type} {table}"
-    cells = library.get_groups("cell", cell)
-    if len(cells) != 1:
-        raise VerilogError(f"{name} holds {len(cells)} cells named {cell}")
-    pins = cells[0].get_groups("pin", OUTPUT)
-    if len(pins) != 1:
-        raise VerilogError(f"{name} {cell} holds {len(pins)} pins named {OUTPUT}")
-
-    # find the arc and its table
-    arcs = [group for group in pins[0].get_groups("timing")
-            if _text(group.get("related_pin")) == related_pin and _text(group.get("timing_type")) == timing_type]
-    if len(arcs) != 1:
-        raise VerilogError(f"{name} {cell} has {len(arcs)} {timing_type} arcs from {related_pin} to {OUTPUT}")
-    tables = arcs[0].get_groups(table)
-    if len(tables) != 1:
-        raise VerilogError(f"{where}: the arc has {len(tables)} such tables")
-    found = tables[0]
-
-    # check the template's axes, because the positions name a slew and a load
-    template_name = _text(found.args[0]) if found.args else ""
-    templates = library.get_groups("lu_table_template", template_name)
-    if len(templates) != 1:
-        raise VerilogError(f"{where}: template {template_name!r} is not a single lu_table_template, "
-                           "so the table has no slew and load axes")
-    axes = (_text(templates[0].get("variable_1")), _text(templates[0].get("variable_2")))
-    if axes != ("input_net_transition", "total_output_net_capacitance"):
-        raise VerilogError(f"{where}: template {template_name} has axes {axes}, not input slew and load")
-
-    # take the table's own indexes, since the template's are only placeholders
-    if "index_1" not in found or "index_2" not in found:
-        raise VerilogError(f"{where}: the table has no index_1 and index_2 of its own")
+    where = f"{liberty.library_name(library)} {cell} {related_pin} {timing_type} {table}"
     try:
-        slews = found.get_array("index_1").ravel()
-        loads = found.get_array("index_2").ravel()
-        values = found.get_array("values")
-    except Exception as error:
-        raise VerilogError(f"{where}: the table cannot be read as numbers: {error}") from error
-    if values.shape != (len(slews), len(loads)):
-        raise VerilogError(f"{where}: {values.shape} values for {len(slews)} slews and {len(loads)} loads")
+        slews, loads, values = liberty.delay_table(library, cell, OUTPUT, related_pin, timing_type, table)
+    except LibertyError as error:
+        raise VerilogError(str(error)) from None
     if not 0 <= slew_position < len(slews):
         raise VerilogError(f"{where}: no entry at index_1 position {slew_position}, the table has {len(slews)} slews")
     if not 0 <= load_position < len(loads):
@@ -162,13 +111,13 @@ def cell_delays(libraries: tuple, cell: str, slew_position: int = SLEW_POSITION,
 
             # require one slew everywhere, and one load within each corner; the load index holds each
             # corner's own PAD capacitance, so it may differ between corners
-            first = first or (entries[0], _library_name(libraries[0]), f"{related_pin} {timing_type} {table}")
+            first = first or (entries[0], liberty.library_name(libraries[0]), f"{related_pin} {timing_type} {table}")
             for place, (library, entry) in enumerate(zip(libraries, entries)):
                 loads.setdefault(place, (entry, f"{related_pin} {timing_type} {table}"))
                 if not (math.isclose(entry.slew, first[0].slew, rel_tol=SAME_POINT)
                         and math.isclose(entry.load, loads[place][0].load, rel_tol=SAME_POINT)):
                     raise VerilogError(
-                        f"{cell}: {_library_name(library)} {related_pin} {timing_type} {table} has its entry at "
+                        f"{cell}: {liberty.library_name(library)} {related_pin} {timing_type} {table} has its entry at "
                         f"slew {entry.slew} and load {entry.load}, and {first[1]} {first[2]} at slew "
                         f"{first[0].slew}, with load {loads[place][0].load} in {loads[place][1]}")
             delays.append(Delay(related_pin, transition, timing_type, table, entries))
@@ -245,7 +194,7 @@ def write_models(libraries: dict[str, Path], cells: list[str], out_dir: Path = O
     parsed = []
     for name, path in places:
         library = read_library(path)
-        conditions = _text(library.get("default_operating_conditions"))
+        conditions = liberty.text(library.get("default_operating_conditions"))
         if conditions != name:
             raise VerilogError(f"{path} is given as corner {name}, and its operating conditions are {conditions}")
         parsed.append(library)
