@@ -156,8 +156,9 @@ def build_models(workers: int | None, use_cache: bool) -> int:
     hidden = {key: {"rising": (value.scalars["hidden_check_charge"], value.scalars["hidden_second_charge"]),
                     "falling": (value.scalars["hidden_check_charge"], value.scalars["hidden_second_charge"])}
               for key, value in tables.items()}
+    late = {key: value.scalars["hidden_check_late"] for key, value in tables.items()}
     write_atomic(reports.REPORTS / "charge_split.md",
-                 reports.charge_split_report(split.measured_splits(measured), hidden))
+                 reports.charge_split_report(split.measured_splits(measured), hidden, late))
     print(f"  wrote build/reports/charge_split.md; {time.monotonic() - start:.1f} s")
     return 0
 

@@ -151,7 +151,7 @@ def edges_report(measured: dict, corners) -> str:
     return "\n".join(lines) + "\n"
 
 
-def charge_split_report(splits, hidden) -> str:
+def charge_split_report(splits, hidden, late: dict | None = None) -> str:
     if not isinstance(hidden, dict):
         raise MeasureError(f"the charge split report needs the hidden charge of every driver and corner, "
                            f"not {hidden!r}")
@@ -255,4 +255,25 @@ def charge_split_report(splits, hidden) -> str:
                 short, long = charges[(cell, corner_name, kind)]
                 lines.append(f"| {corner_name} | {kind} | {significant(short)} | {significant(long)} | "
                              f"{significant(100 * (long - short) / abs(short))} |")
+
+    # add the last period of each burst, which is what toggling without end draws
+    if late is not None:
+        lines += [
+            "",
+            "## Last period of the burst",
+            "",
+            "The VDD charge of the last of the four periods of the burst at 1.25 ns, over its two edges. It is what "
+            "a pattern that toggles for long draws per period, and it still falls from one period to the next, "
+            "because the stack nodes settle slowly. It is also near the resolution of the runs, so it is reported "
+            "and not written.",
+            "",
+            "| driver | corner | last period (C) | burst per period (C) |",
+            "|---|---|---|---|",
+        ]
+        for cell, corner_name in keys:
+            if (cell, corner_name) not in late:
+                raise MeasureError(f"no last-period charge was given for {cell} at {corner_name}")
+            short, _ = charges[(cell, corner_name, "rising")]
+            lines.append(f"| {cell} | {corner_name} | {significant(late[(cell, corner_name)])} | "
+                         f"{significant(2 * short)} |")
     return "\n".join(lines) + "\n"

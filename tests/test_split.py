@@ -349,3 +349,18 @@ def test_open_load_rising_load_part_of_the_build():
     vdd = float(numpy.trapezoid(item.currents["vdd"][inside], item.time[inside]))
     print(f"  departure from the other three terminals: {100 * others / vdd:+.4f} %")
     assert abs(others / vdd - found.charge_departure) <= 1e-3 * abs(found.charge_departure) + 1e-9
+
+
+def test_report_with_the_last_period():
+    print("report: the last period of every burst is listed beside the burst, and a missing one fails")
+    keys = [("esso_driver_1v8", "tt_025C_1v80"), ("esso_driver_3v3", "tt_025C_3v30")]
+    splits = [split_edge(driven(kind, cell=cell, corner=corner), PULLUP, PULLDOWN)
+              for cell, corner in keys for kind in edge.EDGES]
+    late = {keys[0]: 6.5e-18, keys[1]: -7.5e-18}
+    text = reports.charge_split_report(splits, hidden_of(keys), late)
+    section = text.split("## Last period of the burst")[1]
+    print(section)
+    assert "| esso_driver_1v8 | tt_025C_1v80 | 6.500e-18 |" in section
+    assert "| esso_driver_3v3 | tt_025C_3v30 | -7.500e-18 |" in section
+    with pytest.raises(MeasureError, match="no last-period charge"):
+        reports.charge_split_report(splits, hidden_of(keys), {keys[0]: 6.5e-18})
