@@ -86,7 +86,7 @@ Every run is a transient of the fixture deck with the input driven by a straight
 
 Internal energy is the VDD energy of an edge less the part that VDD supplied to the load, less leakage over the window. The load's part is the charge that left PAD into the load on a rising edge, and C_comp_pulldown (rising) or C_comp_pullup (falling) times the swing. Over a rising and a falling edge the two internal energies add up to the cycle's supply energy less (C_load + C_PAD) Vcc^2, which OpenSTA books as switching power.
 
-Hidden energy is measured with EN low while A toggles eight times at the power check's interval of 1.25 ns (twice the ramp for ramps longer than 0.625 ns), starting from the settled state. The first period draws nearly all of it, because the stack nodes that sat at their DC levels are charged by the first edges. Later periods move about 1e-3 of the charge that each edge moves and returns, which is below the resolution of the runs. The written rise_power and fall_power are each the burst's VDD energy, less leakage, over the number of edges, because OpenSTA reads only their mean (design review DR14). The figure at a 5 ns interval is reported beside it. build/reports/charge_split.md also gives the charge of the burst's last period, which is what a pattern that toggles for long draws. It is tens of times smaller than the burst's mean and near the resolution of the runs, so the table overstates the hidden power of a long toggling pattern, at a level of tenths of a microwatt.
+Hidden energy is measured with EN low while A toggles eight times at the power check's interval of 1.25 ns (twice the ramp for ramps longer than 0.625 ns), starting from the settled state. The first period draws nearly all of it, because the stack nodes that sat at their DC levels are charged by the first edges. Later periods move about 1e-3 of the charge that each edge moves and returns, which is below the resolution of the runs. The written rise_power and fall_power are each the burst's VDD energy, less leakage, over the number of edges, because OpenSTA reads only their mean (design review DR14). The figure at a 5 ns interval is reported beside it. build/reports/charge_split.md also gives the charge of the burst's last period, which is what a pattern that toggles for long draws. It is tens of times smaller than the burst's mean and near the resolution of the runs, so the table overstates the hidden power of a long toggling pattern, at a level of 0.2 to 2 uW.
 
 Each Verilog model in build/verilog is cells/CELL.v with a specify block whose delays come from the written tables at input slew 0.122474 ns and the third load point. Each delay is min:typ:max from the ff, tt and ss libraries, so that `-Tmin` gives the shortest delays as SDF does. (EN => PAD) takes 0z and 1z from three_state_disable and the other four from three_state_enable.
 
