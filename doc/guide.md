@@ -100,7 +100,7 @@ Each Verilog model in build/verilog is cells/CELL.v with a specify block whose d
 
 ## Checks
 
-The checks read only the written .ibs file. `essotables bench ibis --cell CELL` prints them for the corner that signoff sets, and the [[spec]] rows of signoff/esso_io_1v8.toml and signoff/esso_io_3v3.toml hold them at every corner.
+The IBIS checks read only the written .ibs file, and the last four read the written Liberty. `essotables bench ibis --cell CELL`, `bench arcs` and `bench power` print them for the corner that signoff sets, and the [[spec]] rows of signoff/esso_io_1v8.toml and signoff/esso_io_3v3.toml hold them at every corner.
 
 | check | figure | bound | reason for the bound |
 |---|---|---|---|
@@ -114,6 +114,10 @@ The checks read only the written .ibs file. `essotables bench ibis --cell CELL` 
 | interpolation | I-V and ISSO tables against direct ngspice operating points at every midpoint between rows and a quarter into the last interval | 5 % | accuracy gate |
 | waveform | V-t table against a direct transient at the midpoint of every pair of rows, over the swing | 5 % | accuracy gate |
 | composite | I-t table against a direct transient at the midpoint of every pair of rows, over the peak | 5 % | accuracy gate |
+| arcs | delay and slew tables at unseen points against direct transients, 100 \|table - ngspice\| / max(ngspice, 40 ps) | 5 | accuracy gate, 5 % or 2 ps |
+| power | report_power with EN high against the ngspice supply power | 5 % | accuracy gate |
+| hidden_power | report_power with EN low and PAD's activity zeroed against ngspice, at 1.25 ns | 5 % | accuracy gate (DR4, DR14) |
+| hidden_power_5ns | the same at 5 ns | none | reported as the measured dependence on the interval (DR14) |
 
 The three accuracy gates run on signoff's own header and netlist, and a miss fails CI. The clamp pair is checked as a sum, where both tables hold the pad voltage. k(x) = Isso(x) / Isso(0) is computed by `essotables.measure.isso.scale_factor`.
 
