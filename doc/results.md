@@ -111,13 +111,13 @@ Each deck loads the model library once and runs its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone with an empty HOME, held to two cores (`taskset -c 0,1`).
+From `bash .ci/run` in a fresh clone of main at commit 72efe94 with an empty HOME, held to two cores (`taskset -c 0,1`). Both signoff runs ended in SIGNOFF OPEN with only 'tool:' rows open.
 
 | step | time (s) |
 |---|---|
-| install | 16 |
-| main job (-j 2) | 39 |
-| main job from cache | 1 |
-| tests (323 passed, 6 expected failures) | 118 |
-| signoff and pending list | 38 |
+| install | 30 |
+| main job (-j 2): IBIS, then Liberty (18 model-library loads, 1866 runs) | 353 |
+| main job from cache | 7 |
+| tests (643 passed, 6 expected failures) | 164 |
+| signoff and pending list | 118 |
 | work tree | 0 |
