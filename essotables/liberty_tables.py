@@ -83,7 +83,6 @@ def points(cells: list[str], corner: Corner, grid: Plan) -> dict[str, dict]:
     ramp = grid.ramp(POWER_SLEW)
     data["hidden.check"] = timing.HiddenRun(POWER_SLEW, ramp, INTERVAL).point(cells, corner)
     data["hidden.second"] = timing.HiddenRun(POWER_SLEW, ramp, SECOND_INTERVAL).point(cells, corner)
-    data["toggle.check"] = timing.ToggleRun(POWER_SLEW, POWER_LOAD, ramp, INTERVAL).point(cells, corner)
     for (a, en) in STATES:
         data[f"leakage.{a}{en}"] = timing.leakage_point(cells, corner, a, en)
     return {"data": data, "enable": enable, "disable": disable}
@@ -203,13 +202,7 @@ def reduce(cell: str, corner: Corner, grid: Plan, pad: Capacitance, found: dict)
         run = timing.Run.of(cell, corner, _run(found, f"hidden.{name}"))
         charge = timing.burst_charge(run, hidden)
         tables.scalars[f"hidden_{name}_charge"] = charge / len(hidden.edges)
-        tables.scalars[f"hidden_{name}_power"] = vdd * charge / (len(hidden.edges) * interval)
         tables.scalars[f"hidden_{name}_late"] = timing.period_charge(run, hidden.edges, interval)
-
-    # supply power of the enabled toggle
-    toggle = timing.ToggleRun(POWER_SLEW, POWER_LOAD, grid.ramp(POWER_SLEW), INTERVAL)
-    tables.scalars["toggle_power"] = timing.toggle_power(timing.Run.of(cell, corner, _run(found, "toggle.check")),
-                                                         toggle)
     return tables
 
 

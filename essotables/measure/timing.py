@@ -17,6 +17,9 @@ OPEN = 1e15
 PULL = 1e3
 DISABLE_SHARE = 0.1
 
+# PAD's own capacitance allowed for in the length of a disable run, at least that of any driver here
+PAD_ALLOWANCE = 0.35e-12
+
 # pull that holds PAD at the other rail before an enable, too weak to load the driver
 WEAK = 1e5
 
@@ -144,7 +147,7 @@ class DisableRun:
 
     @property
     def stop(self) -> float:
-        return self.edges[1] + self.ramp + SETTLE + 0.5 * PULL * (self.load + 0.3e-12)
+        return self.edges[1] + self.ramp + SETTLE + 0.5 * PULL * (self.load + PAD_ALLOWANCE)
 
     def point(self, cells: list[str], corner: Corner) -> Point:
         return _en_point(self, cells, corner, PULL)
