@@ -69,7 +69,7 @@ From tests/test_hand_checks.py, tests/test_driver.py and tests/test_c_comp.py, a
 
 ## Liberty
 
-From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` in the work tree at commit 46db124 (build/signoff/NAME/spec/values.csv), the worst of the three corners and the corner that gave it. Both runs ended in SIGNOFF OPEN, with lock, rebuilt, liberty (32 and 22 items) and spec passed, and logic and arcs open under 'tool:' rows only.
+From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` in the CI run below at commit bbcc76b (build/signoff/NAME/spec/values.csv; the same figures as in the work tree at 46db124), the worst of the three corners and the corner that gave it. Both runs ended in SIGNOFF OPEN, with lock, rebuilt, liberty (32 and 22 items) and spec passed, and logic and arcs open under 'tool:' rows only.
 
 | check | bound | esso_driver_1v8 | esso_driver_1v8_lvt | esso_driver_3v3 |
 |---|---|---|---|---|
@@ -111,13 +111,13 @@ Each deck loads the model library once and runs its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit 72efe94 with an empty HOME, held to two cores (`taskset -c 0,1`). Both signoff runs ended in SIGNOFF OPEN with only 'tool:' rows open.
+From `bash .ci/run` in a fresh clone of main at commit bbcc76b with an empty HOME, held to two cores (`taskset -c 0,1`). Both signoff runs ended in SIGNOFF OPEN with only 'tool:' rows open.
 
 | step | time (s) |
 |---|---|
-| install | 30 |
-| main job (-j 2): IBIS, then Liberty (18 model-library loads, 1866 runs) | 353 |
-| main job from cache | 7 |
-| tests (643 passed, 6 expected failures) | 164 |
-| signoff and pending list | 118 |
+| install | 25 |
+| main job (-j 2): IBIS, then Liberty (18 model-library loads, 1860 runs) | 360 |
+| main job from cache | 9 |
+| tests (643 passed, 6 expected failures) | 186 |
+| signoff and pending list | 122 |
 | work tree | 0 |
