@@ -174,7 +174,7 @@ Review of steps 2 to 4
        check's interval, and the hidden table holds the mean energy per edge
        of that burst. The [[spec]] rows hidden_power hold it to 5 % at
        1.25 ns, and the stretch rows hidden_power_5ns report the figure at
-       5 ns (4.5 to 10.4 % in the run of the closing note). The dependence is
+       5 ns (3.4 to 10.4 % in the CI run at bbcc76b that doc/results.md names). The dependence is
        weaker than the review found: the burst's charge per edge grows by
        about 6 % from 1.25 ns to 5 ns at tt (build/reports/charge_split.md).
    * - DR15
