@@ -10,10 +10,15 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-.PHONY: models test signoff clean
+.PHONY: models build playback test signoff clean
 
-models: $(VENV)/installed
+models: build playback
+
+build: $(VENV)/installed
 	$(VENV)/bin/essotables build $(if $(JOBS),-j $(JOBS))
+
+playback: build
+	$(VENV)/bin/essotables playback $(if $(JOBS),-j $(JOBS))
 
 test: $(VENV)/installed
 	$(VENV)/bin/pytest

@@ -34,11 +34,13 @@ stays open until its test exists.
      - high
      - The VSS edge current is written in a companion table, and an extended
        playback variant uses it.
-     - Covered for the table: build/ibis/esso_drivers.vss.csv holds the VSS
-       current of every edge on the time points of its [Composite Current],
-       written by `essotables build` and read back by
-       tests/test_companion.py. The extended playback variant that uses it is
-       open, pending row essotables:playback.
+     - Covered: build/ibis/esso_drivers.vss.csv holds the VSS current of
+       every edge on the time points of its [Composite Current], written by
+       `essotables build` and read back by tests/test_companion.py. The
+       extended playback variant takes VSS's extra current from it, and the
+       [[spec]] rows playback_extended_SETUP_edge hold its VSS peaks and
+       charges to 5 % in every setup, while the IBIS 5.0 variant's VSS
+       figures are reported in build/reports/playback.md.
    * - DR3
      - OpenSTA adds the PAD pin capacitance to set_load, so the power check
        was 25 % off at 0.05 pF.
@@ -91,7 +93,12 @@ stays open until its test exists.
      - high
      - Transistor runs have decks of their own, all four setups run in one
        transient, behavioural decks load no model library.
-     - Open: playback, pending row essotables:playback.
+     - Covered: essotables/playback/decks.py writes one transistor deck for
+       each driver and corner with no part of the IBIS file in it, and the
+       cache keys it on its own text, so a writer change re-runs only the
+       behavioural decks (tests/test_playback_units.py). The step comes from
+       the convergence run of `essotables playback`, and .ci/run prints the
+       playback step's time.
    * - DR8
      - Library loads took a quarter of CI (237 loads at 8 s).
      - medium
@@ -153,7 +160,11 @@ Review of steps 2 to 4
      - The extended variant carries a measured pre-driver start delay
        against VDD - VSS; the IBIS 5.0 variant is gated on crossings in the
        alone setup only.
-     - Open: playback, pending row essotables:playback.
+     - Covered: build/ibis/esso_drivers.predriver.csv (essotables/measure/
+       predriver.py, checked against an independent ngspice -b deck by
+       tests/test_predriver.py), the extended variant's second pass, and the
+       [[spec]] rows playback_ibis_alone_crossing and
+       playback_extended_SETUP_crossing.
    * - DR13
      - Kirchhoff closure over VDD, VSS and the fixture misses 1 %, and 1 %
        of Q_VDD cannot see a wrong internal charge.
@@ -303,3 +314,121 @@ Findings of the work on Liberty
      - low
      - Stop times are rounded up to 10 ps and pwl times to 0.1 ps.
      - tests/test_timing.py (the stop time of each run).
+   * - F11
+     - The playback's two-waveform model, with C_comp measured three-stated,
+       misses 5 % on the per-edge peak current of the slow-gate drivers in
+       the package setups (esso_driver_3v3 at tt 8.1 %, esso_driver_1v8_lvt
+       at tt 8.0 %) and of esso_driver_1v8 at ff even alone (6.5 %), in
+       build/reports/playback.md of the run that doc/results.md names. Two
+       probes outside the repository point at the cause. An ngspice AC run
+       at 100 MHz of the esso_driver_1v8 netlist at tt gave a PAD
+       capacitance of 212 fF at mid-swing and 400 fF at 1.5 V driving high,
+       272 to 337 fF driving low, and 154 to 175 fF three-stated. A
+       transient of esso_driver_3v3 at tt showed its pullup's gate taking
+       370 ps from 80 % to 20 % of the supply, so its current follows the
+       supply during the edge more than k at full gate drive says. Ku and Kd
+       are functions of time only.
+     - high
+     - Open. IBIS 5.0 has no keyword for a capacitance that follows the
+       driver's state. A trial of the extended variant with the measured
+       capacitance of each state, as a B source on ddt() beside the
+       C_comp capacitors, brought esso_driver_1v8 at ff from 6.5 % to 5.2 %
+       alone and from 8.9 % to 7.9 % with two patterns, and stopped on
+       "timestep too small" for esso_driver_1v8_lvt and esso_driver_3v3 in
+       the rpkg setup, so it was not kept. The misses grow with the die
+       supply's bounce: a probe with 100 pF of die decoupling in place of the
+       setups' 20 pF gave 3.0 % (IBIS 5.0) and 4.1 % (extended) at worst for
+       esso_driver_1v8_lvt at tt, and still 5.7 % to 5.9 % for
+       esso_driver_3v3 at tt. The setups were not changed. Later probes
+       at commit 6e0c441 found no single change that serves every driver.
+       With C_comp_pullup and C_comp_pulldown doubled in the IBIS 5.0
+       model, esso_driver_1v8 at ff came to 3.3 % alone and 6.2 % with two
+       patterns (tripled, 3.4 % and 4.7 %), while esso_driver_3v3 at ff
+       went from 7.1 % to 8.5 % tristated and from 8.2 % to 9.4 % with two
+       patterns. With the die rails that the transistor run gave the
+       tristated setup of esso_driver_3v3 at tt applied as ideal sources,
+       the model's worst VDD peak was 4.5 % low, against 2.7 % alone and
+       7.1 % in the setup itself, so about 2.6 points come from the
+       model's own currents on the package. Against ideal rails, the rails'
+       common-mode movement raised the rising edges' VDD peaks by 5.7 to
+       6.6 % in the netlist and by 5.5 to 6.3 % in the model. Their
+       differential movement, under 2 %, changed them by -2.3 to +0.3 % in
+       the netlist and by -3.9 to -0.9 % in the model. With the pre-driver
+       and the output stage on separate rails, the netlist's part came from
+       the output stage (0.2 % at most from the pre-driver). k is the
+       short-circuit current's ratio, as "BIRD98: Gate Modulation Effect
+       (table format)" defines it, which that document expects to be less
+       accurate out of saturation, and the pullup peaks with about 0.9 V
+       across it. Yet with k's sensitivity halved or left out,
+       esso_driver_3v3 still missed in the package setups (6.0 % to 6.9 %
+       without k), and so did esso_driver_1v8_lvt at tt with two patterns
+       (7.8 % to 8.4 %), so k accounts for only part of these misses.
+       Probes outside the repository, at commit 7894e0c, found where the
+       model's own part on the package comes from. Under the netlist of
+       esso_driver_3v3 at tt the die rails rang harder at the package's
+       common-mode resonance (a period near 200 ps): their common mode
+       moved 43 mV RMS against 37 mV under the IBIS 5.0 model, and at the
+       worst edge's VDD peak the die VDD stood 62 mV higher, with VDD - VSS
+       the same within 2 mV. The transistor's PAD current alone held 1.8
+       times the model's content between 3 and 5 GHz (2.0 at ss, 1.2 at
+       ff), against 1.05 for esso_driver_1v8 and 1.13 for
+       esso_driver_1v8_lvt at tt, so the model's edges excite that
+       resonance less. The three-stated second driver is not the cause: a
+       fit of its currents in the netlist's run gave 181 fF from PAD to VDD
+       and 84 fF to VSS (C_comp_pullup 198 fF, C_comp_pulldown 88 fF), and
+       140 fF between the rails, which no IBIS 5.0 keyword carries. The
+       output gates' own timing moves with the load, as their gate-drain
+       capacitance would make it, though the probe did not separate that
+       path. Their 50 % point differed between the two 50 ohm fixtures by
+       50 to 64 ps for esso_driver_3v3, 18 to 39 ps for esso_driver_1v8_lvt
+       and 1 to 3 ps for esso_driver_1v8, with the setups' load (50 ohm to
+       Vcc/2 and 2 pF) in between. Ku and Kd, being functions of time
+       alone, cannot follow that move. esso_driver_3v3 at ss has the same
+       move and passes, with its rails' common mode moving 26 mV RMS under
+       the netlist, against 43 mV at tt.
+       A further probe on the same build solved Ku, Kd and the composite
+       residual from fresh transistor runs at a 1 ps step into 50 ohm to
+       each rail with a C_fixture added, which IBIS 5.0 allows. Without
+       C_fixture it reproduced the written model of esso_driver_3v3 at tt
+       within 0.15 points (6.95 % tristated, 7.93 % with two patterns), but
+       gave 8.5 % alone for esso_driver_1v8 at ff, where the written model
+       gives 6.5 %. With 10 pF, every per-edge VDD figure of
+       esso_driver_3v3 came within 5 % at every corner and in every setup
+       (worst 4.9 %, ff with two patterns), and so did those of
+       esso_driver_1v8_lvt at ff. esso_driver_1v8 at tt, however, went from
+       1.9 % and 3.2 % to 9.1 % and 8.9 % in the package setups, and
+       esso_driver_1v8_lvt at tt still missed with two patterns (6.0 %, or
+       4.2 % with 5 pF). The fixture that serves the slow-gate drivers
+       fails the fast one, so no single choice of fixture serves all three,
+       and a choice for each driver made from these results would fit the
+       model to the setups.
+     - The failing [[spec]] rows playback_*_edge in both configurations,
+       which fail CI.
+   * - F12
+     - The first crossing of Vcc/2 moved by 112 ps when package ringing
+       touched the level once before the edge was through.
+     - medium
+     - The crossing is the first one after PAD was last on the old side by
+       more than 2 % of Vcc.
+     - tests/test_playback_units.py (the crossing tests).
+   * - F13
+     - An edge that truncated the one before at its own start made the
+       unfinished Kd of esso_driver_3v3 at ss jump, a 15 % VSS peak.
+     - medium
+     - A new edge truncates the previous one only when its own Ku or Kd
+       moves by 1 % from its first row.
+     - tests/test_playback_units.py (the staircase tests).
+   * - F14
+     - A charge window fixed to the input's crossing counted a 16 to 20 ps
+       crossing error again, as 5 to 7 % of the falling edges' VDD charge.
+     - medium
+     - The model's window is moved by its crossing error.
+     - tests/test_playback_units.py::test_model_figures_follow_the_crossing.
+   * - F15
+     - A 10 ps step moved the transistor netlist's per-edge peaks by
+       1.01 % against 5 ps, past the convergence run's 1 % limit.
+     - medium
+     - The playback runs at a 5 ps step; at 2.5 ps the figures move by
+       0.24 % at most.
+     - The convergence run of `essotables playback`, which fails the job
+       past its limits.

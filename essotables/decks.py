@@ -82,9 +82,11 @@ def expand_includes(text: str, depth: int = 0) -> str:
                     body = resolved.read_text()
                 except OSError as error:
                     raise DeckError(f"included file {path} cannot be read: {error}") from error
-                lines.append(f"* begin {path}")
+                # name the file by its place in the project, so that a key does not depend on the checkout
+                name = resolved.relative_to(ROOT)
+                lines.append(f"* begin {name}")
                 lines.append(expand_includes(body, depth + 1))
-                lines.append(f"* end {path}")
+                lines.append(f"* end {name}")
                 continue
         lines.append(line)
     return "\n".join(lines)

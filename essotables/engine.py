@@ -4,6 +4,7 @@ import multiprocessing
 import os
 import re
 import subprocess
+import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -61,6 +62,7 @@ class Stats:
     runs: int = 0
     hits: int = 0
     folders: set = field(default_factory=set)
+    seconds: dict = field(default_factory=dict)
 
     def __str__(self) -> str:
         return f"{self.loads} model-library loads, {self.runs} ngspice runs, {self.hits} cached results"
@@ -71,8 +73,12 @@ def ngspice_version() -> str:
 
 
 def run_jobs(jobs: list[Job], workers: int | None = None, cache: Cache | None = None,
-             kit_version: str = "", executor=None, progress=None) -> tuple[dict, Stats]:
-    """Vectors of every point of every job, by job and point name, from the cache or from ngspice"""
+             kit_version: str = "", executor=None, progress=None, failures: dict | None = None) -> tuple[dict, Stats]:
+    """Vectors of every point of every job, by job and point name, from the cache or from ngspice
+
+    A failed job raises, unless a failures dictionary is given: it then gets the job's error by name, the
+    job's points hold no vectors, and the other jobs go on.
+    """
     stats = Stats()
     version = ngspice_version()
     results: dict[str, dict] = {}
@@ -119,10 +125,15 @@ def run_jobs(jobs: list[Job], workers: int | None = None, cache: Cache | None = 
             outcome = future.result()
             if outcome["error"]:
                 message, deck_path, lines = outcome["error"]
-                raise SimulationError(message, deck_path, lines)
+                if failures is None:
+                    raise SimulationError(message, deck_path, lines)
+                failures[name] = SimulationError(message, deck_path, lines)
+                results[name] = {point_name: None for point_name in job.points}
+                continue
             stats.loads += 1
             stats.runs += len(missing)
             stats.folders.add(outcome["folder"])
+            stats.seconds[name] = outcome["seconds"]
             for point_name, vectors in zip(missing, outcome["vectors"]):
                 if cache:
                     cache.store(digests[point_name], vectors)
@@ -149,6 +160,7 @@ def simulate(name: str, deck: str, points: list[Point]) -> dict:
     folder = Path.cwd()
     deck_path = folder / f"{name}.spice"
     deck_path.write_text(deck)
+    start = time.monotonic()
     try:
         ngspice = instance()
         ngspice.command("set num_threads=1")
@@ -156,10 +168,10 @@ def simulate(name: str, deck: str, points: list[Point]) -> dict:
         vectors = []
         for point in points:
             vectors.append(run_point(ngspice, point, str(deck_path)))
-        return {"error": None, "vectors": vectors, "folder": str(folder)}
+        return {"error": None, "vectors": vectors, "folder": str(folder), "seconds": time.monotonic() - start}
     except SimulationError as error:
         return {"error": (error.message, error.deck_path or str(deck_path), list(error.lines)),
-                "vectors": [], "folder": str(folder)}
+                "vectors": [], "folder": str(folder), "seconds": time.monotonic() - start}
 
 
 def run_point(ngspice, point: Point, deck_path: str) -> dict:

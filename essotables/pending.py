@@ -13,7 +13,7 @@ PENDING = ROOT / "signoff" / "pending"
 # configurations and the signoff checks that judge accuracy
 CONFIGURATIONS = ("esso_io_1v8", "esso_io_3v3", "esso_hd_sample")
 ACCURACY_CHECKS = ("arcs", "reference")
-ACCURACY_SPEC_ROWS = ("interpolation", "waveform", "composite", "arcs", "power", "hidden_power")
+ACCURACY_SPEC_ROWS = ("interpolation", "waveform", "composite", "arcs", "power", "hidden_power", "playback")
 
 # A signoff check that is wrong for these drivers may stand as a 'tool:' row only when the reason names the
 # project's own spec row that stands in for it, and that row is in the configuration.

@@ -32,6 +32,15 @@ def test_changed_netlist_changes_the_key(tmp_path_factory):
     assert key(expand_includes(deck), {**POINT, "alters": [["vin", "1.1"]]}, "ngspice-45", "kit") != second
 
 
+def test_key_does_not_name_the_checkout():
+    # a copy of the project, as signoff makes for each planted fault, must find the same entries
+    deck = f"* checkout test\n.include {ROOT / 'cells' / 'esso_driver_1v8.spice'}\n.end\n"
+    expanded = expand_includes(deck)
+    print(expanded.splitlines()[1])
+    assert str(ROOT) not in expanded
+    assert "* begin cells/esso_driver_1v8.spice" in expanded
+
+
 def test_missing_project_include_fails():
     deck = f"* missing\n.include {ROOT / 'cells' / 'nokit_cell.spice'}\n.end\n"
     with pytest.raises(DeckError, match="cannot be read"):

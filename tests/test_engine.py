@@ -64,6 +64,19 @@ def test_deck_that_does_not_converge_fails(tmp_path):
     assert any("could not be simulated" in line or "aborted" in line for line in error.lines)
 
 
+def test_failed_job_is_collected_when_asked(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    good = Job("divider", (CASES / "divider.spice").read_text(), divider_points(1.0))
+    bad = Job("bad", (CASES / "no_convergence.spice").read_text(), divider_points(1.0))
+    failures = {}
+    found, stats = run_jobs([good, bad], workers=2, cache=cache, failures=failures)
+    print("collected:", {name: str(error).splitlines()[0] for name, error in failures.items()})
+    assert set(failures) == {"bad"} and isinstance(failures["bad"], SimulationError)
+    assert found["bad"] == {"vin=1.0": None}
+    assert float(found["divider"]["vin=1.0"]["v(out)"][0]) == pytest.approx(0.75)
+    assert len(list((tmp_path / "cache").rglob("*.npz"))) == 1
+
+
 def test_vector_that_is_not_finite_fails(tmp_path):
     points = {"huge": Point((("vin", 1e300),), "op", ("vin#branch",), 1)}
     _fails(tmp_path, (CASES / "infinite.spice").read_text(), points, "(?i)nan|inf|finite")

@@ -53,6 +53,8 @@ The three edges of a driver and load (typ, min and max) share one time column, w
 
 build/ibis/esso_drivers.vss.csv holds, for every driver, corner, load and edge, the PAD voltage and the VDD and VSS currents on the time points of its [Composite Current]. The open load, which has no IBIS keyword, is written there on rows chosen the same way. Each row names the driver, corner, column, fixture, R_fixture, V_fixture and edge. `essotables.companion.read_csv` reads it back and refuses a garbled row with its line number.
 
+build/ibis/esso_drivers.predriver.csv holds the pre-driver's start delay against its own supply, which the k(V) of [ISSO PU] and [ISSO PD] cannot carry because it scales only the output stage (design review DR12). The start delay is the time from the 50 % crossing of A to the crossing of the middle of the rails by the output gate that turns on, pug falling on a rising edge into 50 ohm to VSS and pdg rising on a falling edge into 50 ohm to VDD. VSS is held at 0 V and VDD is set to the supply, from 0.70 to 1.15 times the corner's Vcc in steps of 0.05. Each row gives the driver, corner, column, edge, Vcc, supply, delay and shift, where the shift is the delay less the delay at Vcc. `essotables.companion.read_start_delays` reads the file back and refuses it unless every table has at least 2 rows, rising supplies and a row at Vcc with shift 0. `essotables.companion.shift_at` interpolates the shift linearly and holds the end value outside the table.
+
 ## Three-state capacitance
 
 With EN low, PAD is tied to a reference that ramps from 0 to Vcc in 1 ns, holds for 2 ns, and ramps back. C_comp is the charge into PAD over the swing, averaged over both ramps. C_comp_pullup and C_comp_pulldown are the charges that return through VDD and through VSS. In the typ column each holds the tt value. The min and max columns hold the smallest and largest of the three corners, as IBIS reads them for C_comp, so they need not come from the ss and ff corners. tests/test_c_comp.py compares C_comp at tt with the imaginary part of the PAD admittance from ngspice AC runs at 100 MHz, averaged over 13 biases from 0 to Vcc.
@@ -98,6 +100,49 @@ Each Verilog model in build/verilog is cells/CELL.v with a specify block whose d
 
 `essotables bench power --cell CELL` runs one instance in OpenSTA (sta/power.tcl) and in ngspice at the same load (0.5 pF on PAD), input slew (0.1 ns) and activity (one transition of A every 1.25 ns), both off the table grid. With no clock, OpenSTA refuses `-activity`, so A is given `-density` in transitions per ns. EN is held by `set_power_activity -density 0` with duty 1 or 0, because OpenSTA ignores case analysis in power. The EN-low run also sets PAD's activity to zero, because OpenSTA ignores three_state when it propagates activity (DR4). The ngspice side runs the same toggles on signoff's own header and netlist and takes the mean VDD power of the last period (EN high) or of the whole burst (EN low). The figure is |P_sta - P_ngspice| / P_ngspice, with a bound of 5 %.
 
+## Playback
+
+`essotables playback` (the second half of `make models`) proves the written IBIS model the way a signal-integrity engineer would use it. A behavioural driver is built for every driver and corner from build/ibis/esso_drivers.ibs alone, and the extended one also from esso_drivers.vss.csv and esso_drivers.predriver.csv. It is an ngspice subcircuit with no kit device (essotables/playback/decks.py, decks/playback.spice):
+
+- [Pullup] and [Pulldown] in B sources, scaled by k = Isso(x) / Isso(0) of the instantaneous supply offset x = Vcc - (VDD - VSS) and weighted by Ku(t) and Kd(t);
+- [GND Clamp], [POWER Clamp], and C_comp_pullup and C_comp_pulldown as capacitors to VDD and VSS (the min column of I-V goes with the max column of C_comp and the reverse, because those columns hold the smallest and largest values, not the slow and fast corners);
+- in the IBIS 5.0 and extended variants, the extra VDD current: [Composite Current] less the model's own VDD current in that fixture.
+
+Ku and Kd are solved at every time point from the two 50 ohm waveforms of the edge, with the clamps and C_comp taken off the fixture current. The extra current of the two fixtures is weighted by where PAD lies between their two waveforms, within 0 to 1. The IBIS 5.0 variant returns the extra current through VSS, as IBIS 5.0 assumes. The extended variant takes VSS's own extra current from the companion table, and moves each edge by the change of the pre-driver's start delay at the supply that a first pass of the same model gives, integrating 1 / d(S(t)) from the input's crossing until it reaches one.
+
+The tables run on the time since the latest rising or falling edge, which pwl sources carry, so only the edges themselves are breakpoints. An edge that starts before the previous one has finished truncates it, but only once its own Ku or Kd has moved by 1 % from its first row, so that the previous edge's tail goes on during the new edge's dead time.
+
+| setup | circuit |
+|---|---|
+| alone | one driver, ideal supplies, 50 ohm to Vcc/2 in parallel with 2 pF |
+| rpkg | as alone, with 5 ohm in series with VDD and with VSS |
+| tristated | two drivers on one package supply, the second three-stated with A low: the VDD and VSS pins each have 0.2 ohm and 1 nH in series and 0.5 pF at the die, the two inductances are coupled with k = 0.3, and 20 pF with 1 ohm in series decouple the die supply; each PAD has the alone load |
+| two_patterns | as tristated, with both drivers switching on their own patterns |
+
+The input A is a PRBS7 (seed 0x7f, and 0x35 for the second driver) with 1.25 ns bits and 100 ps edges between the die rails. All four setups of one driver and corner run in one transient, in a transistor deck that holds no part of the IBIS file (DR7), so a writer change re-runs only the behavioural decks. Each behavioural deck holds one setup, so that a model which cannot run in one setup (a supply that collapses under it, say) leaves the other setups measured. Such a setup's figures are reported as not measured and its rows fail as unread. The largest step is 5 ps: the convergence run repeats the transistor and IBIS 5.0 runs of esso_driver_1v8 at tt at 2.5 ps and fails the job when a crossing moves by more than 1 ps, a peak by more than 1 % or a charge by more than 0.5 %.
+
+| figure | definition | bound |
+|---|---|---|
+| peak | largest current over one bit, the sample refined by a parabola through its neighbours | 5 % |
+| charge | charge over one bit | 5 % |
+| crossing | crossing of Vcc/2 at PAD in the edge's sense within one bit, ignoring ringing that comes back by less than 2 % of Vcc, less the transistor's, over max(delay, 40 ps) | 5 (5 % or 2 ps) |
+| pattern | total charge, and the RMS of the current difference over the RMS of the transistor current | 10 % |
+
+VDD's peak and charge are the current it delivers, VSS's the current it takes back. The transistor's bit starts at the input's 50 % crossing, and the model's is moved by the model's crossing error, so that a crossing error is judged once, by the crossing figure. The table-only and with-ISSO variants are reported, not gated. The IBIS 5.0 variant is gated on VDD's figures in every setup and on crossings in the alone setup, and its VSS figures and package-setup crossings are reported (DR2, DR12). The extended variant is gated on every figure. build/reports/playback.md holds the worst values of every variant, setup and driver, build/reports/playback_edges.csv every per-edge error, and build/reports/playback_*.png their histograms.
+
+`essotables bench playback --cell CELL` runs the transistor deck on signoff's header and netlist and the IBIS 5.0 and extended variants at the corner that signoff sets, and prints the worst figure of each setup. A setup whose figures cannot be read prints none, so that its rows fail as unread.
+
+## Planted faults
+
+tests/faults holds four deliberate test bugs as patches. The [[fault]] entries of signoff/esso_io_1v8.toml apply each to a copy of the project, rebuild the models where the patch touches the writer, and require the named check or row to go from pass to fail on a value outside its bound. A writer fault changes only the IBIS file, so the copy finds every transistor run in build/cache and re-runs only the behavioural decks.
+
+| fault | patch | where | fails |
+|---|---|---|---|
+| composite_swap | rising and falling [Composite Current] exchanged | IBIS writer | spec row playback_ibis_rpkg_edge |
+| k_inverted | the offset axis of [ISSO PD] and [ISSO PU] reversed, so k grows as the supply drops | IBIS writer | spec row playback_ibis_rpkg_edge |
+| milliamperes | [Composite Current], [ISSO PD] and [ISSO PU] written in mA | IBIS writer | spec rows playback_ibis_alone_pattern and isso_pd_match |
+| pullup_length | the output pullup of esso_driver_1v8 drawn at twice its length, the models left as built | driver netlist | signoff's arcs check, and spec row playback_ibis_alone_crossing |
+
 ## Checks
 
 The IBIS checks read only the written .ibs file, and the last four read the written Liberty. `essotables bench ibis --cell CELL`, `bench arcs` and `bench power` print them for the corner that signoff sets, and the [[spec]] rows of signoff/esso_io_1v8.toml and signoff/esso_io_3v3.toml hold them at every corner.
@@ -118,12 +163,14 @@ The IBIS checks read only the written .ibs file, and the last four read the writ
 | power | report_power with EN high against the ngspice supply power | 5 % | accuracy gate |
 | hidden_power | report_power with EN low and PAD's activity zeroed against ngspice, at 1.25 ns | 5 % | accuracy gate (DR4, DR14) |
 | hidden_power_5ns | the same at 5 ns | none | reported as the measured dependence on the interval (DR14) |
+| playback_ibis_SETUP_edge, _pattern, playback_ibis_alone_crossing | worst VDD per-edge peak and charge, whole-pattern figure and alone crossing of the IBIS 5.0 variant | 5 %, 10 %, 5 | accuracy gate |
+| playback_extended_SETUP_edge, _crossing, _pattern | worst VDD and VSS figures of the extended variant | 5 %, 5, 10 % | accuracy gate |
 
-The three accuracy gates run on signoff's own header and netlist, and a miss fails CI. The clamp pair is checked as a sum, where both tables hold the pad voltage. k(x) = Isso(x) / Isso(0) is computed by `essotables.measure.isso.scale_factor`.
+The accuracy gates run on signoff's own header and netlist, and a miss fails CI. The clamp pair is checked as a sum, where both tables hold the pad voltage. k(x) = Isso(x) / Isso(0) is computed by `essotables.measure.isso.scale_factor`.
 
 ## Cache
 
-Results are cached in build/cache under the SHA-256 of the deck text with every project file it includes written in place, the point's alters and analysis, the ngspice version and the kit's sky130_fd_pr version. A failed run is never cached. Delete build/cache, or pass `--no-cache`, to simulate everything again.
+Results are cached in build/cache under the SHA-256 of the deck text with every project file it includes written in place, the point's alters and analysis, the ngspice version and the kit's sky130_fd_pr version. An included file is named by its path in the project, so that a copy of the project (as signoff makes for each planted fault) finds the same entries. A failed run is never cached. Delete build/cache, or pass `--no-cache`, to simulate everything again.
 
 ## Running a measurement by hand
 

@@ -98,6 +98,55 @@ The hidden charge per input edge, the mean of a burst of eight edges with EN low
 
 From tests/test_hand_checks.py at tt, for esso_driver_1v8 at the grid point of 0.0531 ns and 0.1 pF: the internal energy of a rising plus a falling edge is 3.205172 pJ by hand from the VDD charge (0.86996 pC and 1.38390 pC), the index of 0.262898 pF and Vcc, and 3.205172 pJ in the tables. The leakage with A and EN high is 0.203207 nW from a fresh operating point and in the table.
 
+## Playback
+
+From `essotables playback -j 6` at commit d32dbb8, on cores 2 to 7 of the 8-core machine: 9 transistor decks (four setups in one transient each) and 180 behavioural decks (one setup each), and the convergence run's five decks at 2.5 ps. Each entry is the signed worst error over every edge, driver and corner of that variant and setup, with the driver and corner where it was found, in percent; crossings in percent of the transistor delay with a 40 ps floor. The whole-pattern columns give the worst of the drivers and corners. build/reports/playback.md holds each driver and corner.
+
+| variant | setup | VDD peak | VSS peak | VDD charge | VSS charge | crossing | VDD total | VSS total | VDD RMS | VSS RMS |
+|---|---|---|---|---|---|---|---|---|---|---|
+| table | alone | -20.22 (1v8 ff) | -9.30 (3v3 ff) | -17.53 (3v3 ff) | -17.45 (3v3 ff) | +3.05 (1v8 ff) | -7.23 | -6.27 | 9.68 | 9.02 |
+| table | rpkg | +15.01 (1v8 ff) | +10.87 (1v8 tt) | -14.94 (3v3 ss) | -14.54 (3v3 ff) | -5.80 (1v8 ff) | -5.28 | -4.49 | 10.34 | 9.39 |
+| table | tristated | -18.46 (1v8 tt) | -9.66 (1v8 ff) | -17.39 (3v3 ss) | -16.74 (3v3 ff) | +2.80 (lvt ss) | -7.18 | -6.26 | 9.74 | 8.54 |
+| table | two_patterns | -23.10 (1v8 tt) | -10.04 (1v8 ff) | -18.05 (3v3 ss) | -17.45 (lvt ss) | +7.46 (lvt ss) | -7.31 | -6.41 | 9.87 | 8.68 |
+| isso | alone | -20.22 (1v8 ff) | -9.30 (3v3 ff) | -17.53 (3v3 ff) | -17.45 (3v3 ff) | +3.05 (1v8 ff) | -7.23 | -6.27 | 9.68 | 9.02 |
+| isso | rpkg | -13.17 (1v8 ff) | -8.99 (3v3 ff) | -17.64 (3v3 ss) | -15.97 (3v3 ff) | -5.31 (lvt ss) | -7.77 | -6.50 | 10.29 | 9.42 |
+| isso | tristated | -19.51 (1v8 ff) | -9.73 (1v8 ff) | -18.80 (3v3 ss) | -17.28 (3v3 ss) | +2.85 (lvt ss) | -7.37 | -6.50 | 9.76 | 8.62 |
+| isso | two_patterns | -23.36 (1v8 tt) | -10.26 (1v8 ff) | -21.21 (3v3 ss) | -19.36 (3v3 ss) | +7.43 (lvt ss) | -7.68 | -6.84 | 9.95 | 8.80 |
+| ibis | alone | +6.47 (1v8 ff) | +3.09 (3v3 ss) | +3.00 (1v8 ff) | +3.11 (lvt ff) | +3.05 (1v8 ff) | +0.57 | +0.62 | 3.31 | 3.08 |
+| ibis | rpkg | -4.47 (3v3 ff) | -2.72 (3v3 ss) | +3.87 (lvt ss) | +5.06 (lvt ff) | -5.35 (lvt ss) | -0.99 | +0.64 | 7.10 | 5.95 |
+| ibis | tristated | -7.08 (3v3 tt) | -5.93 (lvt ff) | +2.18 (lvt ss) | +3.23 (lvt tt) | +2.78 (lvt ss) | -0.53 | +0.16 | 3.47 | 3.24 |
+| ibis | two_patterns | +8.72 (1v8 ff) | -6.18 (3v3 tt) | -4.59 (lvt ss) | +3.47 (lvt ff) | +7.35 (lvt ss) | -0.76 | -0.47 | 4.19 | 3.44 |
+| extended | alone | +6.47 (1v8 ff) | +3.36 (3v3 ss) | +3.00 (1v8 ff) | +3.37 (lvt ff) | +3.05 (1v8 ff) | +0.57 | +0.62 | 3.31 | 3.08 |
+| extended | rpkg | -4.47 (3v3 ff) | -2.70 (3v3 ss) | +3.88 (lvt ss) | +5.31 (lvt ff) | -1.65 (lvt ss) | -0.70 | -0.46 | 3.45 | 2.94 |
+| extended | tristated | -7.07 (3v3 tt) | -6.01 (lvt ff) | +2.17 (lvt ss) | +3.49 (lvt tt) | -2.84 (lvt ss) | -0.61 | +0.17 | 3.53 | 3.13 |
+| extended | two_patterns | +8.80 (1v8 ff) | -6.17 (3v3 tt) | -4.67 (lvt ss) | +3.71 (lvt ff) | -2.81 (lvt ss) | -0.98 | -0.26 | 3.97 | 3.09 |
+
+The IBIS 5.0 and extended variants miss the 5 % per-edge bound in 17 gated figures, all on a peak current but one charge: esso_driver_1v8 at ff alone (6.5 %) and with two patterns (8.7 %), esso_driver_1v8_lvt at tt with two patterns (8.0 %) and at ff in the extended variant's rpkg VSS charge (5.3 %) and package setups (6.0 %), and esso_driver_3v3 at tt and ff in both package setups (7.1 % and 8.2 %). Every crossing of the extended variant is within 3.1 % of the delay, and every whole-pattern figure of both gated variants within 7.1 %. The composite current brings the worst VDD peak in the package setups from 23 % (table-only) to 8.7 %. Design review finding F11 gives what is known of the cause. A cold `make models JOBS=6` at commit 6e0c441, and another at 7894e0c, each on cores 2 to 7, printed the same 17 misses to the last digit.
+
+In the cold playback step of the CI run at commit 1fb4dbf (two cores), each deck timed from its load to the end of its run:
+
+| decks | count | load and run, all (s) | each (s) |
+|---|---|---|---|
+| transistor, all four setups in one transient, 5 ps step | 9 | 411.3 | 45.7 |
+| behavioural, one setup, no model library | 171 | 616.6 | 3.6 |
+
+Nine further behavioural decks came from the cache: on the alone setup's ideal rails the extended variant's second pass moves no edge, so it is the same deck as its first pass.
+
+The convergence run moved the per-edge figures of esso_driver_1v8 at tt, from a 5 ps step to 2.5 ps, by at most 0.17 ps (crossing), 0.24 % (peak) and 0.04 % (charge) in the transistor run, and by 0.08 ps, 0.22 % and 0.02 % in the IBIS 5.0 runs. At 10 ps the transistor's peaks had moved by 1.01 % against 5 ps (F15).
+
+## Planted faults
+
+From `signoff run signoff/esso_io_1v8.toml --only faults` at commit 12f2194, on cores 2 to 7 (610 s). Every entry turned a passing item into a failing one at every corner.
+
+| entry | failed item | value (bound) |
+|---|---|---|
+| composite_swap | spec row playback_ibis_rpkg_edge | 147.6 to 299.3 % (5 %) |
+| k_inverted | spec row playback_ibis_rpkg_edge | 27.5 to 37.3 % (5 %) |
+| milliamperes | spec row playback_ibis_alone_pattern | 67 700 to 78 640 % (10 %) |
+| milliamperes_isso | spec row isso_pd_match | 99 900 % (0.1 %) |
+| pullup_length | arcs item esso_driver_1v8/tt_025C_1v80/delay/A-PAD/rise | 430.9 ps written, 487.7 ps in ngspice (-11.6 %) |
+| pullup_length_playback | spec row playback_ibis_alone_crossing | 14.4 to 15.9 (5) |
+
 ## Benchmark
 
 From `.venv/bin/python scripts/benchmark.py`, characterising the three drivers at their six corners from an empty cache, with the process held to two cores of the 8-core machine (`taskset -c 4,5`).
@@ -107,17 +156,21 @@ From `.venv/bin/python scripts/benchmark.py`, characterising the three drivers a
 | 1 | 6 | 84 | 78.2 | 8.3 |
 | 2 | 6 | 84 | 41.3 | 8.3 |
 
-Each deck loads the model library once and runs its 14 points: three I-V sweeps, four ISSO sweeps, six edges and the three-state ramp. A second `make models` loads nothing and simulates nothing.
+Each deck loaded the model library once and ran its 14 points: three I-V sweeps, four ISSO sweeps, six edges and the three-state ramp. Since the pre-driver's start delay was added, each deck also runs 20 short edges, two at each of ten supplies. A second `make models` loads nothing and simulates nothing.
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit bbcc76b with an empty HOME, held to two cores (`taskset -c 0,1`). Both signoff runs ended in SIGNOFF OPEN with only 'tool:' rows open.
+From `bash .ci/run` in a fresh clone of main at commit 1fb4dbf with an empty HOME, held to two cores (`taskset -c 0,1`). The run took 39 minutes and failed in the signoff step. In both configurations signoff ends in SIGNOFF FAIL on the playback rows listed under Playback (8 rows of esso_io_1v8, 4 of esso_io_3v3), with every planted fault caught (6 of 6) and only 'tool:' rows open otherwise. That step's time is not printed, because .ci/run printed only the steps that passed (it prints a failed step's time since). The run's 39 minutes less the other steps leave about 15 minutes for it.
 
-| step | time (s) |
-|---|---|
-| install | 25 |
-| main job (-j 2): IBIS, then Liberty (18 model-library loads, 1860 runs) | 360 |
-| main job from cache | 9 |
-| tests (643 passed, 6 expected failures) | 186 |
-| signoff and pending list | 122 |
-| work tree | 0 |
+A second run in the same way at commit db7fd2d ended with the same verdicts and the same failing rows, and 6 of 6 faults caught. It took 60.1 minutes, past the 60-minute budget. Every step took 1.4 to 2.0 times as long as at 1fb4dbf on the same two cores, the steps that simulate nothing among them, so the host was slower during that run. The budget is held only with no margin for such a host.
+
+The project's CI ran commit 7894e0c in 2356 s. A third run in the same way as the first, at commit 61cfdd9, took 3180 s (53 minutes). Both ended in SIGNOFF FAIL on the same playback rows, with 6 of 6 faults caught. The part of the project CI's output that can be read holds the esso_io_1v8 verdict and the step times. The clone in /tmp has no ../shared/lock, so signoff's lock check was not applicable there. `signoff lock` in the working copy passed. The playback step outgrows its 5-minute line in the architecture's budget in every run, and stands in signoff/pending. The tests step met its 5-minute line in the CI run of 7894e0c and missed it in the runs at db7fd2d and 61cfdd9 on this machine, so it stands in signoff/pending as well.
+
+| step | 1fb4dbf (s) | db7fd2d (s) | 7894e0c, project CI (s) | 61cfdd9 (s) | budget line (s) |
+|---|---|---|---|---|---|
+| install | 31 | 55 | 53 | 44 | 180 |
+| main job (-j 2): IBIS, then Liberty (18 model-library loads, 1860 runs) | 398 | 651 | 612 | 486 | 900 |
+| playback (-j 2): 9 transistor and 171 behavioural decks, and the convergence run | 687 | 1134 | 956 | 776 | 300 |
+| main job and playback from cache | 41 | 80 | 54 | 62 | |
+| tests (762, then 763 passed, 6 expected failures) | 267 | 364 | 272 | 415 | 300 |
+| signoff and pending list | about 900, failed | 1320, failed | 405, failed | 1397, failed | 1500 |
