@@ -22,7 +22,7 @@ stays open until its test exists.
      - high
      - No static subtraction; VDD, VSS and the fixture each have their own
        source, and Kirchhoff's law must close over the integrated charges.
-     - Covered: essotables/split.py splits every edge into load and
+     - Covered: essotables/measure/split.py splits every edge into load and
        internal parts from the five metered charges with no static term,
        and `essotables build` writes build/reports/charge_split.md.
        tests/test_split.py works the split of constant currents by hand and
@@ -270,7 +270,7 @@ Findings of the work on Liberty
      - The index stays the total net capacitance (DR3). Each missed item
        stands as a 'tool:' row with that figure, and the project's own
        check of unseen points stands in.
-     - The [[spec]] rows arcs and arcs_lvt (essotables/arcs.py,
+     - The [[spec]] rows arcs and arcs_lvt (essotables/proof/arcs.py,
        tests/test_arcs.py), and tests/test_pending.py, which refuses a tool
        row on an accuracy check that names no stand-in row.
    * - F6

@@ -4,17 +4,16 @@ from dataclasses import dataclass
 
 import numpy
 
-from essotables import ibis
-from essotables.ibis import COLUMNS
-from essotables.cache import Cache
-from essotables.decks import group_deck, project_header, project_netlist
-from essotables.engine import Job, Stats, run_jobs
-from essotables.kit import Corner, Kit, find_kit, read_corners
+from essotables.engine.cache import Cache
+from essotables.engine.decks import group_deck, project_header, project_netlist
+from essotables.engine.kit import Corner, Kit, find_kit, read_corners
+from essotables.engine.pool import Job, Stats, run_jobs
+from essotables.ibis.companion import StartDelay
+from essotables.ibis.model import COLUMNS, IVTable, Model, Ramp, Waveform, WaveTable, format_number
 from essotables.measure import edge, iv, isso, offcap, predriver
 from essotables.measure.dc import MeasureError
 from essotables.measure.edge import Shape
 from essotables.measure.rows import choose_rows, choose_times
-from essotables.companion import StartDelay
 
 # driver libraries, their cells and their supply bus labels
 LIBRARIES = {
@@ -49,7 +48,7 @@ class Measured:
 class Result:
     library: str
     corners: list[Corner]
-    models: list[ibis.Model]
+    models: list[Model]
     measured: dict[tuple[str, str], Measured]
     companion: dict[tuple[str, str, str], "Companion"]
     start_delays: dict[tuple[str, str, str], StartDelay]
@@ -143,8 +142,8 @@ def waveform_rows(cell: str, load: str, kind: str, per_column: dict[str, Measure
             raise MeasureError(f"{cell} {load} {kind}: the {column} run ends before the longest window")
     # take the time points as the file prints them, so that no two rows print the same time
     time = numpy.concatenate([item.time[item.time <= end] for item in edges.values()] + [[end]])
-    time = numpy.unique([float(ibis.format_number(value)) for value in time])
-    time = time[time <= float(ibis.format_number(end))]
+    time = numpy.unique([float(format_number(value)) for value in time])
+    time = time[time <= float(format_number(end))]
 
     # resample every column on the shared axis and scale it by its swing or peak
     columns, scales = [], []
@@ -175,7 +174,7 @@ def _spread(values: dict[str, float]) -> tuple[float, float, float]:
 
 
 def _model(cell: str, corners: list[Corner], span: float, per_column: dict[str, Measured],
-           waveforms: dict[tuple[str, str], Companion]) -> ibis.Model:
+           waveforms: dict[tuple[str, str], Companion]) -> Model:
     by_column = {corner.column: corner for corner in corners}
     missing = [column for column in COLUMNS if column not in by_column]
     if missing:
@@ -198,7 +197,7 @@ def _model(cell: str, corners: list[Corner], span: float, per_column: dict[str, 
     for name, (voltage, required) in axes.items():
         values = [per_column[column].columns[name] for column in COLUMNS]
         rows = choose_rows(voltage, values, sorted(set(required)))
-        tables[name] = ibis.IVTable(voltage[rows], *(numpy.asarray(value)[rows] for value in values))
+        tables[name] = IVTable(voltage[rows], *(numpy.asarray(value)[rows] for value in values))
 
     # waveforms into the two 50 ohm fixtures, each with its composite current
     waves = {"rising": [], "falling": []}
@@ -207,11 +206,11 @@ def _model(cell: str, corners: list[Corner], span: float, per_column: dict[str, 
         reference = _triple({column: edge.reference(by_column[column].vdd, load) for column in COLUMNS})
         for kind in edge.EDGES:
             rows = waveforms[(load, kind)]
-            waves[kind].append(ibis.Waveform(
+            waves[kind].append(Waveform(
                 r_fixture=resistance,
                 v_fixture=reference,
-                table=ibis.WaveTable(rows.time, *(rows.pad[column] for column in COLUMNS)),
-                composite=ibis.WaveTable(rows.time, *(rows.vdd[column] for column in COLUMNS)),
+                table=WaveTable(rows.time, *(rows.pad[column] for column in COLUMNS)),
+                composite=WaveTable(rows.time, *(rows.vdd[column] for column in COLUMNS)),
             ))
 
     # ramp, 20 % to 80 % of the swing into R_load
@@ -226,7 +225,7 @@ def _model(cell: str, corners: list[Corner], span: float, per_column: dict[str, 
         ramp[kind] = (_triple(swings), _triple(times))
 
     capacitance = {column: per_column[column].capacitance for column in COLUMNS}
-    return ibis.Model(
+    return Model(
         name=cell,
         model_type="3-state",
         voltage_range=tuple(by_column[column].vdd for column in COLUMNS),
@@ -241,7 +240,7 @@ def _model(cell: str, corners: list[Corner], span: float, per_column: dict[str, 
         c_comp=_spread({column: value.total for column, value in capacitance.items()}),
         c_comp_pullup=_spread({column: value.pullup for column, value in capacitance.items()}),
         c_comp_pulldown=_spread({column: value.pulldown for column, value in capacitance.items()}),
-        ramp=ibis.Ramp(rising=ramp["rising"], falling=ramp["falling"], r_load=edge.LOADS["pulldown_ref"][0]),
+        ramp=Ramp(rising=ramp["rising"], falling=ramp["falling"], r_load=edge.LOADS["pulldown_ref"][0]),
         rising=waves["rising"],
         falling=waves["falling"],
     )

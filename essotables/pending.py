@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from essotables.kit import ROOT
+from essotables.engine.kit import ROOT
 
 PENDING = ROOT / "signoff" / "pending"
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from essotables.kit import ROOT
+from essotables.engine.kit import ROOT
 from essotables.measure import edge
 from essotables.measure.dc import MeasureError
 

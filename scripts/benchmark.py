@@ -5,9 +5,9 @@ import shutil
 import sys
 import time
 
-from essotables.cache import Cache
 from essotables.characterise import LIBRARIES, characterise
-from essotables.kit import ROOT
+from essotables.engine.cache import Cache
+from essotables.engine.kit import ROOT
 
 FOLDER = ROOT / "build" / "benchmark"
 

@@ -5,9 +5,9 @@ import sys
 import time
 
 from essotables.characterise import corner_jobs
-from essotables.engine import run_point
-from essotables.kit import find_kit, read_corners
-from essotables.ngspice import instance
+from essotables.engine.kit import find_kit, read_corners
+from essotables.engine.ngspice import instance
+from essotables.engine.pool import run_point
 
 
 def main() -> int:

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from essotables.kit import ROOT
+from essotables.engine.kit import ROOT
 
 
 @pytest.fixture(scope="session", autouse=True)

@@ -6,11 +6,13 @@ from pathlib import Path
 import numpy
 import pytest
 
-from essotables import arcs, liberty, liberty_tables
-from essotables.arcs import ArcError, DelayTable, Record
 from essotables.characterise import SHAPES
-from essotables.decks import project_header, project_netlist
-from essotables.kit import ROOT, corner_by_name, find_kit
+from essotables.engine.decks import project_header, project_netlist
+from essotables.engine.kit import ROOT, corner_by_name, find_kit
+from essotables.liberty import tables as liberty_tables
+from essotables.liberty import writer as liberty_writer
+from essotables.proof import arcs
+from essotables.proof.arcs import ArcError, DelayTable, Record
 
 CASES = Path(__file__).parent / "cases" / "arcs"
 BUILT = ROOT / "build" / "lib"
@@ -32,7 +34,7 @@ CASE_PAD = 0.1e-12
 
 @pytest.fixture(scope="module")
 def header():
-    return liberty.kit_header()
+    return liberty_writer.kit_header()
 
 
 @pytest.fixture(scope="module")

@@ -4,9 +4,9 @@ import numpy
 import pytest
 
 from essotables.characterise import SHAPE
-from essotables.decks import group_deck, project_header, project_netlist
-from essotables.engine import Job, Point, run_jobs
-from essotables.kit import find_kit, read_corners
+from essotables.engine.decks import group_deck, project_header, project_netlist
+from essotables.engine.kit import find_kit, read_corners
+from essotables.engine.pool import Job, Point, run_jobs
 from essotables.measure import offcap
 from essotables.measure.dc import State, pad_current
 

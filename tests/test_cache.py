@@ -5,9 +5,9 @@ import multiprocessing
 import numpy
 import pytest
 
-from essotables.cache import Cache, CacheError, key
-from essotables.decks import DeckError, expand_includes
-from essotables.kit import ROOT
+from essotables.engine.cache import Cache, CacheError, key
+from essotables.engine.decks import DeckError, expand_includes
+from essotables.engine.kit import ROOT
 
 POINT = {"alters": [["vin", "1.0"]], "analysis": "op", "vectors": ["v(out)"], "max_points": 1}
 

@@ -3,7 +3,7 @@
 import pytest
 
 from essotables.characterise import LIBRARIES, corner_jobs, group_points, span_of, SHAPES
-from essotables.kit import find_kit, read_corners
+from essotables.engine.kit import find_kit, read_corners
 
 
 @pytest.mark.parametrize("library", sorted(LIBRARIES))

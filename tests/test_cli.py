@@ -3,7 +3,7 @@
 import pytest
 
 from essotables import cli, reports
-from essotables.ngspice import SimulationError
+from essotables.engine.ngspice import SimulationError
 
 
 def test_failed_build_leaves_the_old_files(tmp_path, monkeypatch, capsys):

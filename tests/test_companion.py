@@ -3,8 +3,8 @@
 import numpy
 import pytest
 
-from essotables import companion
-from essotables.companion import HEADER, CompanionError, Edge, format_csv, read_csv, write_csv
+from essotables.ibis import companion
+from essotables.ibis.companion import HEADER, CompanionError, Edge, format_csv, read_csv, write_csv
 
 TIME = numpy.array([0.0, 1.234567e-11, 5.5e-11, 2.0e-10])
 

@@ -3,13 +3,14 @@
 import numpy
 import pytest
 
-from essotables import ibis, prove
-from essotables.kit import Corner
+from essotables.engine.kit import Corner
+from essotables.ibis.model import IVTable, Model, Ramp, Waveform, WaveTable
 from essotables.measure import iv
 from essotables.measure.dc import MeasureError, State
 from essotables.measure.edge import Edge
-from essotables.prove import (Check, Consistency, ProofError, consistency, fixture_name, interpolation_misses,
-                              operating_point, split_error, supply_current, waveform_misses, worst_check)
+from essotables.proof import ibis as proof_ibis
+from essotables.proof.ibis import (Check, Consistency, ProofError, consistency, fixture_name, interpolation_misses,
+                                   operating_point, split_error, supply_current, waveform_misses, worst_check)
 
 VCC = 1.8
 PULLUP = 34.0
@@ -28,12 +29,12 @@ PEAK = 0.040
 
 
 def iv_table(values):
-    return ibis.IVTable(VOLTAGE, values, values.copy(), values.copy())
+    return IVTable(VOLTAGE, values, values.copy(), values.copy())
 
 
 def wave_table(values, time=TIME):
     values = numpy.array(values, dtype=float)
-    return ibis.WaveTable(time.copy(), values, values.copy(), values.copy())
+    return WaveTable(time.copy(), values, values.copy(), values.copy())
 
 
 def model(ramp_rising=0.6 * HIGH, ramp_falling=0.6 * (VCC - LOW)):
@@ -42,17 +43,17 @@ def model(ramp_rising=0.6 * HIGH, ramp_falling=0.6 * (VCC - LOW)):
               "GND Clamp": iv_table(0 * VOLTAGE), "POWER Clamp": iv_table(0 * VOLTAGE)}
     ground, power = (0.0, 0.0, 0.0), (VCC, VCC, VCC)
     rising = [
-        ibis.Waveform(FIXTURE, ground, wave_table([0.0, 0.6, 1.0, HIGH]), wave_table([0.0, PEAK, 0.03, SUPPLY])),
-        ibis.Waveform(FIXTURE, power, wave_table([LOW, 1.5, 1.75, VCC]), wave_table([0.0, 0.012, 0.003, 0.0])),
+        Waveform(FIXTURE, ground, wave_table([0.0, 0.6, 1.0, HIGH]), wave_table([0.0, PEAK, 0.03, SUPPLY])),
+        Waveform(FIXTURE, power, wave_table([LOW, 1.5, 1.75, VCC]), wave_table([0.0, 0.012, 0.003, 0.0])),
     ]
     falling = [
-        ibis.Waveform(FIXTURE, ground, wave_table([HIGH, 0.4, 0.1, 0.0]), wave_table([0.0, 0.004, 0.001, 0.0])),
-        ibis.Waveform(FIXTURE, power, wave_table([VCC, 1.2, 0.9, LOW]), wave_table([0.0, 0.005, 0.002, 0.0])),
+        Waveform(FIXTURE, ground, wave_table([HIGH, 0.4, 0.1, 0.0]), wave_table([0.0, 0.004, 0.001, 0.0])),
+        Waveform(FIXTURE, power, wave_table([VCC, 1.2, 0.9, LOW]), wave_table([0.0, 0.005, 0.002, 0.0])),
     ]
-    ramp = ibis.Ramp(rising=((ramp_rising,) * 3, (0.3e-9,) * 3), falling=((ramp_falling,) * 3, (0.3e-9,) * 3))
-    return ibis.Model("esso_driver_1v8", "3-state", (VCC, VCC, VCC), (25.0, 100.0, -40.0), tables,
-                      c_comp=(80e-15, 70e-15, 90e-15), c_comp_pullup=(60e-15, 52e-15, 68e-15),
-                      c_comp_pulldown=(20.4e-15, 18e-15, 22e-15), ramp=ramp, rising=rising, falling=falling)
+    ramp = Ramp(rising=((ramp_rising,) * 3, (0.3e-9,) * 3), falling=((ramp_falling,) * 3, (0.3e-9,) * 3))
+    return Model("esso_driver_1v8", "3-state", (VCC, VCC, VCC), (25.0, 100.0, -40.0), tables,
+                 c_comp=(80e-15, 70e-15, 90e-15), c_comp_pullup=(60e-15, 52e-15, 68e-15),
+                 c_comp_pulldown=(20.4e-15, 18e-15, 22e-15), ramp=ramp, rising=rising, falling=falling)
 
 
 def figures(results, check):
@@ -103,9 +104,9 @@ def test_consistent_model_gives_zero():
 
 
 @pytest.mark.parametrize("factor", [1.001, 0.999])
-@pytest.mark.parametrize("check, bound_pct", [("end voltage", prove.END_VOLTAGE_BOUND_PCT),
-                                              ("composite end", prove.COMPOSITE_END_BOUND_PCT),
-                                              ("ramp dV", prove.RAMP_BOUND_PCT)])
+@pytest.mark.parametrize("check, bound_pct", [("end voltage", proof_ibis.END_VOLTAGE_BOUND_PCT),
+                                              ("composite end", proof_ibis.COMPOSITE_END_BOUND_PCT),
+                                              ("ramp dV", proof_ibis.RAMP_BOUND_PCT)])
 def test_each_bound(check, bound_pct, factor):
     target = factor * bound_pct / 100
     item = model()
@@ -210,7 +211,7 @@ def test_model_without_an_iv_table_fails(name):
                                                           (49.0, 0.0, True), (50.0, 0.9, True)])
 def test_fixture_must_be_one_of_the_kit(resistance, reference, fails):
     item = model()
-    wave = ibis.Waveform(resistance, (reference,) * 3, wave_table([0.0, 1.0, 1.0, 1.0]))
+    wave = Waveform(resistance, (reference,) * 3, wave_table([0.0, 1.0, 1.0, 1.0]))
     print(f"{resistance!r} ohm to {reference} V")
     if fails:
         with pytest.raises(ProofError, match="no fixture of this kit"):
@@ -248,9 +249,9 @@ def test_split_bound(pulldown, fails):
     item = model()
     item.c_comp_pulldown = (pulldown, 18e-15, 22e-15)
     found = 100 * split_error(item, "typ")
-    print(f"split {found:.5f} % against {prove.SPLIT_BOUND_PCT} %")
+    print(f"split {found:.5f} % against {proof_ibis.SPLIT_BOUND_PCT} %")
     assert found == pytest.approx(100 * (pulldown - 20e-15) / 80e-15)
-    assert (found > prove.SPLIT_BOUND_PCT) == fails
+    assert (found > proof_ibis.SPLIT_BOUND_PCT) == fails
 
 
 def test_split_needs_every_capacitance():
@@ -391,7 +392,7 @@ def test_interpolation_misses_by_hand():
     assert found[0].error == pytest.approx(0.1 / 13.6)
     assert found[1].direct == -0.0100
     assert found[1].error == pytest.approx(0.01)
-    assert prove.worst(found) is found[1]
+    assert proof_ibis.worst(found) is found[1]
 
 
 @pytest.mark.parametrize("direct, expected", [(0.0, 0.0101 / 0.0002), (0.0003, 0.0098 / 0.0003)])

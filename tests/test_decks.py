@@ -3,8 +3,8 @@
 import pytest
 
 from essotables.characterise import SHAPE
-from essotables.decks import DeckError, group_deck, project_netlist, render, signoff_sources
-from essotables.kit import read_corners
+from essotables.engine.decks import DeckError, group_deck, project_netlist, render, signoff_sources
+from essotables.engine.kit import read_corners
 
 
 def test_missing_value_fails():

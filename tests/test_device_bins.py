@@ -8,9 +8,9 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from essotables.decks import CELLS, project_header
-from essotables.engine import Job, Point, run_jobs
-from essotables.kit import find_kit, read_corners
+from essotables.engine.decks import CELLS, project_header
+from essotables.engine.kit import find_kit, read_corners
+from essotables.engine.pool import Job, Point, run_jobs
 
 CASES = Path(__file__).parent / "cases" / "decks"
 DECK = CASES / "pfet_hvt_fingers.spice"

@@ -4,9 +4,9 @@ import numpy
 import pytest
 
 from essotables.characterise import SHAPE
-from essotables.decks import group_deck, project_header, project_netlist
-from essotables.engine import Job, batch_run, run_jobs
-from essotables.kit import find_kit, read_corners
+from essotables.engine.decks import group_deck, project_header, project_netlist
+from essotables.engine.kit import find_kit, read_corners
+from essotables.engine.pool import Job, batch_run, run_jobs
 from essotables.measure import edge, iv, isso
 from essotables.measure.dc import current_into_pad, index_of
 

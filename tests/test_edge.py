@@ -8,7 +8,7 @@ import pytest
 
 from essotables import reports
 from essotables.characterise import SHAPE, Measured, waveform_rows
-from essotables.kit import Corner
+from essotables.engine.kit import Corner
 from essotables.measure import edge
 from essotables.measure.dc import MeasureError
 from essotables.measure.edge import Edge, crossing, integrate, internal_charge, settling_end, transition_time

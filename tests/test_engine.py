@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from essotables.cache import Cache
-from essotables.engine import Job, Point, batch_run, run_jobs
-from essotables.ngspice import SimulationError
+from essotables.engine.cache import Cache
+from essotables.engine.ngspice import SimulationError
+from essotables.engine.pool import Job, Point, batch_run, run_jobs
 
 CASES = Path(__file__).parent / "cases" / "decks"
 

@@ -8,11 +8,14 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
-from essotables import ibis, liberty, liberty_tables
 from essotables.characterise import LIBRARIES, SHAPE
-from essotables.decks import CELLS, group_deck, project_header, project_netlist
-from essotables.engine import Job, run_jobs
-from essotables.kit import ROOT, corner_by_name, find_kit, read_corners
+from essotables.engine.decks import CELLS, group_deck, project_header, project_netlist
+from essotables.engine.kit import ROOT, corner_by_name, find_kit, read_corners
+from essotables.engine.pool import Job, run_jobs
+from essotables.ibis.model import Model
+from essotables.ibis.reader import read_ibs
+from essotables.liberty import tables as liberty_tables
+from essotables.liberty import writer as liberty_writer
 from essotables.measure import edge, timing
 
 MODELS = ROOT / "models" / "esso_drivers.ibs"
@@ -22,8 +25,8 @@ OXIDE = 3.9 * 8.854e-12 / 4.23e-9
 THRESHOLD = 0.6
 
 
-def model(name: str) -> ibis.Model:
-    return next(item for item in ibis.read_ibs(MODELS).models if item.name == name)
+def model(name: str) -> Model:
+    return next(item for item in read_ibs(MODELS).models if item.name == name)
 
 
 def test_rising_end_into_50_ohm_to_ground_from_the_pullup_rows():
@@ -128,7 +131,7 @@ def test_rise_plus_fall_internal_energy_from_the_vdd_charge():
     corner = corner_by_name("tt", library)
     vcc = corner.vdd
     i, j = 2, 2
-    grid = liberty_tables.plan(liberty.kit_header())
+    grid = liberty_tables.plan(liberty_writer.kit_header())
     slew, load = grid.slews[i], grid.loads[j]
     assert (slew, load) == (pytest.approx(0.0531329e-9), pytest.approx(0.1e-12))
 
@@ -148,7 +151,7 @@ def test_rise_plus_fall_internal_energy_from_the_vdd_charge():
     # split of C_PAD between the rails, from the IBIS file of the same build
     if not BUILT_MODELS.is_file():
         pytest.fail(f"{BUILT_MODELS} is missing; run 'essotables build' first")
-    driver = next(item for item in ibis.read_ibs(BUILT_MODELS).models if item.name == cell)
+    driver = next(item for item in read_ibs(BUILT_MODELS).models if item.name == cell)
     pullup, pulldown = driver.c_comp_pullup[0], driver.c_comp_pulldown[0]
 
     # a fresh data run: A rises at the first edge and falls at the second

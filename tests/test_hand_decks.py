@@ -6,8 +6,9 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from essotables import cli, liberty_tables
-from essotables.kit import ROOT, corner_by_name
+from essotables import cli
+from essotables.engine.kit import ROOT, corner_by_name
+from essotables.liberty import tables as liberty_tables
 
 CELL = "esso_driver_1v8"
 CORNER = "tt_025C_1v80"

@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-import essotables.files
-import essotables.ibis
-from essotables.ibis import (
+import essotables.engine.files
+from essotables.ibis.model import (
     IbisError,
     IbisFile,
     IVTable,
@@ -19,11 +18,9 @@ from essotables.ibis import (
     Ramp,
     Waveform,
     WaveTable,
-    format_ibs,
-    parse_number,
-    read_ibs,
-    write_ibs,
 )
+from essotables.ibis.reader import parse_number, read_ibs
+from essotables.ibis.writer import format_ibs, write_ibs
 from essotables.table import Table, TableError
 
 CASES = Path(__file__).parent / "cases" / "ibis"
@@ -254,7 +251,7 @@ def test_failed_rename_removes_temporary(tmp_path, monkeypatch):
     def refuse(source, target):
         raise OSError("rename refused")
 
-    monkeypatch.setattr(essotables.files.os, "replace", refuse)
+    monkeypatch.setattr(essotables.engine.files.os, "replace", refuse)
     changed = driver_file()
     changed.file_rev = "0.2"
     with pytest.raises(OSError, match="rename refused"):

@@ -7,7 +7,7 @@ import numpy
 import pytest
 from ibis_parser import IBISError, IBISParser
 
-from essotables.ibis import (
+from essotables.ibis.model import (
     TABLE_KEYWORDS,
     IbisFile,
     IVTable,
@@ -18,9 +18,9 @@ from essotables.ibis import (
     Waveform,
     WaveTable,
     format_number,
-    read_ibs,
-    write_ibs,
 )
+from essotables.ibis.reader import read_ibs
+from essotables.ibis.writer import write_ibs
 
 COMMITTED = Path(__file__).parent.parent / "models" / "esso_drivers.ibs"
 FILE_NAME = "esso_synthetic.ibs"

@@ -2,7 +2,7 @@
 
 import pytest
 
-from essotables.kit import KitError, corner_by_name, find_kit, read_corners
+from essotables.engine.kit import KitError, corner_by_name, find_kit, read_corners
 
 
 def test_corners_come_from_the_locked_limits():

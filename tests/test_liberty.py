@@ -10,8 +10,8 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from essotables import liberty
-from essotables.kit import ROOT, read_corners
+from essotables.engine.kit import ROOT, read_corners
+from essotables.liberty import writer as liberty_writer
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 BUILT = ROOT / "build" / "lib"
@@ -45,51 +45,51 @@ def delay_value(related_pin: str, timing_type: str, table: str, offset: float, s
     return base + offset + 0.01 * slew + 0.001 * load
 
 
-def driver_cell(header: liberty.Header, cell: str, offset: float, loads=LOADS) -> liberty.Cell:
+def driver_cell(header: liberty_writer.Header, cell: str, offset: float, loads=LOADS) -> liberty_writer.Cell:
     """A driver with every group that the real ones carry"""
     slews = header.slew_index
 
     def table(base):
-        return liberty.Table(grid(base, slews, loads), slews, loads)
+        return liberty_writer.Table(grid(base, slews, loads), slews, loads)
 
     # PAD arcs from A and EN
     timing = []
     for (related_pin, timing_type), (rise, fall) in ARC_BASES.items():
         tables = {"cell_rise": table(rise + offset), "cell_fall": table(fall + offset)}
         if timing_type == "three_state_disable":
-            tables.update(rise_transition=liberty.Table(0.05), fall_transition=liberty.Table(0.06))
+            tables.update(rise_transition=liberty_writer.Table(0.05), fall_transition=liberty_writer.Table(0.06))
         else:
             tables.update(rise_transition=table(0.2 + offset), fall_transition=table(0.3 + offset))
         sense = "negative_unate" if timing_type == "three_state_disable" else "positive_unate"
-        timing.append(liberty.Timing(related_pin, timing_type, sense, tables))
+        timing.append(liberty_writer.Timing(related_pin, timing_type, sense, tables))
 
     # internal energy
-    energy = liberty.Table(grid(2.0, slews, loads), slews, loads)
-    pad_power = [liberty.Power(energy, energy, "A", "EN"), liberty.Power(energy, energy, "EN", "A"),
-                 liberty.Power(energy, energy, "EN", "!A")]
-    input_energy = liberty.Table(0.001 + 0.0001 * numpy.arange(len(slews)), slews)
+    energy = liberty_writer.Table(grid(2.0, slews, loads), slews, loads)
+    pad_power = [liberty_writer.Power(energy, energy, "A", "EN"), liberty_writer.Power(energy, energy, "EN", "A"),
+                 liberty_writer.Power(energy, energy, "EN", "!A")]
+    input_energy = liberty_writer.Table(0.001 + 0.0001 * numpy.arange(len(slews)), slews)
 
-    pad = liberty.Pin("PAD", "output", 0.3, function="A", three_state="!EN", max_capacitance=loads[-1],
-                      max_transition=1.5, timing=timing, power=pad_power)
-    a = liberty.Pin("A", "input", 0.002, rise_capacitance=0.0021, fall_capacitance=0.0019,
-                    power=[liberty.Power(input_energy, input_energy, "", "!EN")])
-    en = liberty.Pin("EN", "input", 0.003)
+    pad = liberty_writer.Pin("PAD", "output", 0.3, function="A", three_state="!EN", max_capacitance=loads[-1],
+                             max_transition=1.5, timing=timing, power=pad_power)
+    a = liberty_writer.Pin("A", "input", 0.002, rise_capacitance=0.0021, fall_capacitance=0.0019,
+                           power=[liberty_writer.Power(input_energy, input_energy, "", "!EN")])
+    en = liberty_writer.Pin("EN", "input", 0.003)
     leakage = [(state, 1.0 + position) for position, state in enumerate(LEAKAGE_STATES)]
-    return liberty.Cell(cell, 25.0, [a, en, pad], leakage)
+    return liberty_writer.Cell(cell, 25.0, [a, en, pad], leakage)
 
 
-def driver_library(header: liberty.Header, library: str, process: str, offset: float | None = None,
-                   loads=LOADS) -> liberty.Library:
+def driver_library(header: liberty_writer.Header, library: str, process: str, offset: float | None = None,
+                   loads=LOADS) -> liberty_writer.Library:
     corner = next(corner for corner in read_corners(library) if corner.process == process)
     offset = OFFSETS[process] if offset is None else offset
     cells = [driver_cell(header, cell, offset, loads) for cell in CELLS[library]]
-    return liberty.Library(f"{library}__{corner.name}", header, 1.0, corner.vdd, corner.temp, cells,
-                           ["Test library with made-up numbers"])
+    return liberty_writer.Library(f"{library}__{corner.name}", header, 1.0, corner.vdd, corner.temp, cells,
+                                  ["Test library with made-up numbers"])
 
 
-def write_library(folder: Path, library: liberty.Library) -> Path:
+def write_library(folder: Path, library: liberty_writer.Library) -> Path:
     path = Path(folder) / f"{library.name}.lib"
-    path.write_text(liberty.write(library))
+    path.write_text(liberty_writer.write(library))
     return path
 
 
@@ -123,7 +123,7 @@ def yosys_read(path: Path) -> tuple[int, list[str]]:
 
 @pytest.fixture(scope="session")
 def header():
-    return liberty.kit_header()
+    return liberty_writer.kit_header()
 
 
 @pytest.fixture
@@ -136,7 +136,7 @@ def written(header, tmp_path):
 
 def test_kit_header_units_and_thresholds(header):
     print("kit header: units, thresholds, slews and tree type of the sky130_fd_sc_hd tt library")
-    for name, unit in liberty.UNITS.items():
+    for name, unit in liberty_writer.UNITS.items():
         assert header.attributes[name] == unit
     assert header.attributes["delay_model"] == "table_lookup"
     assert (header.input_threshold, header.output_threshold) == (0.5, 0.5)
@@ -147,7 +147,7 @@ def test_kit_header_units_and_thresholds(header):
 
 def test_small_header_is_read_not_defaulted():
     print("small header: values unlike the kit's come back as written")
-    header = liberty.kit_header(CASES / "header.lib")
+    header = liberty_writer.kit_header(CASES / "header.lib")
     assert (header.input_threshold, header.output_threshold) == (0.45, 0.55)
     assert (header.slew_low, header.slew_high, header.slew_derate) == (0.3, 0.7, 0.5)
     assert header.attributes["default_max_transition"] == 2.5
@@ -157,53 +157,53 @@ def test_small_header_is_read_not_defaulted():
 
 def test_missing_header_file():
     print("kit header: a missing file is refused")
-    with pytest.raises(liberty.LibertyError, match="cannot read"):
-        liberty.kit_header(CASES / "absent.lib")
+    with pytest.raises(liberty_writer.LibertyError, match="cannot read"):
+        liberty_writer.kit_header(CASES / "absent.lib")
 
 
 def test_missing_kit_root(monkeypatch):
     print("kit header: no PDK_ROOT is refused")
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(liberty.LibertyError, match="PDK_ROOT"):
-        liberty.kit_header()
+    with pytest.raises(liberty_writer.LibertyError, match="PDK_ROOT"):
+        liberty_writer.kit_header()
 
 
 def test_header_with_another_time_unit():
     print("kit header: time_unit 1ps is refused")
-    with pytest.raises(liberty.LibertyError, match="time_unit is 1ps"):
-        liberty.kit_header(CASES / "header_time_ps.lib")
+    with pytest.raises(liberty_writer.LibertyError, match="time_unit is 1ps"):
+        liberty_writer.kit_header(CASES / "header_time_ps.lib")
 
 
 def test_header_with_another_load_unit():
     print("kit header: capacitive_load_unit in ff is refused")
-    with pytest.raises(liberty.LibertyError, match="capacitive_load_unit"):
-        liberty.kit_header(CASES / "header_load_ff.lib")
+    with pytest.raises(liberty_writer.LibertyError, match="capacitive_load_unit"):
+        liberty_writer.kit_header(CASES / "header_load_ff.lib")
 
 
 def test_header_with_no_cell():
     print("kit header: a file with no cell group is refused")
-    with pytest.raises(liberty.LibertyError, match="no cell group"):
-        liberty.kit_header(CASES / "header_no_cell.lib")
+    with pytest.raises(liberty_writer.LibertyError, match="no cell group"):
+        liberty_writer.kit_header(CASES / "header_no_cell.lib")
 
 
 def test_header_with_no_delay_table():
     print("kit header: a cell with no cell_rise table leaves no slew index, since the template's is a placeholder")
-    with pytest.raises(liberty.LibertyError, match="slew index"):
-        liberty.kit_header(CASES / "header_no_cell_rise.lib")
+    with pytest.raises(liberty_writer.LibertyError, match="slew index"):
+        liberty_writer.kit_header(CASES / "header_no_cell_rise.lib")
 
 
 def test_header_with_split_threshold():
     print("kit header: rise and fall input thresholds that differ are refused when used")
-    header = liberty.kit_header(CASES / "header_split_threshold.lib")
+    header = liberty_writer.kit_header(CASES / "header_split_threshold.lib")
     assert header.output_threshold == 0.55
-    with pytest.raises(liberty.LibertyError, match="input_threshold_pct"):
+    with pytest.raises(liberty_writer.LibertyError, match="input_threshold_pct"):
         header.input_threshold
 
 
 def test_written_library_as_header(written):
     print("kit header: a library from the writer, with spaces before its brackets, gives back its own slews")
     library, path = written
-    assert liberty.kit_header(path).slew_index == library.header.slew_index
+    assert liberty_writer.kit_header(path).slew_index == library.header.slew_index
 
 
 def test_garbled_header(tmp_path):
@@ -211,43 +211,43 @@ def test_garbled_header(tmp_path):
     text = (CASES / "header.lib").read_text().replace('tree_type : "worst_case_tree";\n    }', "")
     path = tmp_path / "garbled.lib"
     path.write_text(text)
-    with pytest.raises(liberty.LibertyError, match="cannot read the header"):
-        liberty.kit_header(path)
+    with pytest.raises(liberty_writer.LibertyError, match="cannot read the header"):
+        liberty_writer.kit_header(path)
 
 
 # tables
 
 def test_table_shapes_are_accepted():
     print("table: scalar, one axis and two axes")
-    assert liberty.Table(0.1).values.shape == (1,)
-    assert liberty.Table([1.0, 2.0, 3.0], (0.1, 0.2, 0.3)).values.shape == (3,)
-    assert liberty.Table(numpy.ones((3, 2)), (0.1, 0.2, 0.3), (1.0, 2.0)).values.shape == (3, 2)
+    assert liberty_writer.Table(0.1).values.shape == (1,)
+    assert liberty_writer.Table([1.0, 2.0, 3.0], (0.1, 0.2, 0.3)).values.shape == (3,)
+    assert liberty_writer.Table(numpy.ones((3, 2)), (0.1, 0.2, 0.3), (1.0, 2.0)).values.shape == (3, 2)
 
 
 def test_table_shape_mismatch():
     print("table: values that do not fit the indexes are refused")
-    with pytest.raises(liberty.LibertyError, match="indexes"):
-        liberty.Table(numpy.ones((2, 3)), (0.1, 0.2, 0.3), (1.0, 2.0))
-    with pytest.raises(liberty.LibertyError, match="indexes"):
-        liberty.Table(numpy.ones(4), (0.1, 0.2, 0.3))
-    with pytest.raises(liberty.LibertyError, match="indexes"):
-        liberty.Table([1.0, 2.0])
+    with pytest.raises(liberty_writer.LibertyError, match="indexes"):
+        liberty_writer.Table(numpy.ones((2, 3)), (0.1, 0.2, 0.3), (1.0, 2.0))
+    with pytest.raises(liberty_writer.LibertyError, match="indexes"):
+        liberty_writer.Table(numpy.ones(4), (0.1, 0.2, 0.3))
+    with pytest.raises(liberty_writer.LibertyError, match="indexes"):
+        liberty_writer.Table([1.0, 2.0])
 
 
 def test_table_with_load_index_alone():
     print("table: an index_2 with no index_1 is refused")
-    with pytest.raises(liberty.LibertyError, match="index_2"):
-        liberty.Table([1.0, 2.0], (), (1.0, 2.0))
+    with pytest.raises(liberty_writer.LibertyError, match="index_2"):
+        liberty_writer.Table([1.0, 2.0], (), (1.0, 2.0))
 
 
 def test_table_falling_index():
     print("table: a falling or repeated index is refused, in either axis")
-    with pytest.raises(liberty.LibertyError, match="does not rise"):
-        liberty.Table([1.0, 2.0, 3.0], (0.1, 0.3, 0.2))
-    with pytest.raises(liberty.LibertyError, match="does not rise"):
-        liberty.Table([1.0, 2.0, 3.0], (0.1, 0.2, 0.2))
-    with pytest.raises(liberty.LibertyError, match="does not rise"):
-        liberty.Table(numpy.ones((2, 2)), (0.1, 0.2), (2.0, 1.0))
+    with pytest.raises(liberty_writer.LibertyError, match="does not rise"):
+        liberty_writer.Table([1.0, 2.0, 3.0], (0.1, 0.3, 0.2))
+    with pytest.raises(liberty_writer.LibertyError, match="does not rise"):
+        liberty_writer.Table([1.0, 2.0, 3.0], (0.1, 0.2, 0.2))
+    with pytest.raises(liberty_writer.LibertyError, match="does not rise"):
+        liberty_writer.Table(numpy.ones((2, 2)), (0.1, 0.2), (2.0, 1.0))
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
@@ -255,18 +255,18 @@ def test_table_non_finite_value(bad):
     print(f"table: a value of {bad} is refused in a grid and as a scalar")
     values = numpy.ones((2, 2))
     values[1, 0] = bad
-    with pytest.raises(liberty.LibertyError, match="not finite"):
-        liberty.Table(values, (0.1, 0.2), (1.0, 2.0))
-    with pytest.raises(liberty.LibertyError, match="not finite"):
-        liberty.Table(bad)
+    with pytest.raises(liberty_writer.LibertyError, match="not finite"):
+        liberty_writer.Table(values, (0.1, 0.2), (1.0, 2.0))
+    with pytest.raises(liberty_writer.LibertyError, match="not finite"):
+        liberty_writer.Table(bad)
 
 
 def test_table_non_finite_index():
     print("table: an index point of nan or inf is refused")
-    with pytest.raises(liberty.LibertyError, match="not finite"):
-        liberty.Table([1.0, 2.0], (math.nan, 0.2))
-    with pytest.raises(liberty.LibertyError, match="not finite"):
-        liberty.Table([1.0, 2.0], (0.1, math.inf))
+    with pytest.raises(liberty_writer.LibertyError, match="not finite"):
+        liberty_writer.Table([1.0, 2.0], (math.nan, 0.2))
+    with pytest.raises(liberty_writer.LibertyError, match="not finite"):
+        liberty_writer.Table([1.0, 2.0], (0.1, math.inf))
 
 
 # numbers
@@ -277,23 +277,23 @@ def test_table_non_finite_index():
 ])
 def test_number(value, text):
     print(f"number: {value!r} is written {text}")
-    assert liberty.number(value) == text
+    assert liberty_writer.number(value) == text
     assert float(text) == pytest.approx(float(value), rel=1e-8)
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
 def test_number_refuses_non_finite(bad):
     print(f"number: {bad} is refused")
-    with pytest.raises(liberty.LibertyError):
-        liberty.number(bad)
+    with pytest.raises(liberty_writer.LibertyError):
+        liberty_writer.number(bad)
 
 
 def test_cell_with_no_leakage(header):
     print("write: a cell with no leakage state is refused")
     library = driver_library(header, "esso_io_1v8", "tt")
     library.cells[0].leakage = []
-    with pytest.raises(liberty.LibertyError, match="leakage"):
-        liberty.write(library)
+    with pytest.raises(liberty_writer.LibertyError, match="leakage"):
+        liberty_writer.write(library)
 
 
 # written library

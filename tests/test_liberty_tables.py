@@ -3,9 +3,10 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from essotables import liberty, liberty_tables
 from essotables.characterise import LIBRARIES
-from essotables.kit import ROOT, read_corners
+from essotables.engine.kit import ROOT, read_corners
+from essotables.liberty import tables as liberty_tables
+from essotables.liberty import writer as liberty_writer
 
 BUILT = ROOT / "build" / "lib"
 LIBRARY_FILES = [(library, corner.name) for library in LIBRARIES for corner in read_corners(library)]
@@ -55,7 +56,7 @@ def test_load_axis_runs_from_the_pad_to_ten_picofarads(library, corner):
 
 @pytest.mark.parametrize("library, corner", LIBRARY_FILES)
 def test_slew_axis_is_the_kits_with_the_added_points(library, corner):
-    slews = sorted(set(liberty.kit_header().slew_index) | {value * 1e9 for value in liberty_tables.ADDED_SLEWS})
+    slews = sorted(set(liberty_writer.kit_header().slew_index) | {value * 1e9 for value in liberty_tables.ADDED_SLEWS})
     assert len(slews) == 8
     for cell in read(library, corner).get_groups("cell"):
         for name, table in pad_tables(cell):

@@ -5,9 +5,9 @@ import re
 import pytest
 
 from essotables.characterise import LIBRARIES, SHAPES
-from essotables.decks import CELLS, group_deck, project_header, project_netlist
-from essotables.engine import Job, run_jobs
-from essotables.kit import find_kit, read_corners
+from essotables.engine.decks import CELLS, group_deck, project_header, project_netlist
+from essotables.engine.kit import find_kit, read_corners
+from essotables.engine.pool import Job, run_jobs
 from essotables.measure.dc import State, current_into_pad, operating_point
 
 DRIVERS = [(library, cell) for library, cells in LIBRARIES.items() for cell in cells]

@@ -3,8 +3,8 @@
 import numpy
 import pytest
 
-from essotables.kit import find_kit
-from essotables.ngspice import NgSpice, SimulationError, instance
+from essotables.engine.kit import find_kit
+from essotables.engine.ngspice import NgSpice, SimulationError, instance
 
 
 DIVIDER = """* divider

@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from essotables.characterise import SHAPE, _spread
-from essotables.kit import Corner
+from essotables.engine.kit import Corner
 from essotables.measure import offcap
 from essotables.measure.dc import TIED, MeasureError
 from essotables.measure.edge import meters

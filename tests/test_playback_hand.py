@@ -6,8 +6,8 @@ import jinja2
 import numpy
 import pytest
 
-from essotables.engine import Point, batch_run, run_jobs
-from essotables.kit import ROOT, corner_by_name
+from essotables.engine.kit import ROOT, corner_by_name
+from essotables.engine.pool import Point, batch_run, run_jobs
 from essotables.playback import decks, run
 from essotables.playback.behaviour import IDLE
 

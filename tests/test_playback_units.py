@@ -5,8 +5,8 @@ import re
 import numpy
 import pytest
 
-from essotables.companion import StartDelay
-from essotables.kit import Corner
+from essotables.engine.kit import Corner
+from essotables.ibis.companion import StartDelay
 from essotables.playback import decks, figures, report, run
 from essotables.playback.behaviour import GAP, IDLE, BehaviourError, Curve, Placed, Switching, staircase
 from essotables.playback.figures import EdgeErrors, EdgeFigures, FigureError

@@ -9,11 +9,11 @@ import numpy
 import pytest
 
 from essotables.characterise import LIBRARIES, RAMP_LOADS, SHAPE
-from essotables.companion import (START_DELAY_HEADER, CompanionError, StartDelay, format_start_delays,
-                                  read_start_delays, shift_at, write_start_delays)
-from essotables.decks import CELLS, group_deck, project_header, project_netlist
-from essotables.engine import Job, run_jobs
-from essotables.kit import ROOT, Corner, find_kit, read_corners
+from essotables.engine.decks import CELLS, group_deck, project_header, project_netlist
+from essotables.engine.kit import ROOT, Corner, find_kit, read_corners
+from essotables.engine.pool import Job, run_jobs
+from essotables.ibis.companion import (START_DELAY_HEADER, CompanionError, StartDelay, format_start_delays,
+                                       read_start_delays, shift_at, write_start_delays)
 from essotables.measure import predriver
 from essotables.measure.dc import MeasureError
 

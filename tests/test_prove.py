@@ -3,9 +3,11 @@
 import numpy
 import pytest
 
-from essotables import ibis, prove, reports
-from essotables.kit import Corner
-from essotables.prove import Miss, ProofError, interpolation_checks, isso_rules, worst
+from essotables import reports
+from essotables.engine.kit import Corner
+from essotables.ibis.model import IbisFile, IVTable, Model
+from essotables.proof import ibis as proof_ibis
+from essotables.proof.ibis import Miss, ProofError, interpolation_checks, isso_rules, worst
 
 VOLTAGE = numpy.array([-1.95, 0.0, 0.9, 1.6, 1.8, 1.95, 3.9])
 OFFSET = numpy.array([-1.95, 0.0, 0.05, 1.6, 1.8, 1.95])
@@ -13,7 +15,7 @@ OFFSET = numpy.array([-1.95, 0.0, 0.05, 1.6, 1.8, 1.95])
 
 def table(values):
     values = numpy.array(values, dtype=float)
-    return ibis.IVTable(VOLTAGE if values.size == VOLTAGE.size else OFFSET, values, values * 0.8, values * 1.2)
+    return IVTable(VOLTAGE if values.size == VOLTAGE.size else OFFSET, values, values * 0.8, values * 1.2)
 
 
 def model(isso_pd_zero=37.13536e-3, isso_pd_vcc=0.0):
@@ -27,7 +29,7 @@ def model(isso_pd_zero=37.13536e-3, isso_pd_vcc=0.0):
     tables = {"Pulldown": table(pulldown), "Pullup": table(pullup), "GND Clamp": table(gnd),
               "POWER Clamp": table(power), "ISSO PD": table(isso_pd), "ISSO PU": table(isso_pu)}
     # the min and max columns scale together, so their rules match typ except at Vcc, which differs
-    return ibis.Model("esso_driver_1v8", "3-state", (1.8, 1.6, 1.95), (25, 100, -40), tables)
+    return Model("esso_driver_1v8", "3-state", (1.8, 1.6, 1.95), (25, 100, -40), tables)
 
 
 def figures(rules, table_name, column):
@@ -35,7 +37,7 @@ def figures(rules, table_name, column):
 
 
 def test_rules_by_hand():
-    rules = isso_rules(ibis.IbisFile("x.ibs", "0", "s", [], "c", "m", [], [model()]))
+    rules = isso_rules(IbisFile("x.ibs", "0", "s", [], "c", "m", [], [model()]))
     pd = figures(rules, "ISSO PD", "typ")
     # (37.13536 - 37.0) / 37.0 = 0.36584 %; 0 / 37.13536 = 0
     print("ISSO PD typ:", pd)
@@ -52,8 +54,8 @@ def test_rules_by_hand():
 
 def test_rule_bound_in_the_report():
     # 0.1001 % is just past the bound, 0.0999 % just inside, in either sign
-    rules = [prove.Rule("m", "ISSO PD", "typ", "Isso(0) = I(Vcc)", value) for value in (0.000999, -0.001001)]
-    text = reports.rules_report(rules, "x.ibs", prove.RULE_BOUND_PCT)
+    rules = [proof_ibis.Rule("m", "ISSO PD", "typ", "Isso(0) = I(Vcc)", value) for value in (0.000999, -0.001001)]
+    text = reports.rules_report(rules, "x.ibs", proof_ibis.RULE_BOUND_PCT)
     print(text)
     assert "| 9.990e-02 | pass |" in text
     assert "| -1.001e-01 | FAIL |" in text
@@ -61,16 +63,16 @@ def test_rule_bound_in_the_report():
 
 def test_rules_need_rows_on_the_grid():
     broken = model()
-    broken.tables["ISSO PD"] = ibis.IVTable(OFFSET + 0.01, *(getattr(broken.tables["ISSO PD"], c) for c in ("typ", "min", "max")))
+    broken.tables["ISSO PD"] = IVTable(OFFSET + 0.01, *(getattr(broken.tables["ISSO PD"], c) for c in ("typ", "min", "max")))
     with pytest.raises(ProofError, match="no row at 0.0 V"):
-        isso_rules(ibis.IbisFile("x.ibs", "0", "s", [], "c", "m", [], [broken]))
+        isso_rules(IbisFile("x.ibs", "0", "s", [], "c", "m", [], [broken]))
     missing = model()
     del missing.tables["ISSO PU"]
     with pytest.raises(ProofError, match=r"has no \[ISSO PU\]"):
-        isso_rules(ibis.IbisFile("x.ibs", "0", "s", [], "c", "m", [], [missing]))
+        isso_rules(IbisFile("x.ibs", "0", "s", [], "c", "m", [], [missing]))
     zero = model(isso_pd_zero=0.0)
     with pytest.raises(ProofError, match="zero current"):
-        isso_rules(ibis.IbisFile("x.ibs", "0", "s", [], "c", "m", [], [zero]))
+        isso_rules(IbisFile("x.ibs", "0", "s", [], "c", "m", [], [zero]))
 
 
 def test_check_points_and_model_values_by_hand():

@@ -6,12 +6,12 @@ import numpy
 import pytest
 
 from essotables import reports
-from essotables.cache import Cache
 from essotables.characterise import characterise
+from essotables.engine.cache import Cache
 from essotables.measure import edge
 from essotables.measure.dc import MeasureError
 from essotables.measure.edge import Edge
-from essotables.split import peak_departure, split_edge
+from essotables.measure.split import peak_departure, split_edge
 
 NS = 1e-9
 MA = 1e-3

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from essotables.sta import StaError, check, parse_report, report_power
+from essotables.proof.sta import StaError, check, parse_report, report_power
 
 CASES = Path(__file__).parent / "cases"
 LIBRARIES = CASES / "liberty"

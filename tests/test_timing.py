@@ -5,11 +5,12 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
-from essotables import liberty, liberty_tables
 from essotables.characterise import LIBRARIES, SHAPE
-from essotables.decks import group_deck, project_header, project_netlist
-from essotables.engine import Job, alter_command, run_jobs
-from essotables.kit import ROOT, Corner, corner_by_name, find_kit
+from essotables.engine.decks import group_deck, project_header, project_netlist
+from essotables.engine.kit import ROOT, Corner, corner_by_name, find_kit
+from essotables.engine.pool import Job, alter_command, run_jobs
+from essotables.liberty import tables as liberty_tables
+from essotables.liberty import writer as liberty_writer
 from essotables.measure import timing
 from essotables.measure.dc import NO_PULSE, Fixture, MeasureError
 from essotables.measure.edge import TERMINALS, meters
@@ -558,7 +559,7 @@ def test_data_and_enable_runs_against_the_written_tables():
     library = "esso_io_1v8"
     cells = LIBRARIES[library]
     corner = corner_by_name("tt", library)
-    header = liberty.kit_header()
+    header = liberty_writer.kit_header()
     assert (header.slew_low, header.slew_high, header.slew_derate) == (0.2, 0.8, 1.0)
     grid = liberty_tables.plan(header)
     slew, load = grid.slews[i], grid.loads[j]

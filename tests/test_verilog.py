@@ -6,9 +6,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from essotables import liberty, verilog
-from essotables.kit import read_corners
-from essotables.verilog import LOAD_POSITION, SLEW_POSITION, VerilogError
+from essotables.engine.kit import read_corners
+from essotables.liberty import verilog
+from essotables.liberty import writer as liberty_writer
+from essotables.liberty.verilog import LOAD_POSITION, SLEW_POSITION, VerilogError
 from test_liberty import CASES, CELLS, LOADS, delay_value, driver_library, messages, run_tool, write_library
 
 TESTBENCH = CASES / "driver_tb.v"
@@ -20,7 +21,7 @@ SIMULATED = {"01": ("A", 0), "10": ("A", 1), "0z": ("EN", 2), "z1": ("EN", 3), "
 
 @pytest.fixture(scope="module")
 def header():
-    return liberty.kit_header()
+    return liberty_writer.kit_header()
 
 
 def corner_names(library: str) -> dict[str, str]:
@@ -108,8 +109,8 @@ def test_model_states_its_entry_and_command(header, tmp_path):
     slew, load = header.slew_index[SLEW_POSITION], LOADS[LOAD_POSITION]
     text = " ".join(line.removeprefix("// ") for line in lines[:5])
     print("\n".join(lines[:5]))
-    assert f"input slew {liberty.number(slew)} ns, point {SLEW_POSITION + 1} of index_1" in text
-    assert f"point {LOAD_POSITION + 1} of index_2, which is {liberty.number(load)} pF in ff_n40C_1v95" in text
+    assert f"input slew {liberty_writer.number(slew)} ns, point {SLEW_POSITION + 1} of index_1" in text
+    assert f"point {LOAD_POSITION + 1} of index_2, which is {liberty_writer.number(load)} pF in ff_n40C_1v95" in text
     assert "in that order from the Liberty tables of ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60" in text
     assert lines.count("`timescale 1ns / 1ps") == 1
 
@@ -225,8 +226,8 @@ def test_tables_at_different_loads_within_a_corner(header, tmp_path, shift, refu
     pad = built.cells[0].pins[2]
     enable = next(timing for timing in pad.timing if timing.timing_type == "three_state_enable")
     table = enable.tables["cell_rise"]
-    enable.tables["cell_rise"] = liberty.Table(table.values, table.index_1,
-                                               tuple(load * (1 + shift) for load in table.index_2))
+    enable.tables["cell_rise"] = liberty_writer.Table(table.values, table.index_1,
+                                                      tuple(load * (1 + shift) for load in table.index_2))
     (tmp_path / "moved").mkdir()
     paths[corner_names("esso_io_1v8")["tt"]] = write_library(tmp_path / "moved", built)
     if refused:

@@ -3,7 +3,7 @@
 import subprocess
 import sys
 
-from essotables.kit import ROOT, find_kit
+from essotables.engine.kit import ROOT, find_kit
 
 LVT_DECK = """* sky130 lvt nfet, whose model check writes a report
 .lib {library} tt
@@ -13,8 +13,8 @@ xm d d 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 """
 
 SCRIPT = """
-from essotables.engine import Job, Point, run_jobs
-from essotables.ngspice import instance
+from essotables.engine.pool import Job, Point, run_jobs
+from essotables.engine.ngspice import instance
 deck = {deck!r}
 run_jobs([Job("work_tree", deck, {{"op": Point((), "op", ("vd#branch",), 1)}})], workers=1, cache=None)
 spice = instance()

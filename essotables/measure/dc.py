@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from essotables.engine import Point
+from essotables.engine.pool import Point
 
 # sweep step of every DC table, in volts
 STEP = 0.005

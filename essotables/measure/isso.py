@@ -2,7 +2,7 @@
 
 import numpy
 
-from essotables.kit import Corner
+from essotables.engine.kit import Corner
 from essotables.measure.dc import State, current_into_pad, grid, index_of, sweep
 from essotables.table import Table
 

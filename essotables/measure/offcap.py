@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy
 
-from essotables.engine import Point
-from essotables.kit import Corner
+from essotables.engine.kit import Corner
+from essotables.engine.pool import Point
 from essotables.measure.dc import TIED, Fixture, MeasureError
 from essotables.measure.edge import Shape, integrate, meters
 

@@ -2,9 +2,9 @@
 
 import numpy
 
-from essotables.companion import StartDelay
-from essotables.engine import Point
-from essotables.kit import Corner
+from essotables.engine.kit import Corner
+from essotables.engine.pool import Point
+from essotables.ibis.companion import StartDelay
 from essotables.measure import edge
 from essotables.measure.dc import Fixture, MeasureError
 from essotables.measure.edge import Shape, crossing

@@ -4,7 +4,9 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from essotables import companion, ibis, prove
+from essotables.ibis import companion
+from essotables.ibis.model import COLUMNS, Model, Waveform, WaveTable
+from essotables.proof import ibis as proof_ibis
 
 # playback variants: k from [ISSO PU] and [ISSO PD], [Composite Current], and the VSS companion with the
 # pre-driver's start delay
@@ -101,7 +103,7 @@ class Behaviour:
     edges: dict[str, Switching]
 
 
-def _curve(model: ibis.Model, keyword: str, column: str) -> Curve:
+def _curve(model: Model, keyword: str, column: str) -> Curve:
     if keyword not in model.tables:
         raise BehaviourError(f"[Model] {model.name} has no [{keyword}]")
     table = model.tables[keyword]
@@ -116,14 +118,14 @@ def _curve(model: ibis.Model, keyword: str, column: str) -> Curve:
 CAPACITANCE_COLUMN = {"typ": "typ", "min": "max", "max": "min"}
 
 
-def _capacitance(model: ibis.Model, name: str, column: str) -> float:
+def _capacitance(model: Model, name: str, column: str) -> float:
     values = model.capacitances().get(name)
     if values is None:
         raise BehaviourError(f"[Model] {model.name} has no {name}")
-    return float(values[ibis.COLUMNS.index(CAPACITANCE_COLUMN[column])])
+    return float(values[COLUMNS.index(CAPACITANCE_COLUMN[column])])
 
 
-def _waveforms(model: ibis.Model, kind: str, column: str) -> dict[str, ibis.Waveform]:
+def _waveforms(model: Model, kind: str, column: str) -> dict[str, Waveform]:
     """The two 50 ohm fixtures of an edge, by the reference that V_fixture sits at
 
     The fixture is named as the file's own checks name it, from R_fixture and V_fixture together.
@@ -131,8 +133,8 @@ def _waveforms(model: ibis.Model, kind: str, column: str) -> dict[str, ibis.Wave
     found = {}
     for wave in model.rising if kind == "rising" else model.falling:
         try:
-            name = prove.fixture_name(model, wave, column)
-        except prove.ProofError:
+            name = proof_ibis.fixture_name(model, wave, column)
+        except proof_ibis.ProofError:
             continue
         if name in FIXTURES:
             found.setdefault(name, wave)
@@ -145,14 +147,14 @@ def _waveforms(model: ibis.Model, kind: str, column: str) -> dict[str, ibis.Wave
     return found
 
 
-def _column(table: ibis.WaveTable, column: str, where: str) -> numpy.ndarray:
+def _column(table: WaveTable, column: str, where: str) -> numpy.ndarray:
     values = getattr(table, column)
     if values is None:
         raise BehaviourError(f"{where} has no {column} column")
     return numpy.array(values, dtype=float)
 
 
-def solve(model: ibis.Model, column: str, kind: str, vss_edges: list[companion.Edge] | None = None,
+def solve(model: Model, column: str, kind: str, vss_edges: list[companion.Edge] | None = None,
           corner: str | None = None) -> Switching:
     """Ku(t) and Kd(t) from the two fixtures' waveforms, and the supply current the tables leave out"""
     behaviour = _static(model, column)
@@ -167,7 +169,7 @@ def solve(model: ibis.Model, column: str, kind: str, vss_edges: list[companion.E
         where = f"[Model] {model.name} {kind} waveform into {name}"
         pad = numpy.interp(time, wave.table.time, _column(wave.table, column, where))
         slope = numpy.gradient(pad, time)
-        reference = wave.v_fixture[ibis.COLUMNS.index(column)]
+        reference = wave.v_fixture[COLUMNS.index(column)]
         into_pin = (reference - pad) / wave.r_fixture
         pads[name], slopes[name] = pad, slope
         rhs[name] = (into_pin - behaviour.gnd_clamp(pad) - behaviour.power_clamp(vcc - pad) - c_total * slope)
@@ -213,10 +215,10 @@ def _companion_edge(edges: list[companion.Edge], driver: str, corner: str | None
     return found[0]
 
 
-def _static(model: ibis.Model, column: str) -> Behaviour:
-    if column not in ibis.COLUMNS:
+def _static(model: Model, column: str) -> Behaviour:
+    if column not in COLUMNS:
         raise BehaviourError(f"column must be typ, min or max, got {column!r}")
-    vcc = model.voltage_range[ibis.COLUMNS.index(column)]
+    vcc = model.voltage_range[COLUMNS.index(column)]
     return Behaviour(
         name=model.name, column=column, vcc=float(vcc),
         pullup=_curve(model, "Pullup", column), pulldown=_curve(model, "Pulldown", column),
@@ -228,7 +230,7 @@ def _static(model: ibis.Model, column: str) -> Behaviour:
     )
 
 
-def behaviour(model: ibis.Model, column: str, vss_edges: list[companion.Edge] | None = None,
+def behaviour(model: Model, column: str, vss_edges: list[companion.Edge] | None = None,
               corner: str | None = None) -> Behaviour:
     """Tables, capacitances and both edges of one model column"""
     result = _static(model, column)

@@ -3,9 +3,9 @@
 import math
 from dataclasses import dataclass
 
-from essotables.decks import render
-from essotables.engine import Point
-from essotables.kit import Corner
+from essotables.engine.decks import render
+from essotables.engine.kit import Corner
+from essotables.engine.pool import Point
 from essotables.playback import behaviour as model
 from essotables.playback.pattern import Pattern, SEEDS
 

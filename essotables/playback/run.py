@@ -4,10 +4,12 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from essotables import companion, ibis
-from essotables.cache import Cache
-from essotables.engine import Job, Stats, run_jobs
-from essotables.kit import Corner
+from essotables.engine.cache import Cache
+from essotables.engine.kit import Corner
+from essotables.engine.pool import Job, Stats, run_jobs
+from essotables.ibis import companion
+from essotables.ibis.model import IbisFile
+from essotables.ibis.reader import read_ibs
 from essotables.playback import behaviour as model
 from essotables.playback import decks, figures
 from essotables.playback.pattern import Pattern
@@ -162,7 +164,7 @@ def shifts(first_pass: dict, found: list[Pattern], tables: dict[str, companion.S
 @dataclass
 class Sources:
     """The written model files that the behavioural drivers are built from"""
-    ibs: ibis.IbisFile
+    ibs: IbisFile
     vss: list[companion.Edge]
     delays: list[companion.StartDelay]
 
@@ -171,7 +173,7 @@ def read_sources(ibs_path, vss_path, delay_path) -> Sources:
     for path in (ibs_path, vss_path, delay_path):
         if not path.is_file():
             raise PlaybackError(f"{path} is missing; run 'essotables build' first")
-    return Sources(ibis.read_ibs(ibs_path), companion.read_csv(vss_path), companion.read_start_delays(delay_path))
+    return Sources(read_ibs(ibs_path), companion.read_csv(vss_path), companion.read_start_delays(delay_path))
 
 
 def driver_model(sources: Sources, cell: str, corner: Corner) -> model.Behaviour:

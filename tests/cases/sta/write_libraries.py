@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from essotables import liberty
+from essotables.liberty import writer as liberty_writer
 
 LOADS = (0.1, 1.0, 10.0)
 FOLDER = Path(__file__).resolve().parent.parent / "liberty"
@@ -17,28 +17,29 @@ def states(low_low, low_high, high_low, high_high):
 
 class Writer:
     def __init__(self):
-        self.header = liberty.kit_header()
+        self.header = liberty_writer.kit_header()
         self.slews = self.header.slew_index
 
     def constant(self, value, loads=True):
         if loads:
-            return liberty.Table(numpy.full((len(self.slews), len(LOADS)), value), self.slews, LOADS)
-        return liberty.Table(numpy.full(len(self.slews), value), self.slews)
+            return liberty_writer.Table(numpy.full((len(self.slews), len(LOADS)), value), self.slews, LOADS)
+        return liberty_writer.Table(numpy.full(len(self.slews), value), self.slews)
 
     def driver(self, name, input_energy, output_energy, leakage, pad_capacitance, transition, extra=()):
         delay = self.constant(0.2)
         slew = self.constant(transition)
         timing = {"cell_rise": delay, "cell_fall": delay, "rise_transition": slew, "fall_transition": slew}
-        power = [liberty.Power(*output_energy, "A", "EN"),
-                 liberty.Power(self.constant(0.5), self.constant(0.7), "EN", "A"),
-                 liberty.Power(self.constant(0.2), self.constant(0.4), "EN", "!A"), *extra]
-        pad = liberty.Pin("PAD", "output", pad_capacitance, function="A", three_state="!EN", max_capacitance=10.0,
-                          timing=[liberty.Timing("A", "combinational", "positive_unate", timing),
-                                  liberty.Timing("EN", "three_state_enable", "positive_unate", timing)],
-                          power=power)
-        pin_a = liberty.Pin("A", "input", 0.002, power=[liberty.Power(*input_energy, "", "!EN")])
-        pin_en = liberty.Pin("EN", "input", 0.003)
-        return liberty.Cell(name, 100.0, [pin_a, pin_en, pad], leakage)
+        power = [liberty_writer.Power(*output_energy, "A", "EN"),
+                 liberty_writer.Power(self.constant(0.5), self.constant(0.7), "EN", "A"),
+                 liberty_writer.Power(self.constant(0.2), self.constant(0.4), "EN", "!A"), *extra]
+        pad = liberty_writer.Pin("PAD", "output", pad_capacitance, function="A", three_state="!EN",
+                                 max_capacitance=10.0,
+                                 timing=[liberty_writer.Timing("A", "combinational", "positive_unate", timing),
+                                         liberty_writer.Timing("EN", "three_state_enable", "positive_unate", timing)],
+                                 power=power)
+        pin_a = liberty_writer.Pin("A", "input", 0.002, power=[liberty_writer.Power(*input_energy, "", "!EN")])
+        pin_en = liberty_writer.Pin("EN", "input", 0.003)
+        return liberty_writer.Cell(name, 100.0, [pin_a, pin_en, pad], leakage)
 
     def base(self, name="esso_driver_1v8", leakage=None, extra=()):
         return self.driver(name, (self.constant(0.004, False), self.constant(0.006, False)),
@@ -46,9 +47,9 @@ class Writer:
                            0.25, 0.3, extra)
 
     def write(self, name, corner, voltage, cells):
-        library = liberty.Library(f"{name}__{corner}", self.header, 1.0, voltage, 25.0, cells,
-                                  ["test library for the OpenSTA power check, numbers chosen by hand"])
-        text = liberty.write(library)
+        library = liberty_writer.Library(f"{name}__{corner}", self.header, 1.0, voltage, 25.0, cells,
+                                         ["test library for the OpenSTA power check, numbers chosen by hand"])
+        text = liberty_writer.write(library)
         save(name, text)
         return text
 
@@ -67,8 +68,10 @@ def main():
     rise = 2.0 + 0.1 * numpy.arange(count)[:, None] + numpy.arange(len(LOADS))[None, :]
     input_rise = 0.01 * (numpy.arange(count) + 1)
     lvt = writer.driver("esso_driver_1v8_lvt",
-                        (liberty.Table(input_rise, writer.slews), liberty.Table(input_rise + 0.02, writer.slews)),
-                        (liberty.Table(rise, writer.slews, LOADS), liberty.Table(rise + 0.2, writer.slews, LOADS)),
+                        (liberty_writer.Table(input_rise, writer.slews),
+                         liberty_writer.Table(input_rise + 0.02, writer.slews)),
+                        (liberty_writer.Table(rise, writer.slews, LOADS),
+                         liberty_writer.Table(rise + 0.2, writer.slews, LOADS)),
                         states(20.0, 30.0, 50.0, 70.0), 0.4, 0.3)
     text = writer.write("sta_io_1v8", "tt_025C_1v80", 1.8, [writer.base(), lvt])
 
@@ -84,7 +87,7 @@ def main():
     writer.write("sta_io_3v3", "tt_025C_3v30", 3.3, [high])
 
     # PAD power from A in both EN states
-    both = liberty.Power(writer.constant(2.9), writer.constant(3.1), "A", "!EN")
+    both = liberty_writer.Power(writer.constant(2.9), writer.constant(3.1), "A", "!EN")
     writer.write("sta_when", "tt_025C_1v80", 1.8, [writer.base(extra=[both])])
 
     # leakage in three states, the fourth left to cell_leakage_power

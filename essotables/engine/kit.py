@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 KIT = "sky130A"
 MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 

@@ -4,11 +4,10 @@ from dataclasses import dataclass
 
 import numpy
 
-from essotables import ibis
-from essotables.ibis import COLUMNS
-from essotables.decks import group_deck
-from essotables.engine import Job, run_jobs
-from essotables.kit import Corner, Kit
+from essotables.engine.decks import group_deck
+from essotables.engine.kit import Corner, Kit
+from essotables.engine.pool import Job, run_jobs
+from essotables.ibis.model import COLUMNS, IbisError, IbisFile, IVTable, Model, Waveform, WaveTable
 from essotables.measure import edge
 from essotables.measure import dc
 from essotables.measure.dc import State, current_into_pad
@@ -46,7 +45,7 @@ class Rule:
         return 100.0 * self.value
 
 
-def row_value(table: ibis.IVTable, column: str, voltage: float) -> float:
+def row_value(table: IVTable, column: str, voltage: float) -> float:
     """Current of the row at exactly this voltage"""
     values = getattr(table, column)
     if values is None:
@@ -57,11 +56,11 @@ def row_value(table: ibis.IVTable, column: str, voltage: float) -> float:
     return float(values[matches[0]])
 
 
-def voltages_by_column(model: ibis.Model) -> dict[str, float]:
+def voltages_by_column(model: Model) -> dict[str, float]:
     return dict(zip(COLUMNS, model.voltage_range))
 
 
-def isso_rules(ibs: ibis.IbisFile) -> list[Rule]:
+def isso_rules(ibs: IbisFile) -> list[Rule]:
     """Isso(0) = I(Vcc) and Isso(Vcc) = 0, for every model, table and column"""
     rules = []
     for model in ibs.models:
@@ -100,7 +99,7 @@ class Check:
     scale: float
 
 
-def interpolation_checks(model: ibis.Model, corner: Corner) -> list[Check]:
+def interpolation_checks(model: Model, corner: Corner) -> list[Check]:
     """The model's values at unseen points, with the fixture states that give them directly"""
     vcc = voltages_by_column(model)[corner.column]
     if abs(vcc - corner.vdd) > 1e-9:
@@ -152,7 +151,7 @@ class Miss:
         return 100.0 * self.error
 
 
-def direct_runs(model: ibis.Model, corner: Corner, kit: Kit, group: str, header: str, netlist: str,
+def direct_runs(model: Model, corner: Corner, kit: Kit, group: str, header: str, netlist: str,
                 shape: edge.Shape, workers: int | None = 1) -> dict:
     """One deck of this model alone: an operating point for every unseen point, and the waveform edges"""
     checks = interpolation_checks(model, corner)
@@ -199,7 +198,7 @@ def worst(misses: list[Miss]) -> Miss:
 
 # consistency of the time-domain tables with the I-V tables
 
-def buffer_current(model: ibis.Model, column: str, kind: str, pad):
+def buffer_current(model: Model, column: str, kind: str, pad):
     """Current into PAD in the final state of an edge, from the I-V tables with the clamps"""
     vcc = voltages_by_column(model)[column]
     tables = model.tables
@@ -211,23 +210,23 @@ def buffer_current(model: ibis.Model, column: str, kind: str, pad):
         if kind == "rising":
             return tables["Pullup"].column(column)(vcc - pad) + clamps
         return tables["Pulldown"].column(column)(pad) + clamps
-    except ibis.IbisError as error:
+    except IbisError as error:
         raise ProofError(f"{model.name} {column}: {error}") from None
 
 
-def supply_current(model: ibis.Model, column: str, kind: str, pad: float) -> float:
+def supply_current(model: Model, column: str, kind: str, pad: float) -> float:
     """Current into the pullup reference in that state: the pullup's and the power clamp's"""
     vcc = voltages_by_column(model)[column]
     try:
         current = -model.tables["POWER Clamp"].column(column)(vcc - pad)
         if kind == "rising":
             current -= model.tables["Pullup"].column(column)(vcc - pad)
-    except (KeyError, ibis.IbisError) as error:
+    except (KeyError, IbisError) as error:
         raise ProofError(f"{model.name} {column}: no usable pullup or power clamp column ({error})") from None
     return float(current)
 
 
-def operating_point(model: ibis.Model, column: str, kind: str, resistance: float, reference: float) -> float:
+def operating_point(model: Model, column: str, kind: str, resistance: float, reference: float) -> float:
     """PAD voltage at which the buffer's current equals the fixture's, by bisection on the table range"""
     for name in ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp"):
         if name not in model.tables:
@@ -262,21 +261,21 @@ class Consistency:
         return 100.0 * self.value
 
 
-def _waveforms(model: ibis.Model) -> list[tuple[str, ibis.Waveform]]:
+def _waveforms(model: Model) -> list[tuple[str, Waveform]]:
     found = [("rising", wave) for wave in model.rising] + [("falling", wave) for wave in model.falling]
     if not found:
         raise ProofError(f"{model.name} has no [Rising Waveform] or [Falling Waveform]")
     return found
 
 
-def _column(table: ibis.WaveTable, column: str, where: str) -> numpy.ndarray:
+def _column(table: WaveTable, column: str, where: str) -> numpy.ndarray:
     values = getattr(table, column, None)
     if values is None:
         raise ProofError(f"{where}: the {column} column is NA")
     return values
 
 
-def fixture_name(model: ibis.Model, wave: ibis.Waveform, column: str) -> str:
+def fixture_name(model: Model, wave: Waveform, column: str) -> str:
     """The load of a written waveform, from its fixture"""
     vcc = voltages_by_column(model)[column]
     reference = dict(zip(COLUMNS, wave.v_fixture))[column]
@@ -287,7 +286,7 @@ def fixture_name(model: ibis.Model, wave: ibis.Waveform, column: str) -> str:
     raise ProofError(f"{model.name}: no fixture of this kit has R_fixture {wave.r_fixture} and V_fixture {reference}")
 
 
-def consistency(model: ibis.Model, column: str) -> list[Consistency]:
+def consistency(model: Model, column: str) -> list[Consistency]:
     """End values, time points and ramp of the written file against its own I-V tables"""
     results = []
     for kind, wave in _waveforms(model):
@@ -335,7 +334,7 @@ def consistency(model: ibis.Model, column: str) -> list[Consistency]:
     return results
 
 
-def split_error(model: ibis.Model, column: str) -> float:
+def split_error(model: Model, column: str) -> float:
     """(C_comp_pullup + C_comp_pulldown - C_comp) / C_comp of one column"""
     values = {}
     for name in ("c_comp", "c_comp_pullup", "c_comp_pulldown"):
@@ -362,7 +361,7 @@ class WaveMiss:
         return 100.0 * self.error
 
 
-def waveform_misses(model: ibis.Model, column: str, edges: dict[tuple[str, str], edge.Edge]) -> list[WaveMiss]:
+def waveform_misses(model: Model, column: str, edges: dict[tuple[str, str], edge.Edge]) -> list[WaveMiss]:
     """V-t and I-t tables against a direct transient at the midpoint of every pair of rows"""
     misses = []
     for kind, wave in _waveforms(model):

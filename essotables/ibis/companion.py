@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy
 
-from essotables.files import write_atomic
-from essotables.ibis import COLUMNS, format_number
+from essotables.engine.files import write_atomic
+from essotables.ibis.model import COLUMNS, format_number
 
 HEADER = ("driver", "corner", "column", "fixture", "r_fixture", "v_fixture", "edge", "time", "v_pad", "i_vdd",
           "i_vss")

@@ -5,11 +5,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from essotables import liberty
 from essotables.characterise import LIBRARIES
-from essotables.files import write_atomic
-from essotables.kit import ROOT, KitError, read_corners
-from essotables.liberty import LibertyError, number
+from essotables.engine.files import write_atomic
+from essotables.engine.kit import ROOT, KitError, read_corners
+from essotables.liberty import writer as liberty_writer
+from essotables.liberty.writer import LibertyError, number
 
 COMMAND = "essotables build"
 SOURCES = ROOT / "cells"
@@ -69,10 +69,10 @@ class Delay:
 def read_library(path: Path):
     """A written library, parsed by liberty-parser"""
     try:
-        library = liberty.read(path)
+        library = liberty_writer.read(path)
     except LibertyError as error:
         raise VerilogError(str(error)) from None
-    unit = liberty.text(library.get("time_unit"))
+    unit = liberty_writer.text(library.get("time_unit"))
     if unit != TIME_UNIT:
         raise VerilogError(f"{path} has time_unit {unit}, and the models are written in {TIME_UNIT}")
     return library
@@ -81,9 +81,9 @@ def read_library(path: Path):
 def table_entry(library, cell: str, related_pin: str, timing_type: str, table: str,
                 slew_position: int = SLEW_POSITION, load_position: int = LOAD_POSITION) -> Entry:
     """The entry of one PAD delay table at the named slew and load positions"""
-    where = f"{liberty.library_name(library)} {cell} {related_pin} {timing_type} {table}"
+    where = f"{liberty_writer.library_name(library)} {cell} {related_pin} {timing_type} {table}"
     try:
-        slews, loads, values = liberty.delay_table(library, cell, OUTPUT, related_pin, timing_type, table)
+        slews, loads, values = liberty_writer.delay_table(library, cell, OUTPUT, related_pin, timing_type, table)
     except LibertyError as error:
         raise VerilogError(str(error)) from None
     if not 0 <= slew_position < len(slews):
@@ -111,14 +111,15 @@ def cell_delays(libraries: tuple, cell: str, slew_position: int = SLEW_POSITION,
 
             # require one slew everywhere, and one load within each corner; the load index holds each
             # corner's own PAD capacitance, so it may differ between corners
-            first = first or (entries[0], liberty.library_name(libraries[0]), f"{related_pin} {timing_type} {table}")
+            first = first or (entries[0], liberty_writer.library_name(libraries[0]),
+                              f"{related_pin} {timing_type} {table}")
             for place, (library, entry) in enumerate(zip(libraries, entries)):
                 loads.setdefault(place, (entry, f"{related_pin} {timing_type} {table}"))
                 if not (math.isclose(entry.slew, first[0].slew, rel_tol=SAME_POINT)
                         and math.isclose(entry.load, loads[place][0].load, rel_tol=SAME_POINT)):
                     raise VerilogError(
-                        f"{cell}: {liberty.library_name(library)} {related_pin} {timing_type} {table} has its entry at "
-                        f"slew {entry.slew} and load {entry.load}, and {first[1]} {first[2]} at slew "
+                        f"{cell}: {liberty_writer.library_name(library)} {related_pin} {timing_type} {table} "
+                        f"has its entry at slew {entry.slew} and load {entry.load}, and {first[1]} {first[2]} at slew "
                         f"{first[0].slew}, with load {loads[place][0].load} in {loads[place][1]}")
             delays.append(Delay(related_pin, transition, timing_type, table, entries))
         paths[related_pin] = delays
@@ -194,7 +195,7 @@ def write_models(libraries: dict[str, Path], cells: list[str], out_dir: Path = O
     parsed = []
     for name, path in places:
         library = read_library(path)
-        conditions = liberty.text(library.get("default_operating_conditions"))
+        conditions = liberty_writer.text(library.get("default_operating_conditions"))
         if conditions != name:
             raise VerilogError(f"{path} is given as corner {name}, and its operating conditions are {conditions}")
         parsed.append(library)

@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy
 
-from essotables.cache import Cache, key
-from essotables.decks import expand_includes
-from essotables.ngspice import RUNS, SimulationError, instance, is_error_line
+from essotables.engine.cache import Cache, key
+from essotables.engine.decks import expand_includes
+from essotables.engine.ngspice import RUNS, SimulationError, instance, is_error_line
 
 SCALES = ("v-sweep", "time", "frequency")
 

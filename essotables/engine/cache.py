@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy
 
-from essotables.files import write_atomic
-from essotables.kit import ROOT
+from essotables.engine.files import write_atomic
+from essotables.engine.kit import ROOT
 
 CACHE = ROOT / "build" / "cache"
 

@@ -9,7 +9,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from essotables.kit import ROOT
+from essotables.engine.kit import ROOT
 
 SCRIPT = ROOT / "sta" / "power.tcl"
 PINS = ("A", "EN", "PAD")

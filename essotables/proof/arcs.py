@@ -7,13 +7,13 @@ from pathlib import Path
 
 import numpy
 
-from essotables import liberty
-from essotables.cache import Cache
-from essotables.decks import group_deck
-from essotables.engine import Job, run_jobs
-from essotables.files import write_atomic
-from essotables.kit import Corner
-from essotables.liberty_tables import Plan
+from essotables.engine.cache import Cache
+from essotables.engine.decks import group_deck
+from essotables.engine.files import write_atomic
+from essotables.engine.kit import Corner
+from essotables.engine.pool import Job, run_jobs
+from essotables.liberty import writer as liberty_writer
+from essotables.liberty.tables import Plan
 from essotables.measure import timing
 from essotables.measure.dc import MeasureError
 
@@ -168,31 +168,31 @@ def read_written(path: Path, cell: str, grid: Plan, name: str | None = None) -> 
     """The tables of one cell, read back with liberty-parser and checked against the plan's grid"""
     path = Path(path)
     try:
-        library = liberty.read(path)
-    except liberty.LibertyError as error:
+        library = liberty_writer.read(path)
+    except liberty_writer.LibertyError as error:
         raise ArcError(str(error)) from None
 
     # check the library's name and units
-    found_name = liberty.text(library.args[0]) if library.args else ""
+    found_name = liberty_writer.text(library.args[0]) if library.args else ""
     if name is not None and found_name != name:
         raise ArcError(f"{path} holds library {found_name!r}, not {name!r}")
-    if liberty.text(library.get("time_unit")) != "1ns":
-        raise ArcError(f"{path} has time_unit {liberty.text(library.get('time_unit'))}, not 1ns")
+    if liberty_writer.text(library.get("time_unit")) != "1ns":
+        raise ArcError(f"{path} has time_unit {liberty_writer.text(library.get('time_unit'))}, not 1ns")
     capacitive = library.get("capacitive_load_unit")
     try:
-        unit = (float(capacitive[0]), liberty.text(capacitive[1]).lower())
+        unit = (float(capacitive[0]), liberty_writer.text(capacitive[1]).lower())
     except (TypeError, IndexError, ValueError):
         unit = None
-    if unit != liberty.CAPACITIVE_UNIT:
+    if unit != liberty_writer.CAPACITIVE_UNIT:
         raise ArcError(f"{path} has capacitive_load_unit {capacitive}, not 1 pf")
 
     # find PAD and its capacitance
     try:
-        pin = liberty.output_pin(library, cell, "PAD")
-    except liberty.LibertyError as error:
+        pin = liberty_writer.output_pin(library, cell, "PAD")
+    except liberty_writer.LibertyError as error:
         raise ArcError(f"{path}: {error}") from None
     try:
-        pad = float(liberty.text(pin.get("capacitance"))) / liberty.FARADS
+        pad = float(liberty_writer.text(pin.get("capacitance"))) / liberty_writer.FARADS
     except ValueError:
         pad = math.nan
     if not pad >= 0:
@@ -203,12 +203,13 @@ def read_written(path: Path, cell: str, grid: Plan, name: str | None = None) -> 
     for related_pin, timing_type, table_name in ARC_TABLES:
         where = f"{path} {cell} {related_pin} {timing_type} {table_name}"
         try:
-            index_1, index_2, found = liberty.delay_table(library, cell, "PAD", related_pin, timing_type, table_name)
-        except liberty.LibertyError as error:
+            index_1, index_2, found = liberty_writer.delay_table(library, cell, "PAD", related_pin, timing_type,
+                                                                 table_name)
+        except liberty_writer.LibertyError as error:
             raise ArcError(f"{path}: {error}") from None
-        slews = tuple(float(value) / liberty.SECONDS for value in index_1)
-        loads = tuple(float(value) / liberty.FARADS for value in index_2)
-        values = found / liberty.SECONDS
+        slews = tuple(float(value) / liberty_writer.SECONDS for value in index_1)
+        loads = tuple(float(value) / liberty_writer.FARADS for value in index_2)
+        values = found / liberty_writer.SECONDS
         try:
             tables[(related_pin, timing_type, table_name)] = DelayTable(slews, loads, values)
         except ArcError as error:

@@ -4,11 +4,11 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from essotables import liberty
-from essotables.cache import Cache
-from essotables.decks import group_deck, project_header, project_netlist
-from essotables.engine import Job, Stats, run_jobs
-from essotables.kit import Corner, Kit
+from essotables.engine.cache import Cache
+from essotables.engine.decks import group_deck, project_header, project_netlist
+from essotables.engine.kit import Corner, Kit
+from essotables.engine.pool import Job, Stats, run_jobs
+from essotables.liberty import writer as liberty_writer
 from essotables.measure import timing
 from essotables.measure.dc import MeasureError
 from essotables.measure.offcap import Capacitance
@@ -47,7 +47,7 @@ class Plan:
     """What a library is simulated at: its slews (s), external loads (F) and the kit's thresholds"""
     slews: tuple[float, ...]
     loads: tuple[float, ...]
-    header: liberty.Header
+    header: liberty_writer.Header
 
     def ramp(self, slew: float) -> float:
         return timing.ramp_time(slew, self.header.slew_low, self.header.slew_high, self.header.slew_derate)
@@ -62,7 +62,7 @@ class Plan:
         return max(INTERVAL, 2 * self.ramp(slew))
 
 
-def plan(header: liberty.Header) -> Plan:
+def plan(header: liberty_writer.Header) -> Plan:
     slews = sorted({value * 1e-9 for value in header.slew_index} | set(ADDED_SLEWS))
     return Plan(tuple(slews), LOADS, header)
 
@@ -213,7 +213,7 @@ def _run(found: dict, name: str) -> dict:
 
 
 def characterise(libraries: dict[str, list[str]], kit: Kit, corners: dict[str, list[Corner]], pads: dict,
-                 shapes: dict, header: liberty.Header, workers: int | None = None, cache: Cache | None = None,
+                 shapes: dict, header: liberty_writer.Header, workers: int | None = None, cache: Cache | None = None,
                  progress=None) -> tuple[dict[tuple[str, str], Tables], Stats]:
     """Tables of every cell at every corner of each library, simulated in one pool"""
     grid = plan(header)
@@ -233,26 +233,26 @@ def characterise(libraries: dict[str, list[str]], kit: Kit, corners: dict[str, l
     return tables, stats
 
 
-def library_group(library: str, corner: Corner, cells: list[str], tables: dict, header: liberty.Header,
-                  comments: list[str]) -> liberty.Library:
-    return liberty.Library(f"{library}__{corner.name}", header, 1.0, corner.vdd, corner.temp,
-                           [cell_group(tables[(cell, corner.name)], AREA) for cell in cells], comments)
+def library_group(library: str, corner: Corner, cells: list[str], tables: dict, header: liberty_writer.Header,
+                  comments: list[str]) -> liberty_writer.Library:
+    return liberty_writer.Library(f"{library}__{corner.name}", header, 1.0, corner.vdd, corner.temp,
+                                  [cell_group(tables[(cell, corner.name)], AREA) for cell in cells], comments)
 
 
 # Liberty groups
 
-def _table(values: numpy.ndarray, tables: Tables, scale: float) -> liberty.Table:
-    return liberty.Table(values * scale, tuple(slew * liberty.SECONDS for slew in tables.slews),
-                         tuple(index * liberty.FARADS for index in tables.index))
+def _table(values: numpy.ndarray, tables: Tables, scale: float) -> liberty_writer.Table:
+    return liberty_writer.Table(values * scale, tuple(slew * liberty_writer.SECONDS for slew in tables.slews),
+                                tuple(index * liberty_writer.FARADS for index in tables.index))
 
 
-def _slew_table(values: numpy.ndarray, tables: Tables, scale: float) -> liberty.Table:
-    return liberty.Table(values * scale, tuple(slew * liberty.SECONDS for slew in tables.slews))
+def _slew_table(values: numpy.ndarray, tables: Tables, scale: float) -> liberty_writer.Table:
+    return liberty_writer.Table(values * scale, tuple(slew * liberty_writer.SECONDS for slew in tables.slews))
 
 
-def cell_group(tables: Tables, area: float) -> liberty.Cell:
+def cell_group(tables: Tables, area: float) -> liberty_writer.Cell:
     arrays = tables.arrays
-    seconds, joules = liberty.SECONDS, liberty.JOULES
+    seconds, joules = liberty_writer.SECONDS, liberty_writer.JOULES
     delay = {name: _table(arrays[name], tables, seconds)
              for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "enable_rise", "enable_fall",
                           "enable_slew_rise", "enable_slew_fall", "disable_rise", "disable_fall")}
@@ -260,36 +260,36 @@ def cell_group(tables: Tables, area: float) -> liberty.Cell:
               for name in ("energy_rise", "energy_fall", "enable_energy_rise", "enable_energy_fall")}
     quiet = {name: _slew_table(arrays[name], tables, joules) for name in ("quiet_energy_rise", "quiet_energy_fall")}
     hidden = {name: _slew_table(arrays[name], tables, joules) for name in ("hidden_rise", "hidden_fall")}
-    farads = liberty.FARADS
+    farads = liberty_writer.FARADS
     scalars = tables.scalars
 
-    pad = liberty.Pin(
+    pad = liberty_writer.Pin(
         "PAD", "output", tables.pad.total * farads, function="A", three_state="!EN",
         max_capacitance=tables.index[-1] * farads,
         timing=[
-            liberty.Timing("A", "combinational", "positive_unate", {
+            liberty_writer.Timing("A", "combinational", "positive_unate", {
                 "cell_rise": delay["delay_rise"], "rise_transition": delay["slew_rise"],
                 "cell_fall": delay["delay_fall"], "fall_transition": delay["slew_fall"]}),
-            liberty.Timing("EN", "three_state_enable", "positive_unate", {
+            liberty_writer.Timing("EN", "three_state_enable", "positive_unate", {
                 "cell_rise": delay["enable_rise"], "rise_transition": delay["enable_slew_rise"],
                 "cell_fall": delay["enable_fall"], "fall_transition": delay["enable_slew_fall"]}),
-            liberty.Timing("EN", "three_state_disable", "negative_unate", {
-                "cell_rise": delay["disable_rise"], "rise_transition": liberty.Table(0.0),
-                "cell_fall": delay["disable_fall"], "fall_transition": liberty.Table(0.0)}),
+            liberty_writer.Timing("EN", "three_state_disable", "negative_unate", {
+                "cell_rise": delay["disable_rise"], "rise_transition": liberty_writer.Table(0.0),
+                "cell_fall": delay["disable_fall"], "fall_transition": liberty_writer.Table(0.0)}),
         ],
         power=[
-            liberty.Power(energy["energy_rise"], energy["energy_fall"], "A", "EN"),
-            liberty.Power(energy["enable_energy_rise"], quiet["quiet_energy_fall"], "EN", "A"),
-            liberty.Power(quiet["quiet_energy_rise"], energy["enable_energy_fall"], "EN", "!A"),
+            liberty_writer.Power(energy["energy_rise"], energy["energy_fall"], "A", "EN"),
+            liberty_writer.Power(energy["enable_energy_rise"], quiet["quiet_energy_fall"], "EN", "A"),
+            liberty_writer.Power(quiet["quiet_energy_rise"], energy["enable_energy_fall"], "EN", "!A"),
         ],
     )
-    a = liberty.Pin("A", "input", 0.5 * (scalars["a_rise"] + scalars["a_fall"]) * farads,
-                    rise_capacitance=scalars["a_rise"] * farads, fall_capacitance=scalars["a_fall"] * farads,
-                    power=[liberty.Power(hidden["hidden_rise"], hidden["hidden_fall"], "", "!EN")])
-    en = liberty.Pin("EN", "input", 0.5 * (scalars["en_rise"] + scalars["en_fall"]) * farads,
-                     rise_capacitance=scalars["en_rise"] * farads, fall_capacitance=scalars["en_fall"] * farads)
-    leakage = [(STATES[state], value * liberty.WATTS) for state, value in sorted(tables.leakage.items())]
-    return liberty.Cell(tables.cell, area, [a, en, pad], leakage)
+    a = liberty_writer.Pin("A", "input", 0.5 * (scalars["a_rise"] + scalars["a_fall"]) * farads,
+                           rise_capacitance=scalars["a_rise"] * farads, fall_capacitance=scalars["a_fall"] * farads,
+                           power=[liberty_writer.Power(hidden["hidden_rise"], hidden["hidden_fall"], "", "!EN")])
+    en = liberty_writer.Pin("EN", "input", 0.5 * (scalars["en_rise"] + scalars["en_fall"]) * farads,
+                            rise_capacitance=scalars["en_rise"] * farads, fall_capacitance=scalars["en_fall"] * farads)
+    leakage = [(STATES[state], value * liberty_writer.WATTS) for state, value in sorted(tables.leakage.items())]
+    return liberty_writer.Cell(tables.cell, area, [a, en, pad], leakage)
 
 
 # power check against OpenSTA
@@ -305,8 +305,8 @@ class PowerCheck:
         return 100 * abs(self.sta - self.ngspice) / self.ngspice
 
 
-def power_runs(cell: str, library: str, corner: Corner, kit: Kit, header: liberty.Header, shape, deck_header: str,
-               deck_netlist: str) -> dict[str, float]:
+def power_runs(cell: str, library: str, corner: Corner, kit: Kit, header: liberty_writer.Header, shape,
+               deck_header: str, deck_netlist: str) -> dict[str, float]:
     """ngspice supply power of the power check's toggles, on one deck of this cell alone"""
     grid = plan(header)
     ramp = grid.ramp(POWER_SLEW)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from essotables.kit import ROOT
+from essotables.engine.kit import ROOT
 
 # run folders of every process that loads ngspice
 RUNS = ROOT / "build" / "runs"
@@ -105,7 +105,7 @@ class NgSpice:
     def __init__(self, library: str | None = None):
         global _instance
         if NgSpice._claimed:
-            raise RuntimeError("libngspice is already bound in this process; use essotables.ngspice.instance()")
+            raise RuntimeError("libngspice is already bound in this process; use essotables.engine.ngspice.instance()")
         path = (library or os.environ.get("ESSOTABLES_LIBNGSPICE") or ctypes.util.find_library("ngspice")
                 or "libngspice.so.0")
         self._lib = ctypes.CDLL(path)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from essotables.kit import ROOT, Corner, Kit
+from essotables.engine.kit import ROOT, Corner, Kit
 
 DECKS = ROOT / "decks"
 CELLS = ROOT / "cells"

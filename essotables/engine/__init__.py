@@ -1,0 +1,1 @@
+"""Simulation engine: ngspice, worker pool, cache and decks"""

@@ -1,0 +1,1 @@
+"""IBIS model, its reader and writer, and the companion tables"""

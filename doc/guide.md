@@ -51,9 +51,9 @@ The three edges of a driver and load (typ, min and max) share one time column, w
 | [Composite Current] | current into the VDD pin on the time points of the waveform above it |
 | [Ramp] | dV is 60 % of the swing and dt the time from 20 % to 80 % of it, rising into R_load = 50 ohm to the pulldown reference and falling into 50 ohm to the pullup reference |
 
-build/ibis/esso_drivers.vss.csv holds, for every driver, corner, load and edge, the PAD voltage and the VDD and VSS currents on the time points of its [Composite Current]. The open load, which has no IBIS keyword, is written there on rows chosen the same way. Each row names the driver, corner, column, fixture, R_fixture, V_fixture and edge. `essotables.companion.read_csv` reads it back and refuses a garbled row with its line number.
+build/ibis/esso_drivers.vss.csv holds, for every driver, corner, load and edge, the PAD voltage and the VDD and VSS currents on the time points of its [Composite Current]. The open load, which has no IBIS keyword, is written there on rows chosen the same way. Each row names the driver, corner, column, fixture, R_fixture, V_fixture and edge. `essotables.ibis.companion.read_csv` reads it back and refuses a garbled row with its line number.
 
-build/ibis/esso_drivers.predriver.csv holds the pre-driver's start delay against its own supply, which the k(V) of [ISSO PU] and [ISSO PD] cannot carry because it scales only the output stage (design review DR12). The start delay is the time from the 50 % crossing of A to the crossing of the middle of the rails by the output gate that turns on, pug falling on a rising edge into 50 ohm to VSS and pdg rising on a falling edge into 50 ohm to VDD. VSS is held at 0 V and VDD is set to the supply, from 0.70 to 1.15 times the corner's Vcc in steps of 0.05. Each row gives the driver, corner, column, edge, Vcc, supply, delay and shift, where the shift is the delay less the delay at Vcc. `essotables.companion.read_start_delays` reads the file back and refuses it unless every table has at least 2 rows, rising supplies and a row at Vcc with shift 0. `essotables.companion.shift_at` interpolates the shift linearly and holds the end value outside the table.
+build/ibis/esso_drivers.predriver.csv holds the pre-driver's start delay against its own supply, which the k(V) of [ISSO PU] and [ISSO PD] cannot carry because it scales only the output stage (design review DR12). The start delay is the time from the 50 % crossing of A to the crossing of the middle of the rails by the output gate that turns on, pug falling on a rising edge into 50 ohm to VSS and pdg rising on a falling edge into 50 ohm to VDD. VSS is held at 0 V and VDD is set to the supply, from 0.70 to 1.15 times the corner's Vcc in steps of 0.05. Each row gives the driver, corner, column, edge, Vcc, supply, delay and shift, where the shift is the delay less the delay at Vcc. `essotables.ibis.companion.read_start_delays` reads the file back and refuses it unless every table has at least 2 rows, rising supplies and a row at Vcc with shift 0. `essotables.ibis.companion.shift_at` interpolates the shift linearly and holds the end value outside the table.
 
 ## Three-state capacitance
 

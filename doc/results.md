@@ -78,7 +78,7 @@ From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3
 | report_power with EN low against ngspice, 1.25 ns (%) | 5 | 0.4907 (ff) | 0.4658 (ff) | 2.811 (ss) |
 | the same at a 5 ns interval, reported (%) | none | 6.835 (ss) | 7.715 (ss) | 10.39 (ss) |
 
-The unseen points are drawn with a fixed seed, six for each of the five runs (the A edges, and the enable and disable of each level of A), and include the centre of the last interval of each axis. The disable tables were within 0.7 % at every point of a run of essotables.arcs.check on the project's own netlist over all cells and corners.
+The unseen points are drawn with a fixed seed, six for each of the five runs (the A edges, and the enable and disable of each level of A), and include the centre of the last interval of each axis. The disable tables were within 0.7 % at every point of a run of essotables.proof.arcs.check on the project's own netlist over all cells and corners.
 
 signoff's arcs check times a load index as an external capacitor, so PAD's own capacitance enters twice. 38 of its delay and slew items on esso_io_1v8 and 21 on esso_io_3v3 missed by 5.1 to 25.2 %. Looked up at the load plus PAD's capacitance, as OpenSTA does, the same tables were within -1.94 to +4.26 % of signoff's own ngspice values at every one of those items (signoff/pending).
 
