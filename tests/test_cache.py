@@ -1,13 +1,21 @@
 """Result cache and its keys"""
 
 import multiprocessing
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy
 import pytest
 
 from essotables.engine.cache import Cache, CacheError, key
-from essotables.engine.decks import DeckError, expand_includes
-from essotables.engine.kit import ROOT
+from essotables.engine.decks import DeckError, expand_includes, key_text, project_header
+from essotables.engine.kit import ROOT, corner_by_name, find_kit
+
+CASES = Path(__file__).parent / "cases"
+FAULTS = Path(__file__).parent / "faults"
 
 POINT = {"alters": [["vin", "1.0"]], "analysis": "op", "vectors": ["v(out)"], "max_points": 1}
 
@@ -35,10 +43,96 @@ def test_changed_netlist_changes_the_key(tmp_path_factory):
 def test_key_does_not_name_the_checkout():
     # a copy of the project, as signoff makes for each planted fault, must find the same entries
     deck = f"* checkout test\n.include {ROOT / 'cells' / 'esso_driver_1v8.spice'}\n.end\n"
-    expanded = expand_includes(deck)
-    print(expanded.splitlines()[1])
-    assert str(ROOT) not in expanded
-    assert "* begin cells/esso_driver_1v8.spice" in expanded
+    text = key_text(deck)
+    print(text.splitlines()[0])
+    assert str(ROOT) not in text and ".subckt esso_driver_1v8 " in text
+
+
+def test_title_comments_and_spacing_do_not_enter_the_key():
+    first = key_text("* one title\n* a comment\nr1  a b   1k\n\n.end\n")
+    second = key_text("another title\nr1 a b 1k\n* run folder /build/signoff/x\n.end")
+    print(repr(first))
+    assert first == second == "r1 a b 1k\n.end"
+    assert key_text("* title\nr1 a b 2k\n.end\n") != first
+
+
+def test_library_section_keys_as_its_includes(tmp_path):
+    library = tmp_path / "models.lib"
+    (tmp_path / "corner").mkdir()
+    library.write_text("* models\n.lib tt\n.param corner=1\n* the fets\n.include corner/fets.spice\n.endl tt\n"
+                       ".lib ss\n.include corner/slow.spice\n.endl ss\n")
+    by_section = key_text(f"* deck\n.lib {library} tt\n.temp 25\n")
+    by_includes = key_text(f"* other deck\n.param corner=1\n.include \"{tmp_path}/corner/fets.spice\"\n.temp 25\n")
+    print(by_section)
+    assert by_section == by_includes
+    assert key_text(f"* deck\n.lib {library} ss\n.temp 25\n") != by_section
+
+
+def test_missing_library_section_fails(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.endl tt\n")
+    with pytest.raises(DeckError, match="no section ff"):
+        key_text(f"* deck\n.lib {library} ff\n")
+    with pytest.raises(DeckError, match="cannot be read"):
+        key_text(f"* deck\n.lib {tmp_path / 'nokit.lib'} tt\n")
+    library.write_text(".lib tt\n.param x=1\n")
+    with pytest.raises(DeckError, match="no .endl"):
+        key_text(f"* deck\n.lib {library} tt\n")
+
+
+def test_project_header_keys_as_the_kit_sections_lines():
+    kit = find_kit()
+    corner = corner_by_name("ss_100C_1v60")
+    header = project_header(kit, corner)
+    text = key_text("* deck\n" + header)
+    print(text)
+    assert f".include {Path(kit.model_library).parent}/corners/ss.spice" in text
+    assert ".lib " not in text and ".temp 100\n" in text and text.endswith(".param vdd=1.6")
+
+
+def signoff_files(root: Path, title: str) -> tuple[Path, Path]:
+    """A corner header and a netlist as signoff writes them in a run folder of the project at root"""
+    kit = find_kit()
+    corner = corner_by_name("tt_025C_3v30", "esso_io_3v3")
+    folder = root / "build" / "test-cache" / "signoff" / title / "spec" / "ibis_3v3" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    section = key_text("* section\n" + project_header(kit, corner)).replace(".option seed=1", "")
+    header = folder / "header.spice"
+    header.write_text(f"* {corner.name}\n{section}\n.option seed=1 \n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(f"* The cells of bench ibis_3v3 in {title}\n.include \"{root / 'cells' / 'esso_driver_3v3.spice'}\"")
+    return header, netlist
+
+
+def transistor_key(root: Path, title: str) -> str:
+    header, netlist = signoff_files(root, title)
+    command = [sys.executable, str(CASES / "playback" / "transistor_key.py"), "esso_driver_3v3", "tt_025C_3v30",
+               "esso_io_3v3", str(header), str(netlist)]
+    result = subprocess.run(command, cwd=root, env={**os.environ, "PYTHONPATH": str(root)}, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+def fault_copy(folder: Path, patch: str | None) -> Path:
+    """A copy of the project's sources, as signoff plants a fault in, with the fault's patch applied"""
+    for name in ("essotables", "cells", "decks", "signoff"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+    if patch:
+        result = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(FAULTS / patch)], capture_output=True,
+                                text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+@pytest.mark.parametrize("patch, same", [(None, True), ("composite_swap.patch", True),
+                                         ("pullup_length_3v3.patch", False)])
+def test_bench_and_fault_copy_hit_the_same_entry(tmp_path, patch, same):
+    print(f"transistor deck of esso_driver_3v3 in this checkout and in a copy with {patch or 'no patch'}")
+    mine = transistor_key(ROOT, "bench")
+    theirs = transistor_key(fault_copy(tmp_path / "copy", patch), f"faults/{patch}")
+    print(f"  keys: {mine[:16]} here, {theirs[:16]} in the copy")
+    assert (mine == theirs) is same
 
 
 def test_missing_project_include_fails():

@@ -20,6 +20,7 @@ _environment = jinja2.Environment(
 )
 
 _INCLUDE = re.compile(r"^\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)\s*$", re.IGNORECASE)
+_LIB = re.compile(r"^\s*\.lib\s+(\"[^\"]+\"|'[^']+'|\S+)\s+(\S+)\s*$", re.IGNORECASE)
 
 
 class DeckError(RuntimeError):
@@ -90,3 +91,59 @@ def expand_includes(text: str, depth: int = 0) -> str:
                 continue
         lines.append(line)
     return "\n".join(lines)
+
+
+
+def key_text(text: str) -> str:
+    """Deck text as the cache keys it: what ngspice reads, and nothing else
+
+    Project files are written in place and the kit's library section is resolved into the model files that it
+    includes, so that a deck keys the same from any checkout, run folder or header that loads the same models.
+    The title, comments, blank lines and spacing do not enter the key.
+    """
+    lines = _canonical(expand_includes(text).splitlines()[1:], Path.cwd(), 0)
+    return "\n".join(lines)
+
+
+def _canonical(lines: list[str], folder: Path, depth: int) -> list[str]:
+    if depth > 20:
+        raise DeckError("library sections nest more than 20 deep")
+    found = []
+    for line in lines:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        library = _LIB.match(stripped)
+        if library:
+            found += _section(_absolute(library.group(1), folder), library.group(2), depth)
+            continue
+        include = _INCLUDE.match(stripped)
+        if include:
+            found.append(f".include {_absolute(include.group(1), folder)}")
+            continue
+        found.append(" ".join(stripped.split()))
+    return found
+
+
+def _absolute(name: str, folder: Path) -> Path:
+    path = Path(name.strip("\"'")).expanduser()
+    return Path(os.path.normpath(path if path.is_absolute() else folder / path))
+
+
+def _section(path: Path, name: str, depth: int) -> list[str]:
+    """The lines of one .lib section, its includes made absolute"""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DeckError(f"library {path} cannot be read: {error}") from error
+    start = re.compile(rf"^\s*\.lib\s+{re.escape(name)}\s*$", re.IGNORECASE)
+    end = re.compile(rf"^\s*\.endl(\s+{re.escape(name)})?\s*$", re.IGNORECASE)
+    for first, line in enumerate(lines):
+        if start.match(line):
+            break
+    else:
+        raise DeckError(f"library {path} has no section {name}")
+    for last in range(first + 1, len(lines)):
+        if end.match(lines[last]):
+            return _canonical(lines[first + 1:last], path.parent, depth + 1)
+    raise DeckError(f"section {name} of library {path} has no .endl")

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 
 from essotables.engine.cache import Cache, key
-from essotables.engine.decks import expand_includes
+from essotables.engine.decks import key_text
 from essotables.engine.ngspice import RUNS, SimulationError, instance, is_error_line
 
 SCALES = ("v-sweep", "time", "frequency")
@@ -72,6 +72,17 @@ def ngspice_version() -> str:
     return instance().version()
 
 
+def cores() -> int:
+    """Cores this process may run on, as nproc counts them under taskset"""
+    return len(os.sched_getaffinity(0)) or 1
+
+
+def job_keys(job: Job, version: str, kit_version: str) -> dict[str, str]:
+    """Cache key of every point of a job, from what ngspice reads of its deck"""
+    text = key_text(job.deck)
+    return {name: key(text, point.record(), version, kit_version) for name, point in job.points.items()}
+
+
 def run_jobs(jobs: list[Job], workers: int | None = None, cache: Cache | None = None,
              kit_version: str = "", executor=None, progress=None, failures: dict | None = None) -> tuple[dict, Stats]:
     """Vectors of every point of every job, by job and point name, from the cache or from ngspice
@@ -90,8 +101,7 @@ def run_jobs(jobs: list[Job], workers: int | None = None, cache: Cache | None = 
             raise ValueError(f"two jobs are named {job.name}")
         if not isinstance(job.points, dict):
             raise TypeError(f"job {job.name}: points must be a dict of named points")
-        expanded = expand_includes(job.deck)
-        digests = {name: key(expanded, point.record(), version, kit_version) for name, point in job.points.items()}
+        digests = job_keys(job, version, kit_version)
         found = {name: cache.load(digest) if cache else None for name, digest in digests.items()}
         results[job.name] = found
         missing = [name for name, vectors in found.items() if vectors is None]
@@ -102,7 +112,7 @@ def run_jobs(jobs: list[Job], workers: int | None = None, cache: Cache | None = 
         return results, stats
 
     # simulate what is missing, one job a worker
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     owned = executor is None
     if owned:
         # Give every deck a fresh process, because libngspice 45 loads each
