@@ -38,6 +38,5 @@ x{{ cell }} {{ cell }}_a {{ cell }}_en {{ cell }}_pad {{ cell }}_vdd {{ cell }}_
 .save v(a) v(en) v(fix)
 {% for cell in cells %}
 .save v({{ cell }}_pad) v{{ cell }}_vdd#branch v{{ cell }}_vss#branch v{{ cell }}_a#branch v{{ cell }}_en#branch v{{ cell }}_pad#branch
-.save v(x{{ cell }}.pug) v(x{{ cell }}.pdg)
 {% endfor %}
 {%- endmacro %}

@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-The design review of the first architecture found ten faults, and the review
-of steps 2 to 4 found five more. Each row gives the failing case, its
-severity, the fix that the design now carries, and the test or run that covers
-it. A row whose part is not built yet names that part and its pending row, and
-stays open until its test exists.
+The design review of the first architecture found ten faults, the review of
+steps 2 to 4 five more, and the review of the playback change five more. Each
+row gives the failing case, its severity, the fix that the design now carries,
+and the test or run that covers it. A row whose part is not built yet names
+that part and its pending row, and stays open until its test exists.
 
 .. list-table::
    :header-rows: 1
@@ -32,15 +32,20 @@ stays open until its test exists.
      - A model built from IBIS 5.0 data cannot hold the per-edge VSS bound,
        because [Composite Current] carries only VDD.
      - high
-     - The VSS edge current is written in a companion table, and an extended
-       playback variant uses it.
-     - Covered: build/ibis/esso_drivers.vss.csv holds the VSS current of
-       every edge on the time points of its [Composite Current], written by
-       `essotables build` and read back by tests/test_companion.py. The
-       extended playback variant takes VSS's extra current from it, and the
-       [[spec]] rows playback_extended_SETUP_edge hold its VSS peaks and
-       charges to 5 % in every setup, while the IBIS 5.0 variant's VSS
-       figures are reported in build/reports/playback.md.
+     - The VSS edge current is written in a companion table. Every written
+       model is gated on its VSS figures too (DR17), and a part that misses
+       them is left out by name (DR16); the gate-driven model is to carry
+       the VSS current.
+     - Covered: build/ibis/measured/esso_drivers.vss.csv holds the VSS
+       current of every edge on the time points of its [Composite Current],
+       read back by tests/test_companion.py. The IBIS 5.0 model's VSS peaks
+       and charges per edge are gated in every setup by the [[spec]] rows
+       playback_ibis_SETUP_edge of each written power-aware part
+       (essotables/playback/run.py, tests/test_playback_units.py, which
+       takes the worst of either rail in both orders). No power-aware part
+       passes today, so each stands on signoff/pending as DRIVER:ibis_power
+       with its worst figure, and esso_drivers.vss.csv is written beside the
+       .ibs only for a driver whose power-aware part is.
    * - DR3
      - OpenSTA adds the PAD pin capacitance to set_load, so the power check
        was 25 % off at 0.05 pF.
@@ -94,11 +99,12 @@ stays open until its test exists.
      - Transistor runs have decks of their own, all four setups run in one
        transient, behavioural decks load no model library.
      - Covered: essotables/playback/decks.py writes one transistor deck for
-       each driver and corner with no part of the IBIS file in it, and the
-       cache keys it on its own text, so a writer change re-runs only the
-       behavioural decks (tests/test_playback_units.py). The step comes from
-       the convergence run of `essotables playback`, and .ci/run prints the
-       playback step's time.
+       each driver and corner with no part of the IBIS file in it, keyed on
+       what ngspice reads of it (DR20), so a writer change re-runs only the
+       behavioural decks. The step comes from the convergence run of
+       `essotables playback`. The playback runs once in CI, as the IBIS
+       benches of signoff, and .ci/run prints every step's time
+       (doc/results.md, CI).
    * - DR8
      - Library loads took a quarter of CI (237 loads at 8 s).
      - medium
@@ -123,8 +129,9 @@ stays open until its test exists.
      - Covered: decks/offcap.spice measures C_comp_pullup and
        C_comp_pulldown apart, the [[spec]] rows c_comp_split hold their sum to
        C_comp within 1 % at every corner, and tests/test_c_comp.py compares
-       C_comp with the AC admittance at tt. Their use in playback is open,
-       pending row essotables:playback.
+       C_comp with the AC admittance at tt. The playback puts each on its
+       own rail, and tests/test_playback_hand.py replays the model in its
+       own fixtures with both.
 
 
 Review of steps 2 to 4
@@ -157,14 +164,17 @@ Review of steps 2 to 4
        crossing bound with a package (19 to 21 ps moved at tt, under 1 ps of
        it from the output stage).
      - high
-     - The extended variant carries a measured pre-driver start delay
-       against VDD - VSS; the IBIS 5.0 variant is gated on crossings in the
-       alone setup only.
-     - Covered: build/ibis/esso_drivers.predriver.csv (essotables/measure/
-       predriver.py, checked against an independent ngspice -b deck by
-       tests/test_predriver.py), the extended variant's second pass, and the
-       [[spec]] rows playback_ibis_alone_crossing and
-       playback_extended_SETUP_crossing.
+     - The IBIS 5.0 model and the [Model] read as an IBIS 4-level model are
+       gated on crossings in all four setups, and a [Model] that misses is
+       left out (DR16, DR17). The pre-driver's supply-dependent timing
+       moves to the gate-driven model, which replays waveforms recorded one
+       stage before the output gates. The extended variant and its start
+       delay table are dropped.
+     - Open: the gate-driven model, pending row essotables:gate_driven_model
+       (issue 13). The crossing rows playback_ibis_SETUP_crossing and
+       playback_table_SETUP_crossing of each written [Model] are in the
+       configurations today; esso_driver_1v8 and esso_driver_1v8_lvt miss
+       them and stand on signoff/pending as DRIVER:ibis_model.
    * - DR13
      - Kirchhoff closure over VDD, VSS and the fixture misses 1 %, and 1 %
        of Q_VDD cannot see a wrong internal charge.
@@ -329,9 +339,12 @@ Findings of the work on Liberty
        supply during the edge more than k at full gate drive says. Ku and Kd
        are functions of time only.
      - high
-     - Open. IBIS 5.0 has no keyword for a capacitance that follows the
-       driver's state. A trial of the extended variant with the measured
-       capacitance of each state, as a B source on ddt() beside the
+     - Every part that misses is left out of the written file at every
+       corner and stands on signoff/pending by name with its worst figure
+       (DR16), and the gate-driven model is to meet the bounds. IBIS 5.0 has
+       no keyword for a capacitance that follows the driver's state. A trial
+       of the extended variant, since dropped, with the measured capacitance
+       of each state, as a B source on ddt() beside the
        C_comp capacitors, brought esso_driver_1v8 at ff from 6.5 % to 5.2 %
        alone and from 8.9 % to 7.9 % with two patterns, and stopped on
        "timestep too small" for esso_driver_1v8_lvt and esso_driver_3v3 in
@@ -402,8 +415,10 @@ Findings of the work on Liberty
        fails the fast one, so no single choice of fixture serves all three,
        and a choice for each driver made from these results would fit the
        model to the setups.
-     - The failing [[spec]] rows playback_*_edge in both configurations,
-       which fail CI.
+     - The rows DRIVER:ibis_model and DRIVER:ibis_power of signoff/pending,
+       each held true by the [[spec]] row left_out_PART of its bench
+       (essotables/parts.py, tests/test_parts.py), and
+       `python -m essotables.parts` in .ci/run.
    * - F12
      - The first crossing of Vcc/2 moved by 112 ps when package ringing
        touched the level once before the edge was through.
@@ -431,4 +446,87 @@ Findings of the work on Liberty
      - The playback runs at a 5 ps step; at 2.5 ps the figures move by
        0.24 % at most.
      - The convergence run of `essotables playback`, which fails the job
-       past its limits.
+       past its limits. It runs by hand, not in CI.
+   * - F16
+     - The transistor deck of a bench keyed apart under signoff's corner
+       header, under the project's, and in each fault copy, because the key
+       held comments that name the run folder and the kit's `.lib` line
+       where signoff writes the section's includes.
+     - medium
+     - The key is taken from what ngspice reads: project includes in place,
+       the `.lib` section resolved, title and comments left out. The
+       project's header carries signoff's lines (`.option seed=1`, the
+       temperature and supply as signoff prints them).
+     - tests/test_cache.py (a fault copy with a writer patch hits the
+       bench's entry, one with a netlist patch does not; a `.lib` section
+       keys as its includes).
+
+Review of the playback change
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR16
+     - Writing NA for a part that misses at min or max does not leave it
+       out, and a spec row with no value at one corner fails.
+     - high
+     - A part that misses at any corner is left out at every corner, and
+       its [[spec]] rows leave the configuration with it. Its bench still
+       prints its figures under the same names, and its pending row names
+       the corner, setup, figure and error.
+     - Covered: essotables/parts.py (written_file, left_out,
+       consistency) with tests/test_parts.py, the rows DRIVER:PART of
+       signoff/pending that `essotables build` reads, and the truth rows
+       left_out_PART of each bench, which fail when a row no longer holds.
+   * - DR17
+     - The IBIS 5.0 crossing in the package setups and its VSS figures
+       stood ungated.
+     - high
+     - Every written model is gated on every playback figure in every
+       setup, VDD and VSS, with no widened bound.
+     - Covered: the gates of essotables/parts.py, which the benches print
+       and `python -m essotables.parts` holds the configurations to
+       (tests/test_parts.py::test_configuration_that_does_not, an eased
+       bound among its cases).
+   * - DR18
+     - A behavioural subcircuit with its edges laid out as PWL over the
+       project's PRBS ignores its own A and EN.
+     - high
+     - The IBIS 5.0 playback proves the .ibs, and its PWL layout stays
+       internal to the bench. The written gate-driven subcircuit is to be
+       event-driven and included unchanged in the benches.
+     - The IBIS 5.0 part: essotables/playback/behaviour.py (staircase) with
+       tests/test_playback_units.py. The gate-driven subcircuit is open,
+       pending row essotables:gate_driven_model (issue 13).
+   * - DR19
+     - The composite part of the VDD current may count C_comp_pullup's
+       displacement current twice.
+     - medium
+     - The residual subtracts the C_comp_pullup current of its fixture as
+       well.
+     - Covered:
+       tests/test_playback_hand.py::test_composite_current_at_its_peak
+       replays the IBIS 5.0 model of esso_driver_3v3 and esso_driver_1v8 at
+       tt in its own four fixtures and holds [Composite Current] at its peak
+       within 1 %, and
+       test_composite_current_without_c_comp_pullup_fails runs the same
+       replay in a copy with tests/faults/composite_c_comp_pullup.patch,
+       which must miss.
+   * - DR20
+     - The sign-off budget line does not hold if the transistor decks run
+       once for each bench and each fault copy.
+     - medium
+     - One bench per driver prints the figures of every model, and
+       transistor decks are keyed on what ngspice reads of them (F16).
+     - Covered: `essotables bench ibis` runs every variant on one
+       transistor deck per corner, .ci/run has no playback step of its own,
+       and tests/test_cache.py::test_bench_and_fault_copy_hit_the_same_entry
+       shows a bench and a fault copy on the same entry.
+

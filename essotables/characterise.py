@@ -8,9 +8,8 @@ from essotables.engine.cache import Cache
 from essotables.engine.decks import group_deck, project_header, project_netlist
 from essotables.engine.kit import Corner, Kit, find_kit, read_corners
 from essotables.engine.pool import Job, Stats, run_jobs
-from essotables.ibis.companion import StartDelay
 from essotables.ibis.model import COLUMNS, IVTable, Model, Ramp, Waveform, WaveTable, format_number
-from essotables.measure import edge, iv, isso, offcap, predriver
+from essotables.measure import edge, iv, isso, offcap
 from essotables.measure.dc import MeasureError
 from essotables.measure.edge import Shape
 from essotables.measure.rows import choose_rows, choose_times
@@ -51,7 +50,6 @@ class Result:
     models: list[Model]
     measured: dict[tuple[str, str], Measured]
     companion: dict[tuple[str, str, str], "Companion"]
-    start_delays: dict[tuple[str, str, str], StartDelay]
 
 
 @dataclass
@@ -70,7 +68,7 @@ def span_of(corners: list[Corner]) -> float:
 def group_points(cells: list[str], corner: Corner, span: float, shape: Shape) -> dict:
     """Every point of the universal fixture deck, each run once for every cell in lockstep"""
     points = {**iv.points(cells, corner, span), **isso.points(cells, corner, span),
-              **edge.points(cells, corner, shape), **predriver.points(cells, corner, shape)}
+              **edge.points(cells, corner, shape)}
     points["offcap"] = offcap.point(cells, corner, shape)
     return points
 
@@ -106,7 +104,6 @@ def reduce(library: str, corners: list[Corner], results: dict) -> Result:
     span = span_of(corners)
     shape = SHAPES[library]
     measured = {}
-    start_delays = {}
     for corner in corners:
         vectors = results[f"{library}.{corner.name}"]
         for cell in LIBRARIES[library]:
@@ -119,8 +116,6 @@ def reduce(library: str, corners: list[Corner], results: dict) -> Result:
                 capacitance=offcap.reduce(cell, corner, shape, vectors["offcap"]),
                 edges=edges,
             )
-            for kind, table in predriver.reduce(cell, corner, vectors).items():
-                start_delays[(cell, corner.name, kind)] = table
 
     models = []
     companion = {}
@@ -130,7 +125,7 @@ def reduce(library: str, corners: list[Corner], results: dict) -> Result:
                   for load in edge.LOADS for kind in edge.EDGES}
         companion.update({(cell, load, kind): rows for (load, kind), rows in tables.items()})
         models.append(_model(cell, corners, span, per_column, tables))
-    return Result(library, corners, models, measured, companion, start_delays)
+    return Result(library, corners, models, measured, companion)
 
 
 def waveform_rows(cell: str, load: str, kind: str, per_column: dict[str, Measured]) -> Companion:

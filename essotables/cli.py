@@ -6,13 +6,15 @@ import sys
 import time
 from pathlib import Path
 
-from essotables import reports
+from essotables import bench, parts, reports
+from essotables.bench import COMMAND, COMPANION_FILE, IBIS_FILE, MEASURED_COMPANION, MEASURED_FILE
 from essotables.characterise import BUSES, LIBRARIES, SHAPES, characterise
 from essotables.engine.cache import Cache
 from essotables.engine.decks import DeckError, project_header, project_netlist, render, signoff_sources
 from essotables.engine.files import write_atomic
-from essotables.engine.kit import ROOT, KitError, corner_by_name, find_kit, read_corners
+from essotables.engine.kit import ROOT, Corner, KitError, corner_by_name, find_kit, read_corners
 from essotables.engine.ngspice import SimulationError
+from essotables.engine.pool import cores
 from essotables.ibis import companion
 from essotables.ibis.companion import CompanionError
 from essotables.ibis.model import IbisError, IbisFile, Pin, PinMapping
@@ -24,6 +26,7 @@ from essotables.liberty import writer as liberty_writer
 from essotables.measure import edge, split, timing
 from essotables.measure.dc import MeasureError
 from essotables.measure.rows import RowError
+from essotables.pending import PendingError
 from essotables.playback import behaviour as playback_model
 from essotables.playback import figures as playback_figures
 from essotables.playback import report as playback_report
@@ -32,13 +35,9 @@ from essotables.proof import arcs, sta
 from essotables.proof import ibis as proof_ibis
 from essotables.table import TableError
 
-IBIS_FILE = ROOT / "build" / "ibis" / "esso_drivers.ibs"
 LIBERTY_DIR = ROOT / "build" / "lib"
 SAMPLE = "esso_io_1v8__tt_025C_1v80.lib"
-COMPANION_FILE = IBIS_FILE.with_suffix(".vss.csv")
-START_DELAY_FILE = IBIS_FILE.with_suffix(".predriver.csv")
 PLAYBACK_COMMAND = "essotables playback"
-COMMAND = "essotables build"
 TEMPLATES = ("iv", "isso", "edge", "offcap", "timing", "hidden")
 
 
@@ -54,10 +53,9 @@ def main(argv: list[str] | None = None) -> int:
     playback.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
     playback.add_argument("--no-cache", action="store_true", help="simulate every run again")
 
-    bench = commands.add_parser("bench", help="print the figures of a signoff bench")
-    bench.add_argument("name", choices=["ibis", "power", "arcs", "playback"])
-    bench.add_argument("--cell", required=True)
-    bench.add_argument("--ibis", default=str(IBIS_FILE))
+    benches = commands.add_parser("bench", help="print the figures of a signoff bench")
+    benches.add_argument("name", choices=["ibis", "power", "arcs"])
+    benches.add_argument("--cell", required=True)
 
     deck = commands.add_parser("deck", help="print a measurement deck, to run by hand with ngspice -b")
     deck.add_argument("template", choices=TEMPLATES)
@@ -70,18 +68,17 @@ def main(argv: list[str] | None = None) -> int:
             return build_models(arguments.jobs, not arguments.no_cache)
         if arguments.command == "playback":
             return run_playback(arguments.jobs, not arguments.no_cache)
-        if arguments.command == "bench" and arguments.name == "playback":
-            return run_playback_bench(arguments.cell)
         if arguments.command == "bench" and arguments.name == "power":
             return run_power_bench(arguments.cell)
         if arguments.command == "bench" and arguments.name == "arcs":
             return run_arcs_bench(arguments.cell)
         if arguments.command == "bench":
-            return run_bench(arguments.cell, Path(arguments.ibis))
+            return run_ibis_bench(arguments.cell)
         return print_deck(arguments.template, arguments.cell, arguments.corner)
     except (KitError, DeckError, SimulationError, MeasureError, IbisError, proof_ibis.ProofError,
             TableError, RowError, CompanionError, liberty_writer.LibertyError, verilog.VerilogError, sta.StaError,
-            playback_run.PlaybackError, playback_model.BehaviourError, playback_figures.FigureError) as error:
+            playback_run.PlaybackError, playback_model.BehaviourError, playback_figures.FigureError,
+            bench.BenchError, parts.PartsError, PendingError) as error:
         print(f"essotables: {error}", file=sys.stderr)
         return 1
 
@@ -104,12 +101,11 @@ def build_models(workers: int | None, use_cache: bool) -> int:
     measured = {key: value for result in results for key, value in result.measured.items()}
     closure = reports.checked_closure(measured)
 
-    # write the IBIS file and its companion, then check the IBIS file as written
+    # every part as measured, then the file that a user receives: that one less the parts left out
+    left = bench.left_out()
     notes = [f"Corner {corner.column} of {result.library}: {corner.name}"
              for result in results for corner in result.corners]
-    notes += [f"The VSS current of every edge is in {COMPANION_FILE.name}, on the time points",
-              "of its [Composite Current]. IBIS 5.0 has no keyword for it.",
-              "Currents are positive into the buffer's pin."]
+    notes.append("Currents are positive into the buffer's pin.")
     pins, mapping = _pins(results)
     ibs = IbisFile(
         file_name=IBIS_FILE.name,
@@ -120,33 +116,39 @@ def build_models(workers: int | None, use_cache: bool) -> int:
         manufacturer="essotables",
         pins=pins,
         models=[model for result in results for model in result.models],
-        header_comment=[f"Generated by '{COMMAND}' from the sky130A device models.",
-                        f"models/{IBIS_FILE.name} is a copy of build/ibis/{IBIS_FILE.name}."],
+        header_comment=bench.MEASURED_HEADER,
         pin_mapping=mapping,
     )
-    IBIS_FILE.parent.mkdir(parents=True, exist_ok=True)
-    write_ibs(IBIS_FILE, ibs)
-    companion.write_csv(COMPANION_FILE, _companion(results),
-                        [f"Generated by '{COMMAND}' with {IBIS_FILE.name}.",
-                         "Time in s from the input's 50 % crossing, PAD in V, currents in A into the buffer's pins."])
-    start_delay_file = START_DELAY_FILE
-    companion.write_start_delays(
-        start_delay_file, [table for result in results for table in result.start_delays.values()],
-        [f"Generated by '{COMMAND}' with {IBIS_FILE.name}.",
-         "The start delay is the time from A's 50 % crossing to the 50 % crossing of the output gate that turns on "
-         "(pug falling on a rising edge into 50 ohm to VSS, pdg rising on a falling edge into 50 ohm to VDD), "
-         "with VSS at 0 V and VDD at the supply.",
-         "The shift is the start delay less the start delay at the corner's Vcc.",
-         "vcc and supply in V, delay and shift in s."])
-    print(f"  wrote {IBIS_FILE} and {COMPANION_FILE.name}", flush=True)
-    print(f"  wrote {start_delay_file.name}", flush=True)
+    MEASURED_FILE.parent.mkdir(parents=True, exist_ok=True)
+    write_ibs(MEASURED_FILE, ibs)
+    edges = _companion(results)
+    companion_comment = [f"Generated by '{COMMAND}' with {IBIS_FILE.name}.",
+                         "Time in s from the input's 50 % crossing, PAD in V, currents in A into the buffer's pins."]
+    companion.write_csv(MEASURED_COMPANION, edges, companion_comment)
+    written = parts.written_file(read_ibs(MEASURED_FILE), left, bench.COMPANION_NOTES, bench.HEADER)
+    kept = [item for item in edges if parts.written(left, item.driver, parts.POWER)]
+    if written is None:
+        IBIS_FILE.unlink(missing_ok=True)
+    else:
+        write_ibs(IBIS_FILE, written)
+    if kept:
+        companion.write_csv(COMPANION_FILE, kept, companion_comment)
+    else:
+        COMPANION_FILE.unlink(missing_ok=True)
+    for (driver, part), row in left.items():
+        print(f"  {driver} {parts.TITLES[part]}, by signoff/pending: {row.reason}", flush=True)
+    print(f"  wrote {MEASURED_FILE.relative_to(ROOT)} and its companion, every part as measured", flush=True)
+    if written is None:
+        print(f"  wrote no {IBIS_FILE.name}: signoff/pending leaves every [Model] out", flush=True)
+    else:
+        print(f"  wrote {IBIS_FILE.relative_to(ROOT)} with {', '.join(model.name for model in written.models)}"
+              + (f" and {COMPANION_FILE.name}" if kept else ""), flush=True)
 
     # reports
-    written = read_ibs(IBIS_FILE)
-    rules = proof_ibis.isso_rules(written)
+    rules = proof_ibis.isso_rules(read_ibs(MEASURED_FILE))
     corners = [corner for result in results for corner in result.corners]
     write_atomic(reports.REPORTS / "isso_rules.md",
-                 reports.rules_report(rules, f"build/ibis/{IBIS_FILE.name}", proof_ibis.RULE_BOUND_PCT))
+                 reports.rules_report(rules, str(MEASURED_FILE.relative_to(ROOT)), proof_ibis.RULE_BOUND_PCT))
     write_atomic(reports.REPORTS / "output_resistance.md",
                  reports.resistance_report({key: value.resistance for key, value in measured.items()}, corners))
     write_atomic(reports.REPORTS / "c_comp.md", reports.capacitance_report(measured, corners))
@@ -230,68 +232,27 @@ def _companion(results) -> list[companion.Edge]:
     return edges
 
 
-def run_bench(cell: str, ibis_path: Path) -> int:
-    corner_name = os.environ.get("SIGNOFF_CORNER")
-    if not corner_name:
+def signoff_corner(cell: str) -> Corner:
+    """The corner that signoff sets for a bench of a cell"""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
         raise DeckError("SIGNOFF_CORNER is not set; a bench runs under 'signoff run'")
-    library = library_of(cell)
-    corner = corner_by_name(corner_name, library)
-    if not ibis_path.is_file():
-        raise proof_ibis.ProofError(f"{ibis_path} is missing; run '{COMMAND}' first")
-    written = read_ibs(ibis_path)
-    models = [model for model in written.models if model.name == cell]
-    if len(models) != 1:
-        raise proof_ibis.ProofError(f"{ibis_path} has no single [Model] {cell}")
-    model = models[0]
+    return corner_by_name(name, library_of(cell))
 
-    # rules of this corner's column
-    rules = [rule for rule in proof_ibis.isso_rules(written) if rule.model == cell and rule.column == corner.column]
-    names = {("ISSO PD", "Isso(0) = I(Vcc)"): "isso_pd_match_pct", ("ISSO PD", "Isso(Vcc) = 0"): "isso_pd_zero_pct",
-             ("ISSO PU", "Isso(0) = I(Vcc)"): "isso_pu_match_pct", ("ISSO PU", "Isso(Vcc) = 0"): "isso_pu_zero_pct"}
-    for rule in rules:
-        print(f"{names[(rule.table, rule.rule)]} = {abs(rule.percent):.4g}", flush=True)
 
-    # consistency of the file with itself
-    print(f"c_comp_split_pct = {abs(100 * proof_ibis.split_error(model, corner.column)):.4g}", flush=True)
-    results = proof_ibis.consistency(model, corner.column)
-    for check, figure, scale in (("end voltage", "end_voltage_pct", 100.0),
-                                 ("composite end", "end_current_pct", 100.0),
-                                 ("composite time", "time_points_ps", 1e12),
-                                 ("ramp dV", "ramp_dv_pct", 100.0)):
-        worst = proof_ibis.worst_check(results, check)
-        print(f"# worst {check}: {worst.where}", flush=True)
-        print(f"{figure} = {worst.value * scale:.4g}", flush=True)
-
-    # direct runs on signoff's own header and netlist
+def run_ibis_bench(cell: str) -> int:
+    """Every figure of one driver's IBIS model at the corner that signoff sets, on signoff's header and netlist"""
+    corner = signoff_corner(cell)
     header, netlist = signoff_sources()
-    direct = proof_ibis.direct_runs(model, corner, find_kit(), library, header, netlist, SHAPES[library])
-    misses = proof_ibis.interpolation_misses(direct["checks"], direct["currents"])
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    write_atomic(folder / "interpolation.md",
-                 reports.interpolation_report({(cell, corner.name): misses}, proof_ibis.INTERPOLATION_BOUND_PCT))
-    worst = proof_ibis.worst(misses)
-    print(f"# worst interpolation point: [{worst.table}] at {worst.voltage:.4f} V, "
-          f"table {worst.model_value:.6e} A, ngspice {worst.direct:.6e} A", flush=True)
-    print(f"interpolation_pct = {worst.percent:.4g}", flush=True)
-    waves = proof_ibis.waveform_misses(model, corner.column, direct["edges"])
-    for table, figure in (("V-t", "waveform_pct"), ("I-t", "composite_pct")):
-        mine = [miss for miss in waves if miss.table == table]
-        if not mine:
-            raise proof_ibis.ProofError(f"no {table} table was checked")
-        miss = max(mine, key=lambda item: item.error)
-        print(f"# worst {table} point: {miss.where} at {miss.time * 1e12:.2f} ps, "
-              f"table {miss.model_value:.6e}, ngspice {miss.direct:.6e}", flush=True)
-        print(f"{figure} = {miss.percent:.4g}", flush=True)
-    return 0
+    # signoff runs the benches of every corner at once
+    workers = max(2, cores() // 3)
+    return bench.run(cell, corner, header, netlist, workers)
 
 
 def written_library(cell: str) -> tuple[str, object, Path]:
     """Library, corner and written Liberty file of a cell at the corner that signoff sets"""
-    corner_name = os.environ.get("SIGNOFF_CORNER")
-    if not corner_name:
-        raise DeckError("SIGNOFF_CORNER is not set; a bench runs under 'signoff run'")
     name = library_of(cell)
-    corner = corner_by_name(corner_name, name)
+    corner = signoff_corner(cell)
     path = LIBERTY_DIR / f"{name}__{corner.name}.lib"
     if not path.is_file():
         raise proof_ibis.ProofError(f"{path} is missing; run '{COMMAND}' first")
@@ -336,67 +297,45 @@ def run_power_bench(cell: str) -> int:
 
 
 def run_playback(workers: int | None, use_cache: bool) -> int:
-    """Every variant of every driver and corner in the four setups, with the convergence run and the report"""
+    """The IBIS benches of every driver and corner by hand, on the project's header, with the report"""
     start = time.monotonic()
-    sources = playback_run.read_sources(IBIS_FILE, COMPANION_FILE, START_DELAY_FILE)
+    left = bench.left_out()
+    ibs = bench.measured_file(left)
     kit = find_kit()
     cache = Cache() if use_cache else None
     targets = [(cell, corner, project_header(kit, corner), project_netlist([cell]))
                for library, cells in LIBRARIES.items() for corner in read_corners(library) for cell in cells]
-    print(f"playing back {len(targets)} drivers and corners in four setups", flush=True)
-    comparisons, stats = playback_run.playback(targets, sources, workers=workers, cache=cache,
-                                               kit_version=kit.version,
-                                               progress=lambda name: print(f"  simulated {name}", flush=True))
-    print(f"  {stats}; {time.monotonic() - start:.1f} s", flush=True)
-    for kind, (count, seconds) in playback_run.run_times(stats).items():
+    print(f"running the IBIS bench of {len(targets)} drivers and corners", flush=True)
+    found, (direct, played) = bench.measure(targets, ibs, workers, cache,
+                                            progress=lambda name: print(f"  simulated {name}", flush=True))
+    print(f"  direct runs: {direct}; playback: {played}; {time.monotonic() - start:.1f} s", flush=True)
+    for kind, (count, seconds) in playback_run.run_times(played).items():
         print(f"  {count} {kind} decks simulated, {seconds:.1f} s of load and run in all", flush=True)
 
     # convergence of the step at the typical corner
     cell = LIBRARIES["esso_io_1v8"][0]
     corner = next(item for item in read_corners("esso_io_1v8") if item.column == "typ")
     converged, steps = playback_run.convergence(cell, corner, project_header(kit, corner), project_netlist([cell]),
-                                                sources, workers=workers, cache=cache, kit_version=kit.version)
+                                                ibs, workers=workers, cache=cache, kit_version=kit.version)
     print(f"  convergence run: {steps}", flush=True)
 
-    # report, per-edge errors and histograms
-    write_atomic(playback_report.REPORT, playback_report.markdown(
-        comparisons, [converged], f"{stats}; convergence run {steps}", PLAYBACK_COMMAND))
+    # report, per-edge errors, histograms and the rows that the figures call for
+    comparisons = {key: figures.comparisons for key, figures in found.items()}
+    rows = bench.rows_report(found, left)
+    write_atomic(playback_report.REPORT, bench.markdown(
+        found, left, [converged], rows, f"direct runs: {direct}; playback: {played}; convergence run {steps}",
+        PLAYBACK_COMMAND))
     write_atomic(playback_report.EDGES, playback_report.edges_csv(comparisons))
     plots = playback_report.histograms(comparisons, reports.REPORTS)
     print(f"  wrote {playback_report.REPORT.name}, {playback_report.EDGES.name} and "
           f"{', '.join(path.name for path in plots)}; {time.monotonic() - start:.1f} s", flush=True)
-    for line in playback_report.misses(comparisons):
-        print(f"  over its bound: {line}", flush=True)
+    for line in rows:
+        print(f"  {line}", flush=True)
     failed = converged.misses()
     for line in failed:
         print(f"essotables: the step of {playback_run.decks.MAX_STEP * 1e12:g} ps has not converged: {line}",
               file=sys.stderr)
     return 1 if failed else 0
-
-
-def run_playback_bench(cell: str) -> int:
-    """Playback figures of one driver at the corner that signoff sets, on signoff's header and netlist"""
-    name, corner, _ = written_library(cell)
-    header, netlist = signoff_sources()
-    sources = playback_run.read_sources(IBIS_FILE, COMPANION_FILE, START_DELAY_FILE)
-    kit = find_kit()
-    gated = tuple(playback_run.GATES)
-    comparisons, stats = playback_run.playback([(cell, corner, header, netlist)], sources, workers=2, cache=Cache(),
-                                               kit_version=kit.version, variants=gated)
-    by_variant = comparisons[(cell, corner.name)]
-    print(f"# {cell} at {corner.name}: {stats}; the table-only and with-ISSO variants are in the main job's report",
-          flush=True)
-    # signoff voids a run whose output quotes ngspice's errors, so only the reason is printed here
-    for item in playback_run.failures(by_variant):
-        print(f"# {item.variant} model, {item.setup} setup, driver {item.number}: not measured, {item.failure}",
-              flush=True)
-    for variant in gated:
-        for figure, value in playback_run.setup_figures(by_variant, variant).items():
-            if playback_run.gated(variant, figure):
-                print(f"{figure} = {value:.4g}", flush=True)
-            else:
-                print(f"# {figure} = {value:.4g} (reported, not gated)", flush=True)
-    return 0
 
 
 def hand_run(template: str, corner) -> dict:

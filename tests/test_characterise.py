@@ -17,12 +17,9 @@ def test_one_deck_per_corner_and_every_point_by_alter(library):
     assert len({job.deck for job in jobs}) == 3
     span = span_of(corners)
     for job, corner in zip(jobs, corners):
-        # three I-V sweeps, four ISSO sweeps, six edges, the three-state ramp and twenty start delay runs, for
-        # every cell at once
+        # three I-V sweeps, four ISSO sweeps, six edges and the three-state ramp, for every cell at once
         assert set(job.points) == set(group_points(cells, corner, span, SHAPES[library]))
-        assert len(job.points) == 34
-        for cell in cells:
-            assert f".save v(x{cell}.pug) v(x{cell}.pdg)" in job.deck
+        assert len(job.points) == 14
         assert f".lib {kit.model_library} {corner.process}" in job.deck
         assert job.deck.count(".lib ") == 1
         for cell in cells:

@@ -2,7 +2,7 @@
 
 import pytest
 
-from essotables import cli, reports
+from essotables import bench, cli, reports
 from essotables.engine.ngspice import SimulationError
 
 
@@ -36,9 +36,15 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 
 def test_bench_without_a_model_fails(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_025C_1v80")
-    assert cli.main(["bench", "ibis", "--cell", "esso_driver_1v8", "--ibis", str(tmp_path / "none.ibs")]) == 1
-    assert "is missing" in capsys.readouterr().err
+    monkeypatch.setattr(bench, "MEASURED_FILE", tmp_path / "none.ibs")
+    assert cli.main(["bench", "ibis", "--cell", "esso_driver_1v8"]) == 1
+    message = capsys.readouterr().err
+    print(message)
+    assert "none.ibs is missing" in message
 
 
 def test_bench_with_an_unknown_corner_fails(monkeypatch, capsys):

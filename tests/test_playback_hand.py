@@ -1,51 +1,53 @@
 """Behavioural driver against its own fixtures and a hand calculation"""
 
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
-import jinja2
 import numpy
 import pytest
 
+from essotables.bench import MEASURED_FILE
 from essotables.engine.kit import ROOT, corner_by_name
-from essotables.engine.pool import Point, batch_run, run_jobs
+from essotables.engine.pool import run_jobs
 from essotables.playback import decks, run
-from essotables.playback.behaviour import IDLE
 
-CASES = Path(__file__).parent / "cases" / "decks"
-IBIS = ROOT / "build" / "ibis"
+CASES = Path(__file__).parent / "cases"
+FAULTS = Path(__file__).parent / "faults"
 CELL = "esso_driver_1v8"
 CORNER = corner_by_name("tt_025C_1v80")
-
-# edge start and selector switching of the fixture deck
-START = 1e-9
-SWITCH = 0.1e-12
-STEP = 0.5e-12
 
 # bounds in percent
 WAVEFORM_BOUND = 1.0
 COMPOSITE_BOUND = 2.0
+PEAK_BOUND = 1.0
 LEVEL_BOUND = 1.0
 CROSSING_BOUND = 25.0
 CHARGE_BOUND = 10.0
 
-TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(str(CASES)), undefined=jinja2.StrictUndefined,
-                               keep_trailing_newline=True)
+# the fixture runs, shared with the replay in a copy of the package
+_spec = importlib.util.spec_from_file_location("replay", CASES / "playback" / "replay.py")
+replay = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(replay)
+START = replay.START
 
 
 @pytest.fixture(scope="module")
-def sources():
-    return run.read_sources(IBIS / "esso_drivers.ibs", IBIS / "esso_drivers.vss.csv",
-                            IBIS / "esso_drivers.predriver.csv")
+def ibs():
+    return run.read_model(MEASURED_FILE)
 
 
 @pytest.fixture(scope="module")
-def driver(sources):
-    return run.driver_model(sources, CELL, CORNER)
+def driver(ibs):
+    return run.driver_model(ibs, CELL, CORNER)
 
 
 @pytest.fixture(scope="module")
-def model(sources):
-    found = [item for item in sources.ibs.models if item.name == CELL]
+def model(ibs):
+    found = [item for item in ibs.models if item.name == CELL]
     assert len(found) == 1, f"the IBIS file holds {len(found)} [Model] {CELL}"
     return found[0]
 
@@ -57,16 +59,7 @@ def column(table) -> numpy.ndarray:
 
 
 def fixture_run(driver, wave, reference: float, kind: str, variant: str, folder: Path) -> dict:
-    """One edge at START into the waveform's own fixture, in ngspice -b"""
-    rising = kind == "rising"
-    deck = TEMPLATES.get_template("playback_fixture.spice").render(
-        name=driver.name, variant=variant, kind=kind, subcircuit=decks.subcircuit(driver, variant), vcc=driver.vcc,
-        r_fixture=wave.r_fixture, v_fixture=reference, rising=1.0 if rising else IDLE,
-        falling=IDLE if rising else 1.0, before=0.0 if rising else 1.0, after=1.0 if rising else 0.0,
-        switch=START - SWITCH, start=START)
-    stop = START + float(wave.table.time[-1]) + 0.1e-9
-    point = Point((), decks.analysis(stop, STEP), ("time", "v(pad)", "vdd#branch"), 100000)
-    return batch_run(deck, point, folder)
+    return replay.fixture_run(driver, wave, reference, kind, variant, folder)
 
 
 @pytest.mark.parametrize("kind, position, fixture", [("rising", 0, "pulldown_ref"), ("falling", 1, "pullup_ref")],
@@ -218,14 +211,56 @@ def test_alone_setup_by_hand(driver):
     assert outside(2 * hand_delay, run_delay, CROSSING_BOUND)
 
 
-def test_fixture_is_named_by_its_resistance_too(sources):
+def test_fixture_is_named_by_its_resistance_too(ibs):
     # a 50 ohm waveform written with another R_fixture is no fixture of the two-waveform solution
     import copy
 
     from essotables.playback import behaviour
-    model = copy.deepcopy(next(item for item in sources.ibs.models if item.name == CELL))
+    model = copy.deepcopy(next(item for item in ibs.models if item.name == CELL))
     print("rising fixtures:", [(wave.r_fixture, wave.v_fixture[0]) for wave in model.rising])
     assert set(behaviour._waveforms(model, "rising", "typ")) == {"pulldown_ref", "pullup_ref"}
     model.rising[0].r_fixture = 75.0
     with pytest.raises(behaviour.BehaviourError, match="no rising waveform into pulldown_ref"):
         behaviour._waveforms(model, "rising", "typ")
+
+
+# composite current at its peak, with and without the C_comp_pullup term (DR19)
+
+def replay_errors(package: Path, cell: str, corner: str, library: str, folder: Path) -> list[float]:
+    """Errors at the peak of every [Composite Current] of one model, replayed with a package's code"""
+    command = [sys.executable, str(CASES / "playback" / "replay.py"), str(MEASURED_FILE), cell, corner, library,
+               str(folder)]
+    result = subprocess.run(command, cwd=package, env={**os.environ, "PYTHONPATH": str(package)},
+                            capture_output=True, text=True, timeout=600)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, "the replay did not run"
+    errors = [float(line.rsplit("error_pct = ", 1)[1]) for line in result.stdout.splitlines() if "error_pct = " in line]
+    assert len(errors) == 4, "the replay gave no four fixtures"
+    return errors
+
+
+@pytest.fixture(scope="module")
+def without_c_comp_pullup(tmp_path_factory):
+    """A copy of the package with the planted test bug composite_c_comp_pullup.patch applied"""
+    copy = tmp_path_factory.mktemp("without_c_comp_pullup")
+    for name in ("essotables", "decks", "signoff", "cells"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = FAULTS / "composite_c_comp_pullup.patch"
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+@pytest.mark.parametrize("cell, corner, library", [("esso_driver_3v3", "tt_025C_3v30", "esso_io_3v3"),
+                                                   ("esso_driver_1v8", "tt_025C_1v80", "esso_io_1v8")])
+def test_composite_current_at_its_peak(cell, corner, library, tmp_path):
+    print(f"replaying {cell} at {corner} in the four fixtures of its waveforms")
+    errors = replay_errors(ROOT, cell, corner, library, tmp_path)
+    assert max(abs(error) for error in errors) < PEAK_BOUND
+
+
+@pytest.mark.parametrize("cell, corner, library", [("esso_driver_3v3", "tt_025C_3v30", "esso_io_3v3")])
+def test_composite_current_without_c_comp_pullup_fails(cell, corner, library, without_c_comp_pullup, tmp_path):
+    print(f"replaying {cell} at {corner} with the C_comp_pullup current left in the composite residual")
+    errors = replay_errors(without_c_comp_pullup, cell, corner, library, tmp_path)
+    assert max(abs(error) for error in errors) > PEAK_BOUND

@@ -6,12 +6,11 @@ import numpy
 import pytest
 
 from essotables.engine.kit import Corner
-from essotables.ibis.companion import StartDelay
-from essotables.playback import decks, figures, report, run
+from essotables.playback import decks, figures, run
 from essotables.playback.behaviour import GAP, IDLE, BehaviourError, Curve, Placed, Switching, staircase
 from essotables.playback.figures import EdgeErrors, EdgeFigures, FigureError
 from essotables.playback.pattern import Edge, Pattern, PatternError, prbs7
-from essotables.playback.run import Comparison, PlaybackError
+from essotables.playback.run import Comparison
 
 PS = 1e-12
 NS = 1e-9
@@ -100,9 +99,10 @@ def test_curve_expression_round_trips():
     assert numbers[1::2] == pytest.approx(curve.y, rel=1e-6, abs=0)
 
 
-def switching(ku, kd):
+def switching(ku, kd, vdd=1e-3):
     time = numpy.arange(5) * 10 * PS
-    return Switching("rising", time, numpy.array(ku), numpy.array(kd), numpy.full(5, 1e-3), numpy.full(5, numpy.nan))
+    return Switching("rising", time, numpy.array(ku), numpy.array(kd), numpy.full(5, vdd),
+                     {"pullup_ref": numpy.full(5, vdd)})
 
 
 def test_dead_time_is_the_last_row_before_k_moves():
@@ -116,14 +116,16 @@ def test_switching_curve_is_held_flat_outside_the_table():
     edge = switching([0.0, 0.005, 0.008, 0.5, 1.0], [1.0, 1.0, 0.995, 0.4, 0.0])
     curve = edge.curve("ku")
     assert curve([-1e-6, 35 * PS, 1e-6]) == pytest.approx([0.0, 0.75, 1.0], rel=1e-12, abs=0)
-    with pytest.raises(BehaviourError, match="no vss column"):
-        edge.curve("vss")
+    with pytest.raises(BehaviourError, match="no vdd column"):
+        switching([0.0, 0.005, 0.008, 0.5, 1.0], [1.0, 1.0, 0.995, 0.4, 0.0], numpy.nan).curve("vdd")
+    with pytest.raises(BehaviourError, match="no vss column by fixture"):
+        edge.curve("vss", "pullup_ref")
 
 
 # edge layout
 
 DEAD = {"rising": 50 * PS, "falling": 80 * PS}
-EDGES = [Placed(1.0 * NS, "rising"), Placed(2.25 * NS, "falling", 10 * PS), Placed(3.5 * NS, "rising")]
+EDGES = [Placed(1.0 * NS, "rising"), Placed(2.25 * NS, "falling"), Placed(3.5 * NS, "rising")]
 
 
 def test_staircase_times_increase():
@@ -139,7 +141,7 @@ def test_staircase_switches_at_start_and_after_dead_time():
     series = staircase(EDGES, 5 * NS, DEAD)
     previous = {"extra": 0.0, "rise": 0.0, "rising": IDLE, "falling": IDLE}
     for edge in EDGES:
-        start = edge.time + edge.shift
+        start = edge.time
         sense = 1.0 if edge.kind == "rising" else 0.0
 
         # check the extra currents' selector at the start
@@ -168,9 +170,9 @@ def test_staircase_starts_high_before_a_falling_edge():
 @pytest.mark.parametrize("edges", [
     [Placed(2.25 * NS, "rising"), Placed(1.0 * NS, "falling")],
     [Placed(1.0 * NS, "rising"), Placed(1.0 * NS + 40 * PS, "falling")],
-    [Placed(1.0 * NS, "rising"), Placed(2.0 * NS, "falling", -0.95 * NS)],
+    [Placed(0.0, "rising"), Placed(1.0 * NS, "falling")],
     [],
-], ids=["out_of_order", "inside_dead_time", "shifted_into_dead_time", "empty"])
+], ids=["out_of_order", "inside_dead_time", "at_the_start_of_the_run", "empty"])
 def test_staircase_rejects_layout(edges):
     with pytest.raises(BehaviourError):
         staircase(edges, 5 * NS, DEAD)
@@ -335,7 +337,7 @@ def test_edge_figures_past_the_run_fail():
         figures.edge_figures(synthetic_run(), 1, SWITCHED + [Edge(3.5 * NS, "rising")], 0.9, BIT)
 
 
-# gated figures
+# figures of each setup
 
 def errors(vdd_peak, vss_charge):
     """Two edges whose worst VDD figure is vdd_peak and worst VSS figure vss_charge"""
@@ -343,159 +345,47 @@ def errors(vdd_peak, vss_charge):
             EdgeErrors(1, "falling", {"vdd": 1.0, "vss": -0.5}, {"vdd": -1.5, "vss": vss_charge}, 2.5, 2.5)]
 
 
-def comparisons(variants=("table", "isso", "ibis", "extended")):
+def comparisons(vdd_peak=-3.0, vss_charge=-9.0, total=(-6.0, 12.0), variants=("table", "isso", "ibis")):
     found = {}
     for variant in variants:
-        found[variant] = [Comparison("esso_driver_1v8", "tt_025C_1v80", variant, setup, number, errors(-3.0, -9.0),
-                                     {"vdd": -6.0, "vss": 12.0}, {"vdd": 4.0, "vss": 3.0})
+        found[variant] = [Comparison("esso_driver_1v8", "tt_025C_1v80", variant, setup, number,
+                                     errors(vdd_peak, vss_charge), {"vdd": total[0], "vss": total[1]},
+                                     {"vdd": 4.0, "vss": 3.0})
                           for setup, numbers in decks.SETUPS.items() for number in numbers]
     return found
 
 
-def test_ibis_counts_only_vdd():
-    found = run.setup_figures(comparisons(), "ibis")
+@pytest.mark.parametrize("variant", ["ibis", "table"])
+def test_every_variant_counts_vdd_and_vss(variant):
+    found = run.setup_figures(comparisons(), variant)
     print(found)
-    assert set(found) == {f"ibis_{setup}_{kind}_pct" for setup in decks.SETUPS
+    assert set(found) == {f"{variant}_{setup}_{kind}_pct" for setup in decks.SETUPS
                           for kind in ("edge", "crossing", "pattern")}
     for setup in decks.SETUPS:
-        assert found[f"ibis_{setup}_edge_pct"] == 3.0
-        assert found[f"ibis_{setup}_crossing_pct"] == 4.0
-        assert found[f"ibis_{setup}_pattern_pct"] == 6.0
+        assert found[f"{variant}_{setup}_edge_pct"] == (9.0, f"VSS charge per edge in the {setup} setup")
+        assert found[f"{variant}_{setup}_crossing_pct"] == (4.0, f"crossing at Vcc/2 in the {setup} setup")
+        assert found[f"{variant}_{setup}_pattern_pct"] == (12.0, f"VSS charge over the pattern in the {setup} setup")
 
 
-@pytest.mark.parametrize("variant", ["extended", "table"])
-def test_extended_counts_vdd_and_vss(variant):
-    found = run.setup_figures(comparisons(), variant)
-    for setup in decks.SETUPS:
-        assert found[f"{variant}_{setup}_edge_pct"] == 9.0
-        assert found[f"{variant}_{setup}_crossing_pct"] == 4.0
-        assert found[f"{variant}_{setup}_pattern_pct"] == 12.0
+@pytest.mark.parametrize("vdd_peak, vss_charge, value, detail", [(-9.5, -9.0, 9.5, "VDD peak per edge"),
+                                                                 (-9.0, 9.5, 9.5, "VSS charge per edge")])
+def test_worst_of_either_rail_in_both_orders(vdd_peak, vss_charge, value, detail):
+    found = run.setup_figures(comparisons(vdd_peak, vss_charge), "ibis")["ibis_alone_edge_pct"]
+    print(found)
+    assert found == (value, f"{detail} in the alone setup")
 
 
-def test_gated_figures():
-    assert run.gated("ibis", "ibis_alone_crossing_pct")
-    assert not run.gated("ibis", "ibis_rpkg_crossing_pct")
-    assert not run.gated("ibis", "ibis_two_patterns_crossing_pct")
-    assert run.gated("ibis", "ibis_two_patterns_edge_pct")
-    assert run.gated("ibis", "ibis_tristated_pattern_pct")
-    by_variant = comparisons()
-    for name in run.setup_figures(by_variant, "extended"):
-        assert run.gated("extended", name), name
-    for variant in ("table", "isso"):
-        for name in run.setup_figures(by_variant, variant):
-            assert not run.gated(variant, name), name
-            assert report.verdict(variant, name, 1000.0) == "reported"
-
-
-@pytest.mark.parametrize("name, under, over", [("ibis_alone_edge_pct", 4.99, 5.01),
-                                               ("ibis_alone_crossing_pct", 4.99, 5.01),
-                                               ("extended_rpkg_crossing_pct", 4.99, 5.01),
-                                               ("extended_two_patterns_pattern_pct", 9.99, 10.01)])
-def test_verdict_at_the_bound(name, under, over):
-    variant = name.split("_")[0]
-    assert report.verdict(variant, name, under) == "pass"
-    assert report.verdict(variant, name, over) == "MISS"
-
-
-def test_misses_name_only_gated_figures():
-    found = report.misses({("esso_driver_1v8", "tt_025C_1v80"): comparisons()})
-    print("\n".join(found))
-    assert len(found) == 2 * len(decks.SETUPS)
-    assert all(" extended_" in line for line in found)
-
-
-# pre-driver start shifts
-
-SUPPLY = numpy.array([1.6, 1.7, 1.8, 1.9, 2.0])
-DELAY = numpy.array([120.0, 110.0, 100.0, 95.0, 90.0]) * PS
-
-
-def delay_table(kind, driver="esso_driver_1v8", corner="tt_025C_1v80"):
-    return StartDelay(driver, corner, "typ", kind, 1.8, SUPPLY, DELAY, DELAY - DELAY[2])
-
-
-TABLES = {kind: delay_table(kind) for kind in ("rising", "falling")}
-SHIFTED = [Edge(1.0 * NS, "rising"), Edge(2.25 * NS, "falling")]
-
-
-def supply_run(level, steps=(), ground=0.0):
-    """Driver 1's rails up to 4 ns, VDD - VSS at level until the (time, level) steps"""
-    time, supply = [0.0], [level]
-    for moment, value in steps:
-        time += [moment, moment + 1e-15]
-        supply += [supply[-1], value]
-    time.append(4 * NS)
-    supply.append(supply[-1])
-    time, supply = numpy.array(time), numpy.array(supply)
-    return {"time": time, "v(dd1)": supply + ground, "v(ss1)": numpy.full(time.size, ground)}
-
-
-@pytest.mark.parametrize("row", range(SUPPLY.size))
-def test_steady_supply_gives_the_row_shift(row):
-    vectors = supply_run(SUPPLY[row], ground=0.1)
-    found = run.start_shifts(vectors, 1, SHIFTED, TABLES)
-    print(f"{SUPPLY[row]} V: {[value / PS for value in found]} ps")
-    assert found == pytest.approx([TABLES["rising"].shift[row]] * 2, rel=0, abs=0.1 * PS)
-
-
-def test_nominal_supply_gives_no_shift():
-    found = run.start_shifts(supply_run(1.8), 1, SHIFTED, TABLES)
-    assert found == pytest.approx([0.0, 0.0], rel=0, abs=0.1 * PS)
-
-
-def test_supply_low_for_half_the_delay():
-    edge = SHIFTED[0]
-    vectors = supply_run(1.6, [(edge.time + 50 * PS, 1.8)])
-    found = run.start_shifts(vectors, 1, [edge], TABLES)[0]
-
-    # work out the start: 50 ps at 1/120 ps, then the rest of the progress at 1/100 ps
-    expected = 50 * PS + (1 - 50 / 120) * 100 * PS - 100 * PS
-    print(f"shift {found / PS:.3f} ps, by hand {expected / PS:.3f} ps")
-    assert 0.0 < found < TABLES["rising"].shift[0]
-    assert found == pytest.approx(expected, rel=0, abs=0.1 * PS)
-
-
-def test_start_shifts_past_the_run_fail():
-    with pytest.raises(PlaybackError):
-        run.start_shifts(supply_run(1.8), 1, [Edge(3.9 * NS, "rising")], TABLES)
-
-
-def test_start_delays_by_cell_and_corner():
-    corner = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
-    tables = [delay_table("rising", corner="ss_100C_1v60"), delay_table("falling"), delay_table("rising"),
-              delay_table("rising", driver="esso_driver_3v3")]
-    found = run.start_delays(tables, "esso_driver_1v8", corner)
-    assert set(found) == {"rising", "falling"}
-    assert found["rising"] is tables[2] and found["falling"] is tables[1]
-    with pytest.raises(PlaybackError, match="two rising"):
-        run.start_delays(tables + [delay_table("rising")], "esso_driver_1v8", corner)
-    with pytest.raises(PlaybackError, match="no falling"):
-        run.start_delays(tables[:1] + tables[2:], "esso_driver_1v8", corner)
-
-
-def test_driver_without_a_start_is_named():
-    # a supply so low that the pre-driver never starts, on driver 2 only
-    slow = {kind: StartDelay("esso_driver_1v8", "tt_025C_1v80", "typ", kind, 1.8, SUPPLY,
-                             numpy.array([400.0, 110.0, 100.0, 95.0, 90.0]) * PS,
-                             numpy.array([300.0, 10.0, 0.0, -5.0, -10.0]) * PS)
-            for kind in ("rising", "falling")}
-    found = decks.patterns()
-    time = numpy.array([0.0, decks.stop_time(found)])
-    vectors = {"time": time}
-    for number in range(1, 7):
-        vectors[f"v(dd{number})"] = numpy.full(2, 1.5 if number == 2 else 1.8)
-        vectors[f"v(ss{number})"] = numpy.zeros(2)
-    moved, failed = run.shifts(vectors, found, slow)
-    print(failed)
-    assert set(failed) == {2} and "does not start" in failed[2]
-    assert moved[2] == [0.0] * len(found[0].edges())
-    assert moved[1] == pytest.approx([0.0] * len(found[0].edges()), rel=0, abs=0.1 * PS)
+@pytest.mark.parametrize("total, detail", [((-13.0, 12.0), "VDD charge over the pattern"),
+                                           ((-6.0, 12.0), "VSS charge over the pattern")])
+def test_worst_pattern_figure_in_both_orders(total, detail):
+    value, what = run.setup_figures(comparisons(total=total), "ibis")["ibis_rpkg_pattern_pct"]
+    assert value == max(abs(item) for item in total) and what == f"{detail} in the rpkg setup"
 
 
 def test_run_times_split_transistor_from_behavioural():
     stats = run.Stats(seconds={"playback.esso_driver_1v8.tt_025C_1v80.transistor": 60.0,
-                               "playback.esso_driver_1v8.tt_025C_1v80.ibis": 10.0,
-                               "playback.esso_driver_1v8.tt_025C_1v80.extended.first": 12.5})
+                               "playback.esso_driver_1v8.tt_025C_1v80.ibis.alone": 10.0,
+                               "playback.esso_driver_1v8.tt_025C_1v80.table.rpkg": 12.5})
     found = run.run_times(stats)
     print(found)
     assert found == {"transistor": (1, 60.0), "behavioural": (2, 22.5)}

@@ -4,19 +4,16 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from essotables.ibis import companion
 from essotables.ibis.model import COLUMNS, Model, Waveform, WaveTable
 from essotables.proof import ibis as proof_ibis
 
-# playback variants: k from [ISSO PU] and [ISSO PD], [Composite Current], and the VSS companion with the
-# pre-driver's start delay
+# playback variants: k from [ISSO PU] and [ISSO PD], and [Composite Current]
 VARIANTS = {
-    "table": dict(isso=False, composite=False, extended=False),
-    "isso": dict(isso=True, composite=False, extended=False),
-    "ibis": dict(isso=True, composite=True, extended=False),
-    "extended": dict(isso=True, composite=True, extended=True),
+    "table": dict(isso=False, composite=False),
+    "isso": dict(isso=True, composite=False),
+    "ibis": dict(isso=True, composite=True),
 }
-TITLES = {"table": "table-only", "isso": "with ISSO", "ibis": "IBIS 5.0", "extended": "extended"}
+TITLES = {"table": "table-only", "isso": "with ISSO", "ibis": "IBIS 5.0"}
 
 # fixtures of the two-waveform solution, by the IBIS reference of V_fixture
 FIXTURES = ("pulldown_ref", "pullup_ref")
@@ -61,8 +58,7 @@ class Switching:
     ku: numpy.ndarray
     kd: numpy.ndarray
     vdd: numpy.ndarray
-    vss: numpy.ndarray
-    residuals: dict[str, tuple[numpy.ndarray, numpy.ndarray]] = field(default_factory=dict)
+    residuals: dict[str, numpy.ndarray] = field(default_factory=dict)
     pads: dict[str, numpy.ndarray] = field(default_factory=dict)
 
     def dead_time(self, tolerance: float = DEAD_TOLERANCE) -> float:
@@ -79,8 +75,10 @@ class Switching:
             values = getattr(self, name)
         elif name == "pad":
             values = self.pads[fixture]
+        elif name == "vdd":
+            values = self.residuals[fixture]
         else:
-            values = self.residuals[fixture][("vdd", "vss").index(name)]
+            raise BehaviourError(f"the {self.kind} edge has no {name} column by fixture")
         if not numpy.all(numpy.isfinite(values)):
             raise BehaviourError(f"the {self.kind} edge has no {name} column")
         return Curve(numpy.concatenate([[-1.0], self.time, [1.0]]),
@@ -154,9 +152,12 @@ def _column(table: WaveTable, column: str, where: str) -> numpy.ndarray:
     return numpy.array(values, dtype=float)
 
 
-def solve(model: Model, column: str, kind: str, vss_edges: list[companion.Edge] | None = None,
-          corner: str | None = None) -> Switching:
-    """Ku(t) and Kd(t) from the two fixtures' waveforms, and the supply current the tables leave out"""
+def solve(model: Model, column: str, kind: str) -> Switching:
+    """Ku(t) and Kd(t) from the two fixtures' waveforms, and the VDD current that the tables leave out
+
+    The residual of each fixture is [Composite Current] less the pullup, POWER clamp and C_comp_pullup currents
+    that the model itself draws from VDD there, so that C_comp_pullup's charge is not counted twice (DR19).
+    """
     behaviour = _static(model, column)
     vcc = behaviour.vcc
     waves = _waveforms(model, kind, column)
@@ -187,32 +188,16 @@ def solve(model: Model, column: str, kind: str, vss_edges: list[companion.Edge] 
     ku = (rhs[first] * a22 - a12 * rhs[second]) / determinant
     kd = (a11 * rhs[second] - a21 * rhs[first]) / determinant
 
-    # supply currents of the model in each fixture, and what the written currents add to them
+    # VDD current of the model in each fixture, and what the written current adds to it
     residuals = {}
     for name, wave in waves.items():
         where = f"[Model] {model.name} {kind} [Composite Current] into {name}"
         composite = numpy.interp(time, wave.composite.time, _column(wave.composite, column, where))
-        own_vdd = (-ku * behaviour.pullup(vcc - pads[name]) - behaviour.power_clamp(vcc - pads[name])
-                   - behaviour.c_pullup * slopes[name])
-        own_vss = -kd * behaviour.pulldown(pads[name]) - behaviour.gnd_clamp(pads[name]) - behaviour.c_pulldown * slopes[name]
-        extra_vss = numpy.full_like(time, numpy.nan)
-        if vss_edges is not None:
-            written = _companion_edge(vss_edges, model.name, corner, column, name, kind)
-            extra_vss = numpy.interp(time, written.time, written.i_vss) - own_vss
-        residuals[name] = (composite - own_vdd, extra_vss)
-    vdd = numpy.mean([values[0] for values in residuals.values()], axis=0)
-    vss = numpy.mean([values[1] for values in residuals.values()], axis=0)
-    return Switching(kind, time, ku, kd, vdd, vss, residuals, pads)
-
-
-def _companion_edge(edges: list[companion.Edge], driver: str, corner: str | None, column: str, fixture: str,
-                    kind: str) -> companion.Edge:
-    found = [item for item in edges if item.driver == driver and item.column == column and item.fixture == fixture
-             and item.edge == kind and (corner is None or item.corner == corner)]
-    if len(found) != 1:
-        raise BehaviourError(f"the VSS companion table holds {len(found)} edges of {driver} {column} {fixture} "
-                             f"{kind}, expected one")
-    return found[0]
+        own = (-ku * behaviour.pullup(vcc - pads[name]) - behaviour.power_clamp(vcc - pads[name])
+               - behaviour.c_pullup * slopes[name])
+        residuals[name] = composite - own
+    vdd = numpy.mean(list(residuals.values()), axis=0)
+    return Switching(kind, time, ku, kd, vdd, residuals, pads)
 
 
 def _static(model: Model, column: str) -> Behaviour:
@@ -230,23 +215,21 @@ def _static(model: Model, column: str) -> Behaviour:
     )
 
 
-def behaviour(model: Model, column: str, vss_edges: list[companion.Edge] | None = None,
-              corner: str | None = None) -> Behaviour:
+def behaviour(model: Model, column: str) -> Behaviour:
     """Tables, capacitances and both edges of one model column"""
     result = _static(model, column)
     for name, curve in (("ISSO PU", result.isso_pu), ("ISSO PD", result.isso_pd)):
         if float(curve(0.0)) == 0.0:
             raise BehaviourError(f"[Model] {model.name} [{name}] {column} is 0 at 0 V, so k has no scale")
-    result.edges = {kind: solve(model, column, kind, vss_edges, corner) for kind in ("rising", "falling")}
+    result.edges = {kind: solve(model, column, kind) for kind in ("rising", "falling")}
     return result
 
 
 @dataclass(frozen=True)
 class Placed:
-    """An edge of a pattern: the input's 50 % crossing, its sense and the time its tables are moved by"""
+    """An edge of a pattern: the input's 50 % crossing and its sense"""
     time: float
     kind: str
-    shift: float = 0.0
 
 
 def staircase(edges: list[Placed], stop: float, dead: dict[str, float]) -> dict[str, list[float]]:
@@ -261,7 +244,7 @@ def staircase(edges: list[Placed], stop: float, dead: dict[str, float]) -> dict[
     """
     if not edges:
         raise BehaviourError("a pattern with no edge needs no layout")
-    starts = [edge.time + edge.shift for edge in edges]
+    starts = [edge.time for edge in edges]
     ends = starts[1:] + [stop]
     for edge, start, end in zip(edges, starts, ends):
         if not start + dead[edge.kind] + 3 * GAP < end:

@@ -172,9 +172,8 @@ def subcircuit(driver: model.Behaviour, variant: str) -> str:
         f"bpulldown pad vss i = v(kd) * ({k_down}) * {driver.pulldown.expression('v(pad) - v(vss)')}",
         *clamps,
     ]
-    if flags["extended"]:
-        lines += [f"bextravdd vdd 0 i = {by_load('vdd')}", f"bextravss vss 0 i = {by_load('vss')}"]
-    elif flags["composite"]:
+    # IBIS 5.0 has no VSS edge current, so the VDD composite part returns through VSS
+    if flags["composite"]:
         lines.append(f"bextra vdd vss i = {by_load('vdd')}")
     lines += [f".ends {name}", "", f".subckt {name}_off pad vdd vss", *clamps, f".ends {name}_off"]
     return "\n".join(_wrap(line) for line in lines)
@@ -196,7 +195,7 @@ def _wrap(line: str, width: int = 200) -> str:
 
 
 def behavioural_deck(driver: model.Behaviour, corner: Corner, variant: str, found: list[Pattern],
-                     shifts: dict[int, list[float]] | None = None, setups: tuple[str, ...] = tuple(SETUPS)) -> str:
+                     setups: tuple[str, ...] = tuple(SETUPS)) -> str:
     """Some setups with the behavioural driver; no kit device and no model library"""
     stop = stop_time(found)
     name = f"{driver.name}_{variant}"
@@ -208,9 +207,7 @@ def behavioural_deck(driver: model.Behaviour, corner: Corner, variant: str, foun
         if number in TRISTATED:
             instances.append(f"xb{number} pad{number} dd{number} ss{number} {name}_off")
             continue
-        edges = found[PATTERN_OF[number]].edges()
-        moved = (shifts or {}).get(number, [0.0] * len(edges))
-        placed = [model.Placed(edge.time, edge.kind, shift) for edge, shift in zip(edges, moved)]
+        placed = [model.Placed(edge.time, edge.kind) for edge in found[PATTERN_OF[number]].edges()]
         series = model.staircase(placed, stop, {kind: edge.dead_time() for kind, edge in driver.edges.items()})
         instances.append("\n".join([
             f"vrising{number} rising{number} 0 pwl(\n+ {pwl_text(series['rising'])}\n+ )",

@@ -2,12 +2,9 @@
 
 from dataclasses import dataclass, field
 
-import numpy
-
 from essotables.engine.cache import Cache
 from essotables.engine.kit import Corner
 from essotables.engine.pool import Job, Stats, run_jobs
-from essotables.ibis import companion
 from essotables.ibis.model import IbisFile
 from essotables.ibis.reader import read_ibs
 from essotables.playback import behaviour as model
@@ -19,49 +16,18 @@ class PlaybackError(RuntimeError):
     pass
 
 
-# integration step and longest span, in start delays, of the pre-driver's progress
-PROGRESS_STEP = 0.5e-12
-PROGRESS_SPAN = 3.0
-
-
 def transistor_job(cell: str, corner: Corner, header: str, netlist: str, found: list[Pattern],
                    step: float = decks.MAX_STEP) -> Job:
     deck = decks.transistor_deck(cell, corner, header, netlist, found)
     return Job(f"playback.{cell}.{corner.name}.transistor", deck, {"run": decks.point(decks.stop_time(found), step)})
 
 
-def behavioural_job(driver: model.Behaviour, corner: Corner, variant: str, found: list[Pattern], label: str = "",
-                    shifts: dict[int, list[float]] | None = None, step: float = decks.MAX_STEP,
-                    setup: str = "alone") -> Job:
+def behavioural_job(driver: model.Behaviour, corner: Corner, variant: str, found: list[Pattern],
+                    step: float = decks.MAX_STEP, setup: str = "alone") -> Job:
     """One setup with a behavioural driver, so that a setup the model cannot run leaves the others standing"""
-    deck = decks.behavioural_deck(driver, corner, variant, found, shifts, (setup,))
-    name = f"playback.{driver.name}.{corner.name}.{variant}{label}.{setup}"
+    deck = decks.behavioural_deck(driver, corner, variant, found, (setup,))
+    name = f"playback.{driver.name}.{corner.name}.{variant}.{setup}"
     return Job(name, deck, {"run": decks.point(decks.stop_time(found), step, (setup,))})
-
-
-def start_shifts(vectors: dict, number: int, edges, tables: dict[str, companion.StartDelay]) -> list[float]:
-    """Move of each edge's start, from the supply that a run gives a driver over its pre-driver's delay
-
-    The pre-driver is taken to progress at the rate 1 / d(S(t)), with d the measured start delay at a steady
-    supply S, so that its start comes when that rate integrates to one. A steady supply gives d(S) itself.
-    """
-    time = numpy.asarray(vectors["time"], dtype=float)
-    supply = numpy.asarray(vectors[f"v(dd{number})"], dtype=float) - numpy.asarray(vectors[f"v(ss{number})"],
-                                                                                   dtype=float)
-    found = []
-    for edge in edges:
-        table = tables[edge.kind]
-        nominal = float(numpy.interp(table.vcc, table.supply, table.delay))
-        grid = edge.time + numpy.arange(0.0, PROGRESS_SPAN * nominal, PROGRESS_STEP)
-        if grid[-1] > time[-1]:
-            raise PlaybackError(f"the run ends before the pre-driver of the edge at {edge.time * 1e9:.4f} ns starts")
-        rate = 1.0 / numpy.interp(numpy.interp(grid, time, supply), table.supply, table.delay)
-        progress = numpy.concatenate([[0.0], numpy.cumsum(0.5 * (rate[1:] + rate[:-1]) * PROGRESS_STEP)])
-        if progress[-1] < 1.0:
-            raise PlaybackError(f"the pre-driver of the edge at {edge.time * 1e9:.4f} ns does not start within "
-                                f"{PROGRESS_SPAN} times its delay")
-        found.append(float(numpy.interp(1.0, progress, grid)) - edge.time - nominal)
-    return found
 
 
 @dataclass
@@ -130,142 +96,61 @@ def compare(cell: str, corner: Corner, variant: str, runs: dict[str, dict | str]
     return result
 
 
-def start_delays(tables: list[companion.StartDelay], cell: str, corner: Corner) -> dict[str, companion.StartDelay]:
-    found = {}
-    for table in tables:
-        if table.driver == cell and table.corner == corner.name:
-            if table.edge in found:
-                raise PlaybackError(f"the start delay table holds two {table.edge} tables of {cell} at {corner.name}")
-            found[table.edge] = table
-    missing = [kind for kind in ("rising", "falling") if kind not in found]
-    if missing:
-        raise PlaybackError(f"the start delay table has no {', '.join(missing)} table of {cell} at {corner.name}")
-    return found
+def read_model(path) -> IbisFile:
+    """The IBIS file that the behavioural drivers are built from"""
+    if not path.is_file():
+        raise PlaybackError(f"{path} is missing; run 'essotables build' first")
+    return read_ibs(path)
 
 
-def shifts(first_pass: dict, found: list[Pattern], tables: dict[str, companion.StartDelay],
-           numbers: tuple[int, ...] | None = None) -> tuple[dict[int, list[float]], dict[int, str]]:
-    """Move of every edge of some switching drivers (default: all), from the supply of the first pass
-
-    A driver whose pre-driver never starts on that supply keeps its edges where they are and is named, with
-    the reason, in the second dictionary, so that its figures are reported as not measured.
-    """
-    moved, failed = {}, {}
-    for number in numbers or [number for group in decks.SETUPS.values() for number in group]:
-        edges = found[decks.PATTERN_OF[number]].edges()
-        try:
-            moved[number] = start_shifts(first_pass, number, edges, tables)
-        except PlaybackError as error:
-            moved[number] = [0.0] * len(edges)
-            failed[number] = f"the first pass gave no start delay: {error}"
-    return moved, failed
-
-
-@dataclass
-class Sources:
-    """The written model files that the behavioural drivers are built from"""
-    ibs: IbisFile
-    vss: list[companion.Edge]
-    delays: list[companion.StartDelay]
-
-
-def read_sources(ibs_path, vss_path, delay_path) -> Sources:
-    for path in (ibs_path, vss_path, delay_path):
-        if not path.is_file():
-            raise PlaybackError(f"{path} is missing; run 'essotables build' first")
-    return Sources(read_ibs(ibs_path), companion.read_csv(vss_path), companion.read_start_delays(delay_path))
-
-
-def driver_model(sources: Sources, cell: str, corner: Corner) -> model.Behaviour:
-    found = [item for item in sources.ibs.models if item.name == cell]
+def driver_model(ibs: IbisFile, cell: str, corner: Corner) -> model.Behaviour:
+    found = [item for item in ibs.models if item.name == cell]
     if len(found) != 1:
         raise PlaybackError(f"the IBIS file holds {len(found)} [Model] {cell}, expected one")
-    return model.behaviour(found[0], corner.column, sources.vss, corner.name)
+    return model.behaviour(found[0], corner.column)
 
 
-FIRST_PASS = ".first"
-
-
-def playback(targets: list[tuple[str, Corner, str, str]], sources: Sources, workers: int | None = None,
+def playback(targets: list[tuple[str, Corner, str, str]], ibs: IbisFile, workers: int | None = None,
              cache: Cache | None = None, kit_version: str = "", progress=None,
              step: float = decks.MAX_STEP, variants: tuple[str, ...] = tuple(model.VARIANTS)) -> tuple[dict, Stats]:
     """Comparisons of every variant of every (cell, corner, header, netlist), by (cell, corner name) and variant
 
-    The transistor runs and the first behavioural runs go in one pool; the extended variant's second pass, which
-    moves each edge by the start delay at the supply that its first pass gave, goes in a second one.
+    The transistor runs and the behavioural runs share one pool. A behavioural deck that stops early leaves its
+    setup unmeasured, with the reason, while a transistor deck that stops early stops the whole playback.
     """
     found = decks.patterns()
-    drivers, first, stats = {}, [], Stats()
+    drivers, jobs = {}, []
     for cell, corner, header, netlist in targets:
-        driver = driver_model(sources, cell, corner)
+        driver = driver_model(ibs, cell, corner)
         drivers[(cell, corner.name)] = (driver, corner)
-        first.append(transistor_job(cell, corner, header, netlist, found, step))
-        for setup in decks.SETUPS:
-            first += [behavioural_job(driver, corner, variant, found, step=step, setup=setup) for variant in variants
-                      if variant != "extended"]
-            if "extended" in variants:
-                first.append(behavioural_job(driver, corner, "extended", found, FIRST_PASS, step=step, setup=setup))
+        jobs.append(transistor_job(cell, corner, header, netlist, found, step))
+        jobs += [behavioural_job(driver, corner, variant, found, step=step, setup=setup)
+                 for setup in decks.SETUPS for variant in variants]
     failed = {}
-    results, done = run_jobs(first, workers=workers, cache=cache, kit_version=kit_version, progress=progress,
-                             failures=failed)
-    _add(stats, done)
+    results, stats = run_jobs(jobs, workers=workers, cache=cache, kit_version=kit_version, progress=progress,
+                              failures=failed)
     for name, error in failed.items():
         if name.endswith(".transistor"):
             raise error
-
-    # second pass of the extended variant, each setup on its own first pass's supply
-    second, reasons, details = [], {}, {}
-    for (cell, corner_name), (driver, corner) in drivers.items():
-        if "extended" not in variants:
-            break
-        tables = start_delays(sources.delays, cell, corner)
-        for setup, numbers in decks.SETUPS.items():
-            name = f"playback.{cell}.{corner_name}.extended{FIRST_PASS}.{setup}"
-            if name in failed:
-                reasons[(cell, corner_name, setup)] = "the first pass stopped before its end"
-                details[(cell, corner_name, "extended", setup)] = failed[name].message
-                continue
-            moved, unmoved = shifts(results[name]["run"], found, tables, numbers)
-            for number, reason in unmoved.items():
-                reasons[(cell, corner_name, setup, number)] = reason
-            second.append(behavioural_job(driver, corner, "extended", found, shifts=moved, step=step, setup=setup))
-    later, done = run_jobs(second, workers=workers, cache=cache, kit_version=kit_version, progress=progress,
-                           failures=failed)
-    _add(stats, done)
-    results.update(later)
 
     comparisons = {}
     for (cell, corner_name), (driver, corner) in drivers.items():
         transistor = results[f"playback.{cell}.{corner_name}.transistor"]["run"]
         comparisons[(cell, corner_name)] = {}
         for variant in variants:
-            runs = {}
+            runs, details = {}, {}
             for setup in decks.SETUPS:
                 name = f"playback.{cell}.{corner_name}.{variant}.{setup}"
-                if (cell, corner_name, setup) in reasons and variant == "extended":
-                    runs[setup] = reasons[(cell, corner_name, setup)]
-                elif name in failed:
+                if name in failed:
                     runs[setup] = f"the {setup} deck stopped before its end"
-                    details[(cell, corner_name, variant, setup)] = failed[name].message
+                    details[setup] = failed[name].message
                 else:
                     runs[setup] = results[name]["run"]
-            comparisons[(cell, corner_name)][variant] = compare(cell, corner, variant, runs, transistor, found)
-        for item in comparisons[(cell, corner_name)].get("extended", []):
-            reason = reasons.get((cell, corner_name, item.setup, item.number))
-            if reason:
-                item.failure, item.edges, item.total, item.rms = reason, [], {}, {}
-        for variant, items in comparisons[(cell, corner_name)].items():
+            items = compare(cell, corner, variant, runs, transistor, found)
             for item in items:
-                item.detail = details.get((cell, corner_name, variant, item.setup), "")
+                item.detail = details.get(item.setup, "")
+            comparisons[(cell, corner_name)][variant] = items
     return comparisons, stats
-
-
-def _add(total: Stats, done: Stats) -> None:
-    total.loads += done.loads
-    total.runs += done.runs
-    total.hits += done.hits
-    total.folders |= done.folders
-    total.seconds.update(done.seconds)
 
 
 def run_times(stats: Stats) -> dict[str, tuple[int, float]]:
@@ -278,41 +163,32 @@ def run_times(stats: Stats) -> dict[str, tuple[int, float]]:
     return {kind: (count, total) for kind, (count, total) in found.items()}
 
 
-# figures that gate each variant: the terminals of its per-edge and whole-pattern figures, and the setups in which
-# its crossings are held to their bound
-GATES = {
-    "ibis": {"terminals": ("vdd",), "crossing": ("alone",)},
-    "extended": {"terminals": ("vdd", "vss"), "crossing": tuple(decks.SETUPS)},
-}
+# names of the per-edge and whole-pattern figures, as the details of a worst value give them
+KINDS = {"peak": "peak per edge", "charge": "charge per edge", "total": "charge over the pattern",
+         "rms": "RMS current difference over the pattern"}
 
 
-def setup_figures(comparisons: dict[str, list[Comparison]], variant: str) -> dict[str, float]:
-    """Worst figures of one variant in each setup, as the bench prints them: magnitudes in percent
+def setup_figures(comparisons: dict[str, list[Comparison]], variant: str) -> dict[str, tuple[float, str]]:
+    """Worst magnitudes of one variant in each setup, in percent, each with what gave it
 
-    A setup with a driver whose figures could not be read has none, so that its rows fail as unread.
+    Per edge and over the pattern, VDD and VSS alike. A setup with a driver whose figures could not be read has
+    none, so that its rows fail as unread.
     """
-    terminals = GATES.get(variant, {"terminals": figures.TERMINALS})["terminals"]
     found = {}
     for setup in decks.SETUPS:
         mine = [item for item in comparisons[variant] if item.setup == setup]
-        if any(item.failure for item in mine):
+        if not mine or any(item.failure for item in mine):
             continue
-        edge_values = [abs(getattr(error, kind)[terminal]) for item in mine for error in item.edges
-                       for kind in ("peak", "charge") for terminal in terminals]
-        pattern_values = [abs(values[terminal]) for item in mine for values in (item.total, item.rms)
-                          for terminal in terminals]
-        found[f"{variant}_{setup}_edge_pct"] = max(edge_values)
-        found[f"{variant}_{setup}_crossing_pct"] = max(abs(error.crossing) for item in mine for error in item.edges)
-        found[f"{variant}_{setup}_pattern_pct"] = max(pattern_values)
+        per_edge = [(abs(getattr(error, kind)[terminal]), f"{terminal.upper()} {KINDS[kind]}")
+                    for item in mine for error in item.edges for kind in ("peak", "charge")
+                    for terminal in figures.TERMINALS]
+        pattern = [(abs(getattr(item, kind)[terminal]), f"{terminal.upper()} {KINDS[kind]}")
+                   for item in mine for kind in ("total", "rms") for terminal in figures.TERMINALS]
+        crossings = [(abs(error.crossing), "crossing at Vcc/2") for item in mine for error in item.edges]
+        for name, values in (("edge", per_edge), ("pattern", pattern), ("crossing", crossings)):
+            value, what = max(values, key=lambda pair: pair[0])
+            found[f"{variant}_{setup}_{name}_pct"] = (value, f"{what} in the {setup} setup")
     return found
-
-
-def gated(variant: str, name: str) -> bool:
-    """Whether a figure of setup_figures is held to its bound"""
-    if variant not in GATES:
-        return False
-    setup = name.removeprefix(f"{variant}_").rsplit("_", 2)[0]
-    return not name.endswith("_crossing_pct") or setup in GATES[variant]["crossing"]
 
 
 # convergence run: a second step, and the largest changes that the chosen step may make
@@ -351,11 +227,11 @@ def step_changes(fine: dict, coarse: dict, found: list[Pattern], level: float,
     return changes
 
 
-def convergence(cell: str, corner: Corner, header: str, netlist: str, sources: Sources, workers: int | None = None,
+def convergence(cell: str, corner: Corner, header: str, netlist: str, ibs: IbisFile, workers: int | None = None,
                 cache: Cache | None = None, kit_version: str = "") -> tuple[Convergence, Stats]:
     """Transistor and IBIS 5.0 runs at the chosen step and at half of it"""
     found = decks.patterns()
-    driver = driver_model(sources, cell, corner)
+    driver = driver_model(ibs, cell, corner)
     jobs = {}
     for step in (decks.MAX_STEP, CONVERGENCE_STEP):
         jobs[("transistor", step, None)] = transistor_job(cell, corner, header, netlist, found, step)

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 import numpy
 
 from essotables.engine.decks import group_deck
-from essotables.engine.kit import Corner, Kit
-from essotables.engine.pool import Job, run_jobs
+from essotables.engine.kit import Corner
+from essotables.engine.pool import Job
 from essotables.ibis.model import COLUMNS, IbisError, IbisFile, IVTable, Model, Waveform, WaveTable
 from essotables.measure import edge
 from essotables.measure import dc
@@ -151,8 +151,8 @@ class Miss:
         return 100.0 * self.error
 
 
-def direct_runs(model: Model, corner: Corner, kit: Kit, group: str, header: str, netlist: str,
-                shape: edge.Shape, workers: int | None = 1) -> dict:
+def direct_job(model: Model, corner: Corner, group: str, header: str, netlist: str,
+               shape: edge.Shape) -> tuple[Job, dict]:
     """One deck of this model alone: an operating point for every unseen point, and the waveform edges"""
     checks = interpolation_checks(model, corner)
     states = sorted({state for check in checks for state in check.states},
@@ -161,18 +161,19 @@ def direct_runs(model: Model, corner: Corner, kit: Kit, group: str, header: str,
     edges = {name: point for name, point in edge.points([model.name], corner, shape).items()
              if name.split(".")[1] in WAVEFORM_LOADS}
     deck = group_deck(group, corner, [model.name], header, netlist, shape)
-    job = Job(f"{group}.{corner.name}.direct", deck, {**points, **edges})
-    results, _ = run_jobs([job], workers=workers, cache=None, kit_version=kit.version)
-    vectors = results[job.name]
+    job = Job(f"{group}.{corner.name}.{model.name}.direct", deck, {**points, **edges})
+    return job, {"checks": checks, "states": states, "edges": list(edges)}
 
-    # operating points by state, edges by load and kind
+
+def reduce_direct(model: Model, corner: Corner, plan: dict, vectors: dict) -> dict:
+    """Currents by state and edges by load and kind, from the vectors of a direct job"""
     currents = {state: float(current_into_pad(model.name, vectors[f"op.{number}"])[0])
-                for number, state in enumerate(states)}
+                for number, state in enumerate(plan["states"])}
     reduced = {}
-    for name in edges:
+    for name in plan["edges"]:
         _, load, kind = name.split(".")
         reduced[(load, kind)] = edge.reduce(model.name, corner, load, kind, vectors[name])
-    return {"checks": checks, "currents": currents, "edges": reduced}
+    return {"checks": plan["checks"], "currents": currents, "edges": reduced}
 
 
 def interpolation_misses(checks: list[Check], currents: dict[State, float]) -> list[Miss]:

@@ -1,6 +1,6 @@
 # essotables user guide
 
-essotables measures each output driver in ngspice with the kit's device models and writes one IBIS 5.0 file, build/ibis/esso_drivers.ibs, with a [Model] for each driver and its VSS companion table beside it, and a Liberty library for each supply domain and corner in build/lib. You run it with `make models`, and you judge the result with `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml`.
+essotables measures each output driver in ngspice with the kit's device models and writes one IBIS 5.0 file, build/ibis/esso_drivers.ibs, and a Liberty library for each supply domain and corner in build/lib. The IBIS file holds every part of a driver's model that its proofs pass, and leaves out, by name, every part that misses (see Parts below). You run it with `make models`, and you judge the result with `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml`.
 
 Every current in the file, the companion table and the reports is positive into the buffer's pin, as IBIS counts it.
 
@@ -51,9 +51,7 @@ The three edges of a driver and load (typ, min and max) share one time column, w
 | [Composite Current] | current into the VDD pin on the time points of the waveform above it |
 | [Ramp] | dV is 60 % of the swing and dt the time from 20 % to 80 % of it, rising into R_load = 50 ohm to the pulldown reference and falling into 50 ohm to the pullup reference |
 
-build/ibis/esso_drivers.vss.csv holds, for every driver, corner, load and edge, the PAD voltage and the VDD and VSS currents on the time points of its [Composite Current]. The open load, which has no IBIS keyword, is written there on rows chosen the same way. Each row names the driver, corner, column, fixture, R_fixture, V_fixture and edge. `essotables.ibis.companion.read_csv` reads it back and refuses a garbled row with its line number.
-
-build/ibis/esso_drivers.predriver.csv holds the pre-driver's start delay against its own supply, which the k(V) of [ISSO PU] and [ISSO PD] cannot carry because it scales only the output stage (design review DR12). The start delay is the time from the 50 % crossing of A to the crossing of the middle of the rails by the output gate that turns on, pug falling on a rising edge into 50 ohm to VSS and pdg rising on a falling edge into 50 ohm to VDD. VSS is held at 0 V and VDD is set to the supply, from 0.70 to 1.15 times the corner's Vcc in steps of 0.05. Each row gives the driver, corner, column, edge, Vcc, supply, delay and shift, where the shift is the delay less the delay at Vcc. `essotables.ibis.companion.read_start_delays` reads the file back and refuses it unless every table has at least 2 rows, rising supplies and a row at Vcc with shift 0. `essotables.ibis.companion.shift_at` interpolates the shift linearly and holds the end value outside the table.
+build/ibis/esso_drivers.vss.csv holds, for every driver whose power-aware part is written, every corner, load and edge, the PAD voltage and the VDD and VSS currents on the time points of its [Composite Current]. The open load, which has no IBIS keyword, is written there on rows chosen the same way. Each row names the driver, corner, column, fixture, R_fixture, V_fixture and edge. `essotables.ibis.companion.read_csv` reads it back and refuses a garbled row with its line number. While no driver's power-aware part is written, the build writes no companion file beside the .ibs, and build/ibis/measured/esso_drivers.vss.csv holds every driver's.
 
 ## Three-state capacitance
 
@@ -100,17 +98,40 @@ Each Verilog model in build/verilog is cells/CELL.v with a specify block whose d
 
 `essotables bench power --cell CELL` runs one instance in OpenSTA (sta/power.tcl) and in ngspice at the same load (0.5 pF on PAD), input slew (0.1 ns) and activity (one transition of A every 1.25 ns), both off the table grid. With no clock, OpenSTA refuses `-activity`, so A is given `-density` in transitions per ns. EN is held by `set_power_activity -density 0` with duty 1 or 0, because OpenSTA ignores case analysis in power. The EN-low run also sets PAD's activity to zero, because OpenSTA ignores three_state when it propagates activity (DR4). The ngspice side runs the same toggles on signoff's own header and netlist and takes the mean VDD power of the last period (EN high) or of the whole burst (EN low). The figure is |P_sta - P_ngspice| / P_ngspice, with a bound of 5 %.
 
+## Parts
+
+Each driver's IBIS model is judged as two parts.
+
+| part | keywords | its figures |
+|---|---|---|
+| [Model] (signoff/pending key DRIVER:ibis_model) | I-V tables, clamps, C_comp and its split, [Ramp], the waveforms | C_comp split, end voltage, [Ramp] dV, interpolation, waveform, and the playback crossings of the IBIS 5.0 model and of the [Model] read as an IBIS 4-level model, in all four setups |
+| power-aware part (DRIVER:ibis_power) | [ISSO PU], [ISSO PD], [Composite Current] | the ISSO rules, ISSO interpolation, end current, time points, composite, and the IBIS 5.0 model's VDD and VSS peak and charge per edge and whole-pattern figures in all four setups |
+
+`essotables build` writes build/ibis/measured/esso_drivers.ibs with every part as measured, and build/ibis/esso_drivers.ibs as that file less the parts that signoff/pending leaves out. A part that misses any of its figures at any corner is left out at every corner, because a simulator reads NA in a min or max column as the typical value (design review DR16). A [Model] left out takes its pins with it, and the supply pins of a domain with no [Model] left. A [Model] that loses its power-aware part is written as an IBIS 4-level model, and its notes name the keywords left out and the figure that missed. The build reads the list, so a build is a function of committed files, and it stops on a driver's row that it cannot read.
+
+A row that leaves a part out is keyed by driver and part and gives the part's worst figure, as its bench prints it: the figure whose ratio to its bound is largest over every corner.
+
+    esso_driver_3v3:ibis_power   left out: ibis_two_patterns_edge_pct = 8.221 % at ff_n40C_3v60 (VDD peak per edge in the two_patterns setup; bound 5 %)
+
+The list must stay true. The bench prints, for each row of its driver, left_out_PART_pct: how far its figures at that corner depart from the row, in percent, 0 while the row's figure, printed to four significant digits, is the part's worst at its corner and no figure of the part is worse at another. A [[spec]] row holds it at 0, so a part that now passes, or misses by another amount, fails CI and its comment lines name the row. The [[spec]] rows of a left-out part leave the configuration with it, and its bench still prints its figures under the same names. `python -m essotables.parts` checks that the configurations hold every row of each written part at its bound, none of a part left out, and the truth row of each row on the list.
+
 ## Playback
 
-`essotables playback` (the second half of `make models`) proves the written IBIS model the way a signal-integrity engineer would use it. A behavioural driver is built for every driver and corner from build/ibis/esso_drivers.ibs alone, and the extended one also from esso_drivers.vss.csv and esso_drivers.predriver.csv. It is an ngspice subcircuit with no kit device (essotables/playback/decks.py, decks/playback.spice):
+Playback proves the IBIS model the way a signal-integrity engineer would use it. A behavioural driver is built for every driver and corner from build/ibis/measured/esso_drivers.ibs, after the bench has shown that build/ibis/esso_drivers.ibs is that file less the parts on the list, byte for byte. It is an ngspice subcircuit with no kit device (essotables/playback/decks.py, decks/playback.spice):
 
 - [Pullup] and [Pulldown] in B sources, scaled by k = Isso(x) / Isso(0) of the instantaneous supply offset x = Vcc - (VDD - VSS) and weighted by Ku(t) and Kd(t);
 - [GND Clamp], [POWER Clamp], and C_comp_pullup and C_comp_pulldown as capacitors to VDD and VSS (the min column of I-V goes with the max column of C_comp and the reverse, because those columns hold the smallest and largest values, not the slow and fast corners);
-- in the IBIS 5.0 and extended variants, the extra VDD current: [Composite Current] less the model's own VDD current in that fixture.
+- in the IBIS 5.0 variant, the extra VDD current: [Composite Current] less the pullup, POWER clamp and C_comp_pullup currents that the model itself draws in that fixture (design review DR19). It returns through VSS, because IBIS 5.0 carries no VSS edge current.
 
-Ku and Kd are solved at every time point from the two 50 ohm waveforms of the edge, with the clamps and C_comp taken off the fixture current. The extra current of the two fixtures is weighted by where PAD lies between their two waveforms, within 0 to 1. The IBIS 5.0 variant returns the extra current through VSS, as IBIS 5.0 assumes. The extended variant takes VSS's own extra current from the companion table, and moves each edge by the change of the pre-driver's start delay at the supply that a first pass of the same model gives, integrating 1 / d(S(t)) from the input's crossing until it reaches one.
+| variant | what it holds | gates |
+|---|---|---|
+| table | I-V tables, clamps, C_comp split, Ku and Kd: the [Model] as a tool reads an IBIS 4-level model | the [Model]'s crossings |
+| isso | as table, scaled by k | none, reported |
+| ibis | as isso, with [Composite Current] | the [Model]'s crossings; the power-aware part's VDD and VSS figures |
 
-The tables run on the time since the latest rising or falling edge, which pwl sources carry, so only the edges themselves are breakpoints. An edge that starts before the previous one has finished truncates it, but only once its own Ku or Kd has moved by 1 % from its first row, so that the previous edge's tail goes on during the new edge's dead time.
+Ku and Kd are solved at every time point from the two 50 ohm waveforms of the edge, with the clamps and C_comp taken off the fixture current. The extra current of the two fixtures is weighted by where PAD lies between their two waveforms, within 0 to 1. Replayed in its own 50 ohm fixtures, the model gives [Composite Current] back at its peak within 1 % (tests/test_playback_hand.py).
+
+The tables run on the time since the latest rising or falling edge, which pwl sources carry, so only the edges themselves are breakpoints. An edge that starts before the previous one has finished truncates it, but only once its own Ku or Kd has moved by 1 % from its first row, so that the previous edge's tail goes on during the new edge's dead time. The stimulus is known in advance, so the bench lays the edges out as an IBIS simulator would compute them; this layout is internal to the bench and is no written model (DR18).
 
 | setup | circuit |
 |---|---|
@@ -119,7 +140,7 @@ The tables run on the time since the latest rising or falling edge, which pwl so
 | tristated | two drivers on one package supply, the second three-stated with A low: the VDD and VSS pins each have 0.2 ohm and 1 nH in series and 0.5 pF at the die, the two inductances are coupled with k = 0.3, and 20 pF with 1 ohm in series decouple the die supply; each PAD has the alone load |
 | two_patterns | as tristated, with both drivers switching on their own patterns |
 
-The input A is a PRBS7 (seed 0x7f, and 0x35 for the second driver) with 1.25 ns bits and 100 ps edges between the die rails. All four setups of one driver and corner run in one transient, in a transistor deck that holds no part of the IBIS file (DR7), so a writer change re-runs only the behavioural decks. Each behavioural deck holds one setup, so that a model which cannot run in one setup (a supply that collapses under it, say) leaves the other setups measured. Such a setup's figures are reported as not measured and its rows fail as unread. The largest step is 5 ps: the convergence run repeats the transistor and IBIS 5.0 runs of esso_driver_1v8 at tt at 2.5 ps and fails the job when a crossing moves by more than 1 ps, a peak by more than 1 % or a charge by more than 0.5 %.
+The input A is a PRBS7 (seed 0x7f, and 0x35 for the second driver) with 1.25 ns bits and 100 ps edges between the die rails. All four setups of one driver and corner run in one transient, in a transistor deck that holds no part of the IBIS file (DR7), so a writer change re-runs only the behavioural decks. Each behavioural deck holds one setup, so that a model which cannot run in one setup (a supply that collapses under it, say) leaves the other setups measured. Such a setup's figures are reported as not measured and its rows fail as unread. The largest step is 5 ps: the convergence run of `essotables playback` repeats the transistor and IBIS 5.0 runs of esso_driver_1v8 at tt at 2.5 ps and fails the job when a crossing moves by more than 1 ps, a peak by more than 1 % or a charge by more than 0.5 %.
 
 | figure | definition | bound |
 |---|---|---|
@@ -128,24 +149,28 @@ The input A is a PRBS7 (seed 0x7f, and 0x35 for the second driver) with 1.25 ns 
 | crossing | crossing of Vcc/2 at PAD in the edge's sense within one bit, ignoring ringing that comes back by less than 2 % of Vcc, less the transistor's, over max(delay, 40 ps) | 5 (5 % or 2 ps) |
 | pattern | total charge, and the RMS of the current difference over the RMS of the transistor current | 10 % |
 
-VDD's peak and charge are the current it delivers, VSS's the current it takes back. The transistor's bit starts at the input's 50 % crossing, and the model's is moved by the model's crossing error, so that a crossing error is judged once, by the crossing figure. The table-only and with-ISSO variants are reported, not gated. The IBIS 5.0 variant is gated on VDD's figures in every setup and on crossings in the alone setup, and its VSS figures and package-setup crossings are reported (DR2, DR12). The extended variant is gated on every figure. build/reports/playback.md holds the worst values of every variant, setup and driver, build/reports/playback_edges.csv every per-edge error, and build/reports/playback_*.png their histograms.
+VDD's peak and charge are the current it delivers, VSS's the current it takes back. The transistor's bit starts at the input's 50 % crossing, and the model's is moved by the model's crossing error, so that a crossing error is judged once, by the crossing figure. Every figure is gated in every setup, VDD and VSS alike, with no widened bound (DR17).
 
-`essotables bench playback --cell CELL` runs the transistor deck on signoff's header and netlist and the IBIS 5.0 and extended variants at the corner that signoff sets, and prints the worst figure of each setup. A setup whose figures cannot be read prints none, so that its rows fail as unread.
+The playback runs once, as signoff's benches. `essotables bench ibis --cell CELL` runs at the corner that signoff sets, on signoff's header and netlist: the file's own checks, the direct runs of the netlist, the transistor deck and the three variants in the four setups. It prints every figure of both parts, each with a comment line that says what gave it, and the truth figure of each row that leaves a part of its driver out. `essotables playback` (the second half of `make models`) runs the same bench for every driver and corner on the project's header, whose lines key the same in the cache as signoff's, and writes build/reports/playback.md with the parts, the rows that the figures call for against signoff/pending, every gated figure and the worst errors, build/reports/playback_edges.csv with every per-edge error, and build/reports/playback_*.png with their histograms. When a part passes or misses by another amount, copy the row that the report calls for into signoff/pending, run `make build`, and move its [[spec]] rows to follow it.
 
 ## Planted faults
 
-tests/faults holds four deliberate test bugs as patches. The [[fault]] entries of signoff/esso_io_1v8.toml apply each to a copy of the project, rebuild the models where the patch touches the writer, and require the named check or row to go from pass to fail on a value outside its bound. A writer fault changes only the IBIS file, so the copy finds every transistor run in build/cache and re-runs only the behavioural decks.
+tests/faults holds deliberate test bugs as patches. The [[fault]] entries of the two configurations apply each to a copy of the project, rebuild the models where the patch touches the writer, and require the named row or check to go from pass to fail on a value outside its bound. A writer fault changes only the IBIS file, so the copy finds every transistor run in build/cache and re-runs only the behavioural decks. The power-aware part of every driver is left out, so the faults that the writer plants there can fail only the row that holds that part's pending row true.
 
 | fault | patch | where | fails |
 |---|---|---|---|
-| composite_swap | rising and falling [Composite Current] exchanged | IBIS writer | spec row playback_ibis_rpkg_edge |
-| k_inverted | the offset axis of [ISSO PD] and [ISSO PU] reversed, so k grows as the supply drops | IBIS writer | spec row playback_ibis_rpkg_edge |
-| milliamperes | [Composite Current], [ISSO PD] and [ISSO PU] written in mA | IBIS writer | spec rows playback_ibis_alone_pattern and isso_pd_match |
-| pullup_length | the output pullup of esso_driver_1v8 drawn at twice its length, the models left as built | driver netlist | signoff's arcs check, and spec row playback_ibis_alone_crossing |
+| composite_swap | rising and falling [Composite Current] exchanged | IBIS writer | esso_io_1v8 row left_out_ibis_power |
+| k_inverted | the offset axis of [ISSO PD] and [ISSO PU] reversed, so k grows as the supply drops | IBIS writer | esso_io_3v3 row left_out_ibis_power |
+| milliamperes | [Composite Current], [ISSO PD] and [ISSO PU] written in mA | IBIS writer | esso_io_3v3 row left_out_ibis_power |
+| milliamperes_isso | the same patch | IBIS writer | esso_io_1v8 row left_out_ibis_power |
+| pullup_length | the output pullup of esso_driver_1v8 drawn at twice its length, the models left as built | driver netlist | signoff's arcs check |
+| pullup_length_playback | the output pullup of esso_driver_3v3 drawn at twice its length, the models left as built | driver netlist | esso_io_3v3 row playback_table_alone_crossing |
+
+tests/faults/composite_c_comp_pullup.patch is applied by tests/test_playback_hand.py to a copy of the package: with the C_comp_pullup term left in the composite residual, the replay in its own fixtures must miss [Composite Current] at its peak by more than 1 %.
 
 ## Checks
 
-The IBIS checks read only the written .ibs file, and the last four read the written Liberty. `essotables bench ibis --cell CELL`, `bench arcs` and `bench power` print them for the corner that signoff sets, and the [[spec]] rows of signoff/esso_io_1v8.toml and signoff/esso_io_3v3.toml hold them at every corner.
+The IBIS checks read only the written .ibs files, and arcs and the power checks read the written Liberty. `essotables bench ibis --cell CELL`, `bench arcs` and `bench power` print them for the corner that signoff sets, and the [[spec]] rows of signoff/esso_io_1v8.toml and signoff/esso_io_3v3.toml hold the figures of every written part at every corner.
 
 | check | figure | bound | reason for the bound |
 |---|---|---|---|
@@ -156,21 +181,23 @@ The IBIS checks read only the written .ibs file, and the last four read the writ
 | end current | last row of each [Composite Current] against the pullup and power-clamp current of that operating point, over the table's peak | 0.1 % | design review DR11 |
 | time points | largest difference between a [Composite Current] time and its waveform's | 0 ps | the two are written from one column |
 | [Ramp] dV | against 60 % of the swing between the two operating points into R_load, relative | 0.3 % | 0.1 % of window tolerance on the end, and 0.1 % of row placement at each of the two operating points |
-| interpolation | I-V and ISSO tables against direct ngspice operating points at every midpoint between rows and a quarter into the last interval | 5 % | accuracy gate |
+| interpolation | I-V and clamp tables against direct ngspice operating points at every midpoint between rows and a quarter into the last interval | 5 % | accuracy gate |
+| isso_interpolation | [ISSO PD] and [ISSO PU] in the same way | 5 % | accuracy gate |
 | waveform | V-t table against a direct transient at the midpoint of every pair of rows, over the swing | 5 % | accuracy gate |
 | composite | I-t table against a direct transient at the midpoint of every pair of rows, over the peak | 5 % | accuracy gate |
 | arcs | delay and slew tables at unseen points against direct transients, 100 \|table - ngspice\| / max(ngspice, 40 ps) | 5 | accuracy gate, 5 % or 2 ps |
 | power | report_power with EN high against the ngspice supply power | 5 % | accuracy gate |
 | hidden_power | report_power with EN low and PAD's activity zeroed against ngspice, at 1.25 ns | 5 % | accuracy gate (DR4, DR14) |
 | hidden_power_5ns | the same at 5 ns | none | reported as the measured dependence on the interval (DR14) |
-| playback_ibis_SETUP_edge, _pattern, playback_ibis_alone_crossing | worst VDD per-edge peak and charge, whole-pattern figure and alone crossing of the IBIS 5.0 variant | 5 %, 10 %, 5 | accuracy gate |
-| playback_extended_SETUP_edge, _crossing, _pattern | worst VDD and VSS figures of the extended variant | 5 %, 5, 10 % | accuracy gate |
+| playback_ibis_SETUP_crossing, playback_table_SETUP_crossing | worst crossing of the IBIS 5.0 variant and of the [Model] read as an IBIS 4-level model, in each setup | 5 | accuracy gate, 5 % or 2 ps |
+| playback_ibis_SETUP_edge, _pattern | worst VDD and VSS per-edge peak and charge, and whole-pattern figure, of the IBIS 5.0 variant in each setup | 5 %, 10 % | accuracy gate |
+| left_out_PART | departure of the bench's figures from the row of signoff/pending that leaves the part out | 0 % | the list stays true |
 
 The accuracy gates run on signoff's own header and netlist, and a miss fails CI. The clamp pair is checked as a sum, where both tables hold the pad voltage. k(x) = Isso(x) / Isso(0) is computed by `essotables.measure.isso.scale_factor`.
 
 ## Cache
 
-Results are cached in build/cache under the SHA-256 of the deck text with every project file it includes written in place, the point's alters and analysis, the ngspice version and the kit's sky130_fd_pr version. An included file is named by its path in the project, so that a copy of the project (as signoff makes for each planted fault) finds the same entries. A failed run is never cached. Delete build/cache, or pass `--no-cache`, to simulate everything again.
+Results are cached in build/cache under the SHA-256 of what ngspice reads of the deck, the point's alters and analysis, the ngspice version and the kit's sky130_fd_pr version. What ngspice reads is the deck with every project file it includes written in place and the kit's `.lib` section resolved into the model files that it includes, with the title, comments, blank lines and spacing left out. A copy of the project (as signoff makes for each planted fault) therefore finds the same entries, and a deck keys the same under the project's corner header and under signoff's (tests/test_cache.py). A failed run is never cached. Delete build/cache, or pass `--no-cache`, to simulate everything again.
 
 ## Running a measurement by hand
 
