@@ -34,7 +34,6 @@ RULES = {("ISSO PD", "Isso(0) = I(Vcc)"): "isso_pd_match_pct", ("ISSO PD", "Isso
          ("ISSO PU", "Isso(0) = I(Vcc)"): "isso_pu_match_pct", ("ISSO PU", "Isso(Vcc) = 0"): "isso_pu_zero_pct"}
 CHECKS = (("end voltage", "end_voltage_pct", 100.0), ("composite end", "end_current_pct", 100.0),
           ("composite time", "time_points_ps", 1e12), ("ramp dV", "ramp_dv_pct", 100.0))
-ISSO_TABLES = ("ISSO PD", "ISSO PU")
 
 
 class BenchError(RuntimeError):
@@ -60,9 +59,8 @@ def left_out() -> dict:
 
 def measured_file(left: dict) -> IbisFile:
     """The file of every part as measured, once the written file is shown to be it less the parts left out"""
-    for path in (MEASURED_FILE, MEASURED_COMPANION):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing; run '{COMMAND}' first")
+    if not MEASURED_FILE.is_file():
+        raise BenchError(f"{MEASURED_FILE} is missing; run '{COMMAND}' first")
     measured = read_ibs(MEASURED_FILE)
     expected = parts.written_file(measured, left, COMPANION_NOTES, HEADER)
     if expected is None:
@@ -108,7 +106,7 @@ def direct_figures(model: Model, corner: Corner, direct: dict) -> dict[str, part
     found = {}
     misses = proof_ibis.interpolation_misses(direct["checks"], direct["currents"])
     for figure, tables in (("interpolation_pct", False), ("isso_interpolation_pct", True)):
-        mine = [miss for miss in misses if (miss.table in ISSO_TABLES) == tables]
+        mine = [miss for miss in misses if (miss.table in parts.POWER_TABLES) == tables]
         worst = proof_ibis.worst(mine)
         found[figure] = parts.Measured(worst.percent, f"[{worst.table}] at {worst.voltage:.4f} V")
     waves = proof_ibis.waveform_misses(model, corner.column, direct["edges"])

@@ -1,6 +1,6 @@
 # Results
 
-These figures come from the runs named with each table, on 2026-12-19, with ngspice 45 and the sky130A kit in $PDK_ROOT. You can make each of them again with the command given.
+These figures come from the runs named with each table, on 2026-12-19 and 2026-12-20, with ngspice 45 and the sky130A kit in $PDK_ROOT. You can make each of them again with the command given.
 
 ## Output resistance
 
@@ -32,21 +32,23 @@ From `make models` (build/reports/c_comp.md), in fF. The split adds up to C_comp
 
 From tests/test_c_comp.py at tt: the AC capacitance of esso_driver_1v8 at 100 MHz runs from 153.46 to 191.65 fF over 13 biases from 0 to Vcc and averages 163.113 fF, against 162.898 fF from the ramp (0.13 %). The bound is 5 %.
 
-## Checks of the written file
+## Checks of the IBIS file
 
-From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` (build/signoff/NAME/report.json), the worst of the three corners and the corner that gave it.
+From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` at commit a905332 (the bench logs build/signoff/NAME/spec/ibis_*/CORNER/command.log), the worst of the three corners and the corner that gave it. The IBIS bench prints these figures of every driver's model as measured (build/ibis/measured/esso_drivers.ibs). [[spec]] rows hold those of the written parts, which today are the [Model] rows of esso_driver_3v3: C_comp split, end voltage, [Ramp] dV, interpolation and waveform.
 
 | check | bound | esso_driver_1v8 | esso_driver_1v8_lvt | esso_driver_3v3 |
 |---|---|---|---|---|
 | ISSO rule 1, [ISSO PD] (%) | 0.1 | 3.281e-4 (tt) | 0 | 0 |
 | ISSO rule 1, [ISSO PU] (%) | 0.1 | 8.951e-4 (ss) | 1.377e-3 (ss) | 1.243e-4 (ff) |
-| ISSO rule 2, worst of both (%) | 0.1 | 1.457e-12 (tt) | 1.057e-12 (ff) | 1.259e-25 |
+| ISSO rule 2, [ISSO PD] (%) | 0.1 | 1.132e-12 (ss) | 1.175e-12 (ss) | 2.627e-12 (ff) |
+| ISSO rule 2, [ISSO PU] (%) | 0.1 | 4.384e-24 (ss) | 1.028e-23 (ss) | 1.259e-25 (ss) |
 | C_comp split (%) | 1 | 3.379e-4 (ss) | 3.672e-4 (ss) | 6.656e-5 (ff) |
 | end voltage (%) | 0.2 | 0.01746 (ss) | 0.04012 (ss) | 0.03742 (ss) |
 | end current (%) | 0.1 | 0.0494 (ss) | 0.05055 (ss) | 0.05002 (ss) |
 | time points (ps) | 0 | 0 | 0 | 0 |
 | [Ramp] dV (%) | 0.3 | 0.02114 (tt) | 0.04631 (tt) | 0.037 (ss) |
-| interpolation at unseen points (%) | 5 | 0.4798 (ss) | 0.4713 (ss) | 0.4286 (ss) |
+| I-V and clamps at unseen points (%) | 5 | 0.4798 (ss) | 0.4713 (ss) | 0.373 (ss) |
+| ISSO at unseen points (%) | 5 | 0.467 (tt) | 0.459 (ss) | 0.4286 (ss) |
 | V-t against a direct transient (%) | 5 | 0.06131 (ss) | 0.09332 (ss) | 0.0914 (tt) |
 | I-t against a direct transient (%) | 5 | 0.09982 (ss) | 0.0994 (ss) | 0.09995 (tt) |
 
@@ -100,52 +102,63 @@ From tests/test_hand_checks.py at tt, for esso_driver_1v8 at the grid point of 0
 
 ## Playback
 
-From `essotables playback -j 6` at commit d32dbb8, on cores 2 to 7 of the 8-core machine: 9 transistor decks (four setups in one transient each) and 180 behavioural decks (one setup each), and the convergence run's five decks at 2.5 ps. Each entry is the signed worst error over every edge, driver and corner of that variant and setup, with the driver and corner where it was found, in percent; crossings in percent of the transistor delay with a 40 ps floor. The whole-pattern columns give the worst of the drivers and corners. build/reports/playback.md holds each driver and corner.
+From `essotables playback -j 2` at commit a905332 on cores 2 and 3 of the 8-core machine, which runs the IBIS bench of every driver and corner on the project's header (build/reports/playback.md). The same benches under `signoff run` on signoff's header printed the same figures; their transistor decks came from the cache that the first `essotables playback` of this change filled (9 transistor decks, 594.0 s of load and run in all, and 108 behavioural decks, 333.9 s, at -j 6).
 
-| variant | setup | VDD peak | VSS peak | VDD charge | VSS charge | crossing | VDD total | VSS total | VDD RMS | VSS RMS |
-|---|---|---|---|---|---|---|---|---|---|---|
-| table | alone | -20.22 (1v8 ff) | -9.30 (3v3 ff) | -17.53 (3v3 ff) | -17.45 (3v3 ff) | +3.05 (1v8 ff) | -7.23 | -6.27 | 9.68 | 9.02 |
-| table | rpkg | +15.01 (1v8 ff) | +10.87 (1v8 tt) | -14.94 (3v3 ss) | -14.54 (3v3 ff) | -5.80 (1v8 ff) | -5.28 | -4.49 | 10.34 | 9.39 |
-| table | tristated | -18.46 (1v8 tt) | -9.66 (1v8 ff) | -17.39 (3v3 ss) | -16.74 (3v3 ff) | +2.80 (lvt ss) | -7.18 | -6.26 | 9.74 | 8.54 |
-| table | two_patterns | -23.10 (1v8 tt) | -10.04 (1v8 ff) | -18.05 (3v3 ss) | -17.45 (lvt ss) | +7.46 (lvt ss) | -7.31 | -6.41 | 9.87 | 8.68 |
-| isso | alone | -20.22 (1v8 ff) | -9.30 (3v3 ff) | -17.53 (3v3 ff) | -17.45 (3v3 ff) | +3.05 (1v8 ff) | -7.23 | -6.27 | 9.68 | 9.02 |
-| isso | rpkg | -13.17 (1v8 ff) | -8.99 (3v3 ff) | -17.64 (3v3 ss) | -15.97 (3v3 ff) | -5.31 (lvt ss) | -7.77 | -6.50 | 10.29 | 9.42 |
-| isso | tristated | -19.51 (1v8 ff) | -9.73 (1v8 ff) | -18.80 (3v3 ss) | -17.28 (3v3 ss) | +2.85 (lvt ss) | -7.37 | -6.50 | 9.76 | 8.62 |
-| isso | two_patterns | -23.36 (1v8 tt) | -10.26 (1v8 ff) | -21.21 (3v3 ss) | -19.36 (3v3 ss) | +7.43 (lvt ss) | -7.68 | -6.84 | 9.95 | 8.80 |
-| ibis | alone | +6.47 (1v8 ff) | +3.09 (3v3 ss) | +3.00 (1v8 ff) | +3.11 (lvt ff) | +3.05 (1v8 ff) | +0.57 | +0.62 | 3.31 | 3.08 |
-| ibis | rpkg | -4.47 (3v3 ff) | -2.72 (3v3 ss) | +3.87 (lvt ss) | +5.06 (lvt ff) | -5.35 (lvt ss) | -0.99 | +0.64 | 7.10 | 5.95 |
-| ibis | tristated | -7.08 (3v3 tt) | -5.93 (lvt ff) | +2.18 (lvt ss) | +3.23 (lvt tt) | +2.78 (lvt ss) | -0.53 | +0.16 | 3.47 | 3.24 |
-| ibis | two_patterns | +8.72 (1v8 ff) | -6.18 (3v3 tt) | -4.59 (lvt ss) | +3.47 (lvt ff) | +7.35 (lvt ss) | -0.76 | -0.47 | 4.19 | 3.44 |
-| extended | alone | +6.47 (1v8 ff) | +3.36 (3v3 ss) | +3.00 (1v8 ff) | +3.37 (lvt ff) | +3.05 (1v8 ff) | +0.57 | +0.62 | 3.31 | 3.08 |
-| extended | rpkg | -4.47 (3v3 ff) | -2.70 (3v3 ss) | +3.88 (lvt ss) | +5.31 (lvt ff) | -1.65 (lvt ss) | -0.70 | -0.46 | 3.45 | 2.94 |
-| extended | tristated | -7.07 (3v3 tt) | -6.01 (lvt ff) | +2.17 (lvt ss) | +3.49 (lvt tt) | -2.84 (lvt ss) | -0.61 | +0.17 | 3.53 | 3.13 |
-| extended | two_patterns | +8.80 (1v8 ff) | -6.17 (3v3 tt) | -4.67 (lvt ss) | +3.71 (lvt ff) | -2.81 (lvt ss) | -0.98 | -0.26 | 3.97 | 3.09 |
+| driver | [Model] | worst figure of the [Model] | power-aware part | worst figure of the power-aware part |
+|---|---|---|---|---|
+| esso_driver_1v8 | left out | table_rpkg_crossing_pct 5.796 % at ff | left out | ibis_two_patterns_edge_pct 8.716 % at ff (VDD peak) |
+| esso_driver_1v8_lvt | left out | table_two_patterns_crossing_pct 7.457 % at ss | left out | ibis_two_patterns_edge_pct 8.006 % at tt (VDD peak) |
+| esso_driver_3v3 | written, as an IBIS 4-level model | ibis_two_patterns_crossing_pct 3.766 % at ss | left out | ibis_two_patterns_edge_pct 8.221 % at ff (VDD peak) |
 
-The IBIS 5.0 and extended variants miss the 5 % per-edge bound in 17 gated figures, all on a peak current but one charge: esso_driver_1v8 at ff alone (6.5 %) and with two patterns (8.7 %), esso_driver_1v8_lvt at tt with two patterns (8.0 %) and at ff in the extended variant's rpkg VSS charge (5.3 %) and package setups (6.0 %), and esso_driver_3v3 at tt and ff in both package setups (7.1 % and 8.2 %). Every crossing of the extended variant is within 3.1 % of the delay, and every whole-pattern figure of both gated variants within 7.1 %. The composite current brings the worst VDD peak in the package setups from 23 % (table-only) to 8.7 %. Design review finding F11 gives what is known of the cause. A cold `make models JOBS=6` at commit 6e0c441, and another at 7894e0c, each on cores 2 to 7, printed the same 17 misses to the last digit.
+Each entry below is the signed worst error over every edge and corner of that driver, variant and setup, with the corner that gave it, in percent; crossings in percent of the transistor delay with a 40 ps floor. The whole-pattern columns give the worst of the corners.
 
-In the cold playback step of the CI run at commit 1fb4dbf (two cores), each deck timed from its load to the end of its run:
+| variant | setup | driver | VDD peak | VSS peak | VDD charge | VSS charge | crossing | VDD total | VSS total | VDD RMS | VSS RMS |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| table | alone | 1v8 | -20.22 (ff) | -8.67 (ff) | -14.23 (ff) | -11.47 (tt) | +3.05 (ff) | -2.88 | -3.19 | 7.24 | 9.02 |
+| table | alone | lvt | -8.47 (ff) | -3.06 (ff) | -10.06 (ff) | -13.49 (ff) | -2.10 (ss) | -2.55 | -1.88 | 4.63 | 3.68 |
+| table | alone | 3v3 | -11.12 (ff) | -9.30 (ff) | -17.53 (ff) | -17.45 (ff) | -0.66 (tt) | -7.23 | -6.27 | 9.68 | 8.75 |
+| table | rpkg | 1v8 | +15.01 (ff) | +10.87 (tt) | -8.72 (tt) | -6.47 (tt) | -5.80 (ff) | +0.50 | -1.06 | 10.34 | 7.45 |
+| table | rpkg | lvt | -5.87 (ff) | +2.28 (ff) | -4.27 (ff) | -9.52 (ff) | -5.27 (ss) | +0.50 | -0.52 | 6.04 | 6.57 |
+| table | rpkg | 3v3 | -9.34 (ff) | -7.93 (ff) | -14.94 (ss) | -14.55 (ff) | -3.50 (tt) | -5.28 | -4.49 | 9.97 | 9.39 |
+| table | tristated | 1v8 | -18.46 (tt) | -9.66 (ff) | -12.75 (tt) | -10.50 (tt) | -2.29 (tt) | -2.62 | -2.90 | 6.96 | 7.25 |
+| table | tristated | lvt | -8.47 (ff) | -5.67 (ff) | -11.56 (tt) | -14.67 (ff) | +2.80 (ss) | -2.46 | -2.27 | 4.76 | 3.77 |
+| table | tristated | 3v3 | -10.97 (ff) | -8.57 (ff) | -17.38 (ss) | -16.74 (ff) | +2.07 (ss) | -7.18 | -6.26 | 9.74 | 8.54 |
+| table | two_patterns | 1v8 | -23.10 (tt) | -10.03 (ff) | -12.63 (tt) | -10.20 (tt) | -4.74 (ff) | -2.49 | -2.83 | 7.34 | 6.94 |
+| table | two_patterns | lvt | -10.64 (tt) | -4.67 (tt) | -14.92 (ss) | -17.45 (ss) | +7.46 (ss) | -2.41 | -2.55 | 5.17 | 4.57 |
+| table | two_patterns | 3v3 | -13.71 (ff) | -8.81 (ff) | -18.05 (ss) | -16.82 (ff) | +3.70 (ss) | -7.31 | -6.41 | 9.87 | 8.68 |
+| ibis | alone | 1v8 | +6.47 (ff) | -1.39 (ff) | +3.00 (ff) | +0.78 (ff) | +3.05 (ff) | +0.57 | -0.12 | 3.31 | 3.08 |
+| ibis | alone | lvt | -2.41 (tt) | -1.57 (tt) | +2.46 (ss) | +3.11 (ff) | -2.10 (ss) | +0.11 | +0.62 | 2.32 | 2.21 |
+| ibis | alone | 3v3 | -3.63 (ff) | +3.09 (ss) | -1.51 (tt) | +1.62 (ss) | -0.66 (tt) | -0.39 | +0.35 | 3.13 | 2.66 |
+| ibis | rpkg | 1v8 | -1.74 (ss) | +2.68 (ff) | +1.12 (ff) | +1.33 (ff) | -4.91 (ss) | -0.63 | -0.46 | 7.10 | 5.95 |
+| ibis | rpkg | lvt | -3.32 (tt) | -1.80 (tt) | +3.87 (ss) | +5.06 (ff) | -5.35 (ss) | -0.99 | +0.64 | 4.09 | 4.94 |
+| ibis | rpkg | 3v3 | -4.47 (ff) | -2.72 (ss) | -0.88 (ss) | +2.50 (ss) | -3.46 (tt) | -0.75 | +0.37 | 5.00 | 4.67 |
+| ibis | tristated | 1v8 | +4.73 (ff) | -2.50 (ss) | +1.72 (ff) | +2.00 (ff) | -2.19 (tt) | +0.33 | -0.14 | 2.90 | 2.16 |
+| ibis | tristated | lvt | -4.24 (tt) | -5.93 (ff) | +2.18 (ss) | +3.23 (tt) | +2.78 (ss) | -0.45 | +0.16 | 2.99 | 2.42 |
+| ibis | tristated | 3v3 | -7.08 (tt) | +4.92 (ff) | -1.79 (tt) | +2.46 (ss) | +1.92 (ss) | -0.53 | +0.08 | 3.47 | 3.24 |
+| ibis | two_patterns | 1v8 | +8.72 (ff) | -3.31 (ss) | +4.17 (ff) | +2.64 (ff) | -3.92 (ff) | +0.41 | +0.14 | 4.03 | 3.24 |
+| ibis | two_patterns | lvt | -8.01 (tt) | -5.53 (tt) | -4.59 (ss) | +3.47 (ff) | +7.35 (ss) | -0.76 | -0.47 | 4.19 | 3.44 |
+| ibis | two_patterns | 3v3 | -8.22 (ff) | -6.18 (tt) | -3.28 (ss) | +3.11 (ss) | +3.77 (ss) | -0.61 | -0.11 | 3.60 | 3.29 |
 
-| decks | count | load and run, all (s) | each (s) |
-|---|---|---|---|
-| transistor, all four setups in one transient, 5 ps step | 9 | 411.3 | 45.7 |
-| behavioural, one setup, no model library | 171 | 616.6 | 3.6 |
+The IBIS 5.0 model misses 5 % per edge in every driver's power-aware part, on a VDD peak in the package setups (esso_driver_3v3 at tt and ff, esso_driver_1v8_lvt at tt, esso_driver_1v8 at ff), on a VSS peak (esso_driver_1v8_lvt at ff tristated, -5.93 %; esso_driver_3v3 at tt with two patterns, -6.18 %), on the VSS charge of esso_driver_1v8_lvt at ff in the rpkg setup (+5.06 %), and alone for esso_driver_1v8 at ff (+6.47 %). Design review finding F11 gives what is known of the cause. The [Model] of esso_driver_1v8 misses as an IBIS 4-level model in the rpkg setup at every corner (-5.61 % at tt, -5.54 % at ss, -5.80 % at ff), and that of esso_driver_1v8_lvt in the rpkg setup (as IBIS 5.0 at ss, -5.35 %) and with two patterns at ss (+7.35 % and +7.46 %), because the pre-driver's delay moves with its own supply (DR12). Every entry of the worst-error table of build/reports/playback.md (135 rows of the table-only, with-ISSO and IBIS 5.0 variants) equals, as printed to two decimals, the one that `make models` gave at commit c3d20ee before this change, so the new cache key and project header moved no result. The figures of table-only and with-ISSO variants are in build/reports/playback.md.
 
-Nine further behavioural decks came from the cache: on the alone setup's ideal rails the extended variant's second pass moves no edge, so it is the same deck as its first pass.
+The convergence run moved the per-edge figures of esso_driver_1v8 at tt, from a 5 ps step to 2.5 ps, by at most 0.166 ps (crossing), 0.240 % (peak) and 0.038 % (charge) in the transistor run, and by 0.077 ps, 0.224 % and 0.020 % in the IBIS 5.0 runs.
 
-The convergence run moved the per-edge figures of esso_driver_1v8 at tt, from a 5 ps step to 2.5 ps, by at most 0.17 ps (crossing), 0.24 % (peak) and 0.04 % (charge) in the transistor run, and by 0.08 ps, 0.22 % and 0.02 % in the IBIS 5.0 runs. At 10 ps the transistor's peaks had moved by 1.01 % against 5 ps (F15).
+From tests/test_playback_hand.py at commit a905332, the IBIS 5.0 model replayed in its own 50 ohm fixtures at tt gives [Composite Current] back at its peak within 0.134 % for esso_driver_3v3 (falling into 50 ohm to 3.3 V, 5.4935 mA against 5.5008 mA) and within 0.336 % for esso_driver_1v8. With tests/faults/composite_c_comp_pullup.patch applied to a copy, the same replay of esso_driver_3v3 gives 6.5032 mA there (+18.2 %).
 
 ## Planted faults
 
-From `signoff run signoff/esso_io_1v8.toml --only faults` at commit 12f2194, on cores 2 to 7 (610 s). Every entry turned a passing item into a failing one at every corner.
+From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` at commit a905332, on cores 4 to 7 (291 s and 288 s for the faults check). Every entry turned a passing item into a failing one at every corner. The power-aware part of every driver is left out, so the faults that the IBIS writer plants in it can fail only the row that holds its pending row true. Its value is how far the figures move from the row, and the comment lines of each bench log name the figure.
 
-| entry | failed item | value (bound) |
-|---|---|---|
-| composite_swap | spec row playback_ibis_rpkg_edge | 147.6 to 299.3 % (5 %) |
-| k_inverted | spec row playback_ibis_rpkg_edge | 27.5 to 37.3 % (5 %) |
-| milliamperes | spec row playback_ibis_alone_pattern | 67 700 to 78 640 % (10 %) |
-| milliamperes_isso | spec row isso_pd_match | 99 900 % (0.1 %) |
-| pullup_length | arcs item esso_driver_1v8/tt_025C_1v80/delay/A-PAD/rise | 430.9 ps written, 487.7 ps in ngspice (-11.6 %) |
-| pullup_length_playback | spec row playback_ibis_alone_crossing | 14.4 to 15.9 (5) |
+| configuration | entry | failed item | value (bound) |
+|---|---|---|---|
+| esso_io_1v8 | composite_swap | spec row left_out_ibis_power | 57 230 to 57 270 % (0) |
+| esso_io_1v8 | milliamperes_isso | spec row left_out_ibis_power | 5.731e7 % (0) |
+| esso_io_1v8 | pullup_length | arcs item esso_driver_1v8/tt_025C_1v80/delay/A-PAD/rise | 430.9 ps written, 487.7 ps in ngspice (-11.6 %, allowed 24.4 ps) |
+| esso_io_3v3 | k_inverted | spec row left_out_ibis_power | 1.172e6 to 1.177e6 % (0) |
+| esso_io_3v3 | milliamperes | spec row left_out_ibis_power | 6.076e7 % (0) |
+| esso_io_3v3 | pullup_length_playback | spec row playback_table_alone_crossing | 18.15 to 20.77 % (5) |
+
+A run of the esso_driver_3v3 bench in a patched copy, outside signoff, showed that the three writer faults move no figure of the written [Model] past its bound: its worst crossing was 4.244 % with composite_swap, 3.723 % with k_inverted, and with milliamperes the package-setup decks of the IBIS 5.0 model did not run to their end, which is no catch.
 
 ## Benchmark
 
@@ -156,7 +169,7 @@ From `.venv/bin/python scripts/benchmark.py`, characterising the three drivers a
 | 1 | 6 | 84 | 78.2 | 8.3 |
 | 2 | 6 | 84 | 41.3 | 8.3 |
 
-Each deck loaded the model library once and ran its 14 points: three I-V sweeps, four ISSO sweeps, six edges and the three-state ramp. Since the pre-driver's start delay was added, each deck also runs 20 short edges, two at each of ten supplies. A second `make models` loads nothing and simulates nothing.
+Each deck loaded the model library once and ran its 14 points: three I-V sweeps, four ISSO sweeps, six edges and the three-state ramp. A second `make build` loads nothing and simulates nothing.
 
 ## CI
 
