@@ -52,7 +52,7 @@ class Figures:
 
 def left_out() -> dict:
     try:
-        return parts.left_out(pending.read())
+        return parts.left_out(pending.read(pending.PENDING))
     except (pending.PendingError, parts.PartsError) as error:
         raise BenchError(str(error)) from error
 

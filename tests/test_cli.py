@@ -2,7 +2,7 @@
 
 import pytest
 
-from essotables import bench, cli, reports
+from essotables import bench, cli, pending, reports
 from essotables.engine.ngspice import SimulationError
 
 
@@ -60,3 +60,18 @@ def test_measurement_decks_render_alone(template, capsys):
     print(text.splitlines()[0])
     assert text.startswith("* essotables")
     assert ".lib " in text and " ss\n" in text and ".control" in text and text.rstrip().endswith(".end")
+
+
+def test_build_with_a_garbled_row_stops_before_any_run(tmp_path, monkeypatch, capsys):
+    listed = tmp_path / "pending"
+    listed.write_text("esso_driver_3v3:ibis_power  left out: more or less\n")
+    monkeypatch.setattr(pending, "PENDING", listed)
+
+    def fail(*arguments, **options):
+        raise AssertionError("the build simulated before it read the list")
+
+    monkeypatch.setattr(cli, "characterise", fail)
+    assert cli.main(["build", "-j", "1"]) == 1
+    message = capsys.readouterr().err
+    print(message)
+    assert "line 1 (esso_driver_3v3:ibis_power)" in message and "must read 'left out" in message
