@@ -172,7 +172,7 @@ def lines(measured: Figures, left: dict) -> list[str]:
         if item is None:
             continue
         state = "written" if parts.written(left, measured.cell, gate.part) else "left out"
-        text.append(f"# {gate.figure}: {item.detail} ({gate.part}, {state})")
+        text.append(f"# {gate.figure}: {gate.about}; worst {item.detail} ({gate.part}, {state})")
         text.append(f"{gate.figure} = {parts.printed(item.value)}")
     for name, item in measured.reported.items():
         text.append(f"# {name} = {parts.printed(item.value)} ({item.detail}; reported, not gated)")

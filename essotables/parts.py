@@ -104,7 +104,7 @@ def worst(measured: dict[str, Measured], part: str) -> str | None:
 
 # pending row of a part left out, as written and as read back
 _REASON = re.compile(r"^left out: (?P<figure>[a-z0-9_]+) = (?P<value>\S+) (?P<unit>%|ps) at (?P<corner>[A-Za-z0-9_]+) "
-                     r"\((?P<detail>[^;()]+); bound (?P<bound>\S+) (?P=unit)\)$")
+                     r"\((?P<detail>.+); bound (?P<bound>\S+) (?P=unit)\)$")
 
 
 @dataclass(frozen=True)

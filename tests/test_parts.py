@@ -151,6 +151,14 @@ def test_rows_called_for_on_a_tie_take_the_earlier_corner():
     assert [item.corner for item in rows] == ["tt_025C_1v80"]
 
 
+def test_a_row_whose_detail_holds_parentheses_reads_back():
+    found = {"isso_pd_match_pct": Measured(0.25, "ISSO PD, Isso(0) = I(Vcc)")}
+    listed = parts.rows_called_for("esso_driver_1v8", {"tt_025C_1v80": found})[0]
+    print(listed.reason)
+    back = parts.left_out([row(reason=listed.reason)])[("esso_driver_1v8", POWER)]
+    assert (back.figure, back.value, back.detail) == ("isso_pd_match_pct", "0.25", "ISSO PD, Isso(0) = I(Vcc)")
+
+
 def test_a_part_within_its_bounds_calls_for_no_row():
     assert parts.rows_called_for("esso_driver_1v8", {"tt_025C_1v80": {EDGE: Measured(5.0, "VDD peak")}}) == []
 
