@@ -173,17 +173,16 @@ Each deck loaded the model library once and ran its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit 1fb4dbf with an empty HOME, held to two cores (`taskset -c 0,1`). The run took 39 minutes and failed in the signoff step. In both configurations signoff ends in SIGNOFF FAIL on the playback rows listed under Playback (8 rows of esso_io_1v8, 4 of esso_io_3v3), with every planted fault caught (6 of 6) and only 'tool:' rows open otherwise. That step's time is not printed, because .ci/run printed only the steps that passed (it prints a failed step's time since). The run's 39 minutes less the other steps leave about 15 minutes for it.
+From `bash .ci/run` in a fresh clone of main at commit a905332, cloned beside main so that ../shared/lock exists, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). The run passed (exit 0) in 2801 s, 46.7 minutes. Both configurations ended in SIGNOFF OPEN, with lock, rebuilt, liberty, spec (10 and 17 rows) and faults (3 of 3 each) passed, and logic and arcs open under 'tool:' rows only. The tests step ran 770 tests, of which 6 are expected failures. `python -m essotables.parts` listed the 5 parts left out, and `python -m essotables.pending` accepted the list.
 
-A second run in the same way at commit db7fd2d ended with the same verdicts and the same failing rows, and 6 of 6 faults caught. It took 60.1 minutes, past the 60-minute budget. Every step took 1.4 to 2.0 times as long as at 1fb4dbf on the same two cores, the steps that simulate nothing among them, so the host was slower during that run. The budget is held only with no margin for such a host.
+| step | time (s) | budget line (s) |
+|---|---|---|
+| install | 56 | 120 |
+| main job (all cores): IBIS, then Liberty | 589 | 600 |
+| main job from cache | 12 | |
+| tests | 402 | 420 |
+| signoff and pending list: both configurations, the playback as their IBIS benches, and six faults | 1742 | 1260 |
 
-The project's CI ran commit 7894e0c in 2356 s. A third run in the same way as the first, at commit 61cfdd9, took 3180 s (53 minutes). Both ended in SIGNOFF FAIL on the same playback rows, with 6 of 6 faults caught. The part of the project CI's output that can be read holds the esso_io_1v8 verdict and the step times. The clone in /tmp has no ../shared/lock, so signoff's lock check was not applicable there. `signoff lock` in the working copy passed. The playback step outgrows its 5-minute line in the architecture's budget in every run, and stands in signoff/pending. The tests step met its 5-minute line in the CI run of 7894e0c and missed it in the runs at db7fd2d and 61cfdd9 on this machine, so it stands in signoff/pending as well.
+The playback has no step of its own: its 9 transistor decks run once, in the IBIS benches of signoff. The signoff step is past its line by 8 minutes. signoff's report gives, for esso_io_1v8, 392 s to its logic check and 477 s to its arcs and spec checks, which run together with the IBIS, power and arcs benches, and 403 s to the faults; for esso_io_3v3, 144 s, 242 s and 617 s. The faults of esso_io_3v3 take longest, because pullup_length_playback runs the three transistor decks of esso_driver_3v3 again on the patched netlist (about 66 s each on one core), and each writer fault runs its bench's 12 behavioural decks at each corner again (about 5 s each on one core). The run leaves 13.3 minutes of the 60, short of the 15 that the budget keeps for the gate-driven model. Both stand in signoff/pending as essotables:signoff_budget. Since this run, the pullup_length entry names its arcs item, so that its fault copy need not judge every arcs item again; no CI run has measured that change yet.
 
-| step | 1fb4dbf (s) | db7fd2d (s) | 7894e0c, project CI (s) | 61cfdd9 (s) | budget line (s) |
-|---|---|---|---|---|---|
-| install | 31 | 55 | 53 | 44 | 180 |
-| main job (-j 2): IBIS, then Liberty (18 model-library loads, 1860 runs) | 398 | 651 | 612 | 486 | 900 |
-| playback (-j 2): 9 transistor and 171 behavioural decks, and the convergence run | 687 | 1134 | 956 | 776 | 300 |
-| main job and playback from cache | 41 | 80 | 54 | 62 | |
-| tests (762, then 763 passed, 6 expected failures) | 267 | 364 | 272 | 415 | 300 |
-| signoff and pending list | about 900, failed | 1320, failed | 405, failed | 1397, failed | 1500 |
+The runs before this change, with the playback in a step of its own and the extended variant, are in the history of this file (its version at commit c3d20ee): at commit 61cfdd9 the same measurement took 3180 s and failed on the playback rows.
