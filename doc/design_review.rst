@@ -451,15 +451,21 @@ Findings of the work on Liberty
      - The transistor deck of a bench keyed apart under signoff's corner
        header, under the project's, and in each fault copy, because the key
        held comments that name the run folder and the kit's `.lib` line
-       where signoff writes the section's includes.
+       where signoff writes the section's includes. In the clean-clone CI
+       run at commit a905332 the fault copies still missed every transistor
+       deck and direct run of the benches: signoff keeps a planted fault's
+       run folder, with its header, in the project's own build folder,
+       outside the copy, so the header was keyed by its path.
      - medium
-     - The key is taken from what ngspice reads: project includes in place,
-       the `.lib` section resolved, title and comments left out. The
-       project's header carries signoff's lines (`.option seed=1`, the
-       temperature and supply as signoff prints them).
-     - tests/test_cache.py (a fault copy with a writer patch hits the
-       bench's entry, one with a netlist patch does not; a `.lib` section
-       keys as its includes).
+     - The key is taken from what ngspice reads: every included file in
+       place, but the kit's model files, whose version stands for them; the
+       `.lib` section resolved; title and comments left out. The project's
+       header carries signoff's lines (`.option seed=1`, the temperature
+       and supply as signoff prints them).
+     - tests/test_cache.py (a fault copy with its run folder in the
+       project, as signoff lays it out, and a writer patch hits the bench's
+       entry, one with a netlist patch does not; a `.lib` section keys as
+       its includes).
 
 Review of the playback change
 -----------------------------

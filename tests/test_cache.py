@@ -56,7 +56,9 @@ def test_title_comments_and_spacing_do_not_enter_the_key():
     assert key_text("* title\nr1 a b 2k\n.end\n") != first
 
 
-def test_library_section_keys_as_its_includes(tmp_path):
+def test_library_section_keys_as_its_includes(tmp_path, monkeypatch):
+    # a kit of its own, whose model files stay include lines
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     library = tmp_path / "models.lib"
     (tmp_path / "corner").mkdir()
     library.write_text("* models\n.lib tt\n.param corner=1\n* the fets\n.include corner/fets.spice\n.endl tt\n"
@@ -91,10 +93,14 @@ def test_project_header_keys_as_the_kit_sections_lines():
 
 
 def signoff_files(root: Path, title: str) -> tuple[Path, Path]:
-    """A corner header and a netlist as signoff writes them in a run folder of the project at root"""
+    """A corner header and a netlist as signoff writes them for a checkout at root
+
+    signoff keeps the run folders of a planted fault in the project's own build folder, outside the copy whose
+    code runs the bench, and only the netlist's include names the copy.
+    """
     kit = find_kit()
     corner = corner_by_name("tt_025C_3v30", "esso_io_3v3")
-    folder = root / "build" / "test-cache" / "signoff" / title / "spec" / "ibis_3v3" / corner.name
+    folder = ROOT / "build" / "test-cache" / "signoff" / title / "spec" / "ibis_3v3" / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     section = key_text("* section\n" + project_header(kit, corner)).replace(".option seed=1", "")
     header = folder / "header.spice"

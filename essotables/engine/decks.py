@@ -69,36 +69,40 @@ def group_deck(group: str, corner: Corner, cells: list[str], header: str, netlis
 
 
 def expand_includes(text: str, depth: int = 0) -> str:
-    """Deck text with every included project file written in place"""
+    """Deck text with every included file written in place, but the kit's model files
+
+    A run folder of signoff's may lie outside the checkout whose code runs the deck, as it does for a planted
+    fault, so every file is taken by its content wherever it lies. The kit's own files stay include lines,
+    because the kit's version stands for them.
+    """
     if depth > 20:
-        raise DeckError("project includes nest more than 20 deep")
+        raise DeckError("includes nest more than 20 deep")
+    kit = os.environ.get("PDK_ROOT")
     lines = []
     for line in text.splitlines():
         match = _INCLUDE.match(line)
         if match:
             path = Path(match.group(1).strip("\"'")).expanduser()
             resolved = path.resolve()
-            if resolved.is_relative_to(ROOT):
+            if not (kit and resolved.is_relative_to(Path(kit).resolve())):
                 try:
                     body = resolved.read_text()
                 except OSError as error:
                     raise DeckError(f"included file {path} cannot be read: {error}") from error
-                # name the file by its place in the project, so that a key does not depend on the checkout
-                name = resolved.relative_to(ROOT)
-                lines.append(f"* begin {name}")
+                lines.append(f"* begin {resolved.name}")
                 lines.append(expand_includes(body, depth + 1))
-                lines.append(f"* end {name}")
+                lines.append(f"* end {resolved.name}")
                 continue
         lines.append(line)
     return "\n".join(lines)
 
 
-
 def key_text(text: str) -> str:
     """Deck text as the cache keys it: what ngspice reads, and nothing else
 
-    Project files are written in place and the kit's library section is resolved into the model files that it
-    includes, so that a deck keys the same from any checkout, run folder or header that loads the same models.
+    Included files are written in place, but for the kit's, and the kit's library section is resolved into the
+    model files that it includes, so that a deck keys the same from any checkout, run folder or header that loads
+    the same models.
     The title, comments, blank lines and spacing do not enter the key.
     """
     lines = _canonical(expand_includes(text).splitlines()[1:], Path.cwd(), 0)

@@ -197,7 +197,7 @@ The accuracy gates run on signoff's own header and netlist, and a miss fails CI.
 
 ## Cache
 
-Results are cached in build/cache under the SHA-256 of what ngspice reads of the deck, the point's alters and analysis, the ngspice version and the kit's sky130_fd_pr version. What ngspice reads is the deck with every project file it includes written in place and the kit's `.lib` section resolved into the model files that it includes, with the title, comments, blank lines and spacing left out. A copy of the project (as signoff makes for each planted fault) therefore finds the same entries, and a deck keys the same under the project's corner header and under signoff's (tests/test_cache.py). A failed run is never cached. Delete build/cache, or pass `--no-cache`, to simulate everything again.
+Results are cached in build/cache under the SHA-256 of what ngspice reads of the deck, the point's alters and analysis, the ngspice version and the kit's sky130_fd_pr version. What ngspice reads is the deck with every file it includes written in place, but the kit's model files, and the kit's `.lib` section resolved into the model files that it includes, with the title, comments, blank lines and spacing left out. A copy of the project (as signoff makes for each planted fault) therefore finds the same entries, and a deck keys the same under the project's corner header and under signoff's (tests/test_cache.py). A failed run is never cached. Delete build/cache, or pass `--no-cache`, to simulate everything again.
 
 ## Running a measurement by hand
 

@@ -183,6 +183,6 @@ From `bash .ci/run` in a fresh clone of main at commit a905332, cloned beside ma
 | tests | 402 | 420 |
 | signoff and pending list: both configurations, the playback as their IBIS benches, and six faults | 1742 | 1260 |
 
-The playback has no step of its own: its 9 transistor decks run once, in the IBIS benches of signoff. The signoff step is past its line by 8 minutes. signoff's report gives, for esso_io_1v8, 392 s to its logic check and 477 s to its arcs and spec checks, which run together with the IBIS, power and arcs benches, and 403 s to the faults; for esso_io_3v3, 144 s, 242 s and 617 s. The faults of esso_io_3v3 take longest, because pullup_length_playback runs the three transistor decks of esso_driver_3v3 again on the patched netlist (about 66 s each on one core), and each writer fault runs its bench's 12 behavioural decks at each corner again (about 5 s each on one core). The run leaves 13.3 minutes of the 60, short of the 15 that the budget keeps for the gate-driven model. Both stand in signoff/pending as essotables:signoff_budget. Since this run, the pullup_length entry names its arcs item, so that its fault copy need not judge every arcs item again; no CI run has measured that change yet.
+The playback has no step of its own: its 9 transistor decks run once, in the IBIS benches of signoff. The signoff step is past its line by 8 minutes. signoff's report gives, for esso_io_1v8, 392 s to its logic check and 477 s to its arcs and spec checks, which run together with the IBIS, power and arcs benches, and 403 s to the faults; for esso_io_3v3, 144 s, 242 s and 617 s. The faults of esso_io_3v3 take longest, because pullup_length_playback runs the three transistor decks of esso_driver_3v3 again on the patched netlist (about 66 s each on one core), and each writer fault runs its bench's 12 behavioural decks at each corner again (about 5 s each on one core). The run leaves 13.3 minutes of the 60, short of the 15 that the budget keeps for the gate-driven model. Both stand in signoff/pending as essotables:signoff_budget. The bench logs of that run's fault copies show that they ran every transistor deck and direct run again (for k_inverted, 9 decks run and 4 taken from the cache at each corner): signoff keeps a fault's run folder in the project's build folder, outside the copy, so the header was keyed by its path (design review F16). Since this run the key takes every included file by its content, and the pullup_length entry names its arcs item, so that its fault copy need not judge every arcs item again.
 
 The runs before this change, with the playback in a step of its own and the extended variant, are in the history of this file (its version at commit c3d20ee): at commit 61cfdd9 the same measurement took 3180 s and failed on the playback rows.
