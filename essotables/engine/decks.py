@@ -88,6 +88,10 @@ def expand_includes(text: str, depth: int = 0) -> str:
                 try:
                     body = resolved.read_text()
                 except OSError as error:
+                    # a missing file outside the project is left to ngspice, whose own error names it
+                    if not resolved.is_relative_to(ROOT):
+                        lines.append(line)
+                        continue
                     raise DeckError(f"included file {path} cannot be read: {error}") from error
                 lines.append(f"* begin {resolved.name}")
                 lines.append(expand_includes(body, depth + 1))

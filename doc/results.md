@@ -173,7 +173,7 @@ Each deck loaded the model library once and ran its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit a905332, cloned beside main so that ../shared/lock exists, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). The run passed (exit 0) in 2801 s, 46.7 minutes. Both configurations ended in SIGNOFF OPEN, with lock, rebuilt, liberty, spec (10 and 17 rows) and faults (3 of 3 each) passed, and logic and arcs open under 'tool:' rows only. The tests step ran 770 tests, of which 6 are expected failures. `python -m essotables.parts` listed the 5 parts left out, and `python -m essotables.pending` accepted the list.
+From `bash .ci/run` in a fresh clone of main at commit a905332, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). The run passed (exit 0) in 2801 s, 46.7 minutes. Both configurations ended in SIGNOFF OPEN, with lock, rebuilt, liberty, spec (10 and 17 rows) and faults (3 of 3 each) passed, and logic and arcs open under 'tool:' rows only. The tests step ran 770 tests, of which 6 are expected failures. `python -m essotables.parts` listed the 5 parts left out, and `python -m essotables.pending` accepted the list.
 
 | step | time (s) | budget line (s) |
 |---|---|---|
