@@ -147,7 +147,7 @@ From tests/test_playback_hand.py at commit a905332, the IBIS 5.0 model replayed 
 
 ## Planted faults
 
-From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` at commit a905332, on cores 4 to 7 (291 s and 288 s for the faults check). Every entry turned a passing item into a failing one at every corner. The power-aware part of every driver is left out, so the faults that the IBIS writer plants in it can fail only the row that holds its pending row true. Its value is how far the figures move from the row, and the comment lines of each bench log name the figure.
+From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` at commit a905332, on cores 4 to 7 (291 s and 288 s for the faults check), and again at commit c4abe8d, each on three cores of its own (118 s and 132 s), with the same items and values. Every entry turned a passing item into a failing one at every corner. At c4abe8d every fault copy took the transistor decks and direct runs of its bench from the cache, but those that its patch changes: k_inverted ran 376 direct operating points again at each corner, because the reversed [ISSO PD] and [ISSO PU] move the unseen points, and pullup_length_playback ran its direct runs and one transistor deck again; the other two transistor decks of the patched netlist were in this checkout's cache from a probe of the same patch outside signoff, so its 132 s is low. The power-aware part of every driver is left out, so the faults that the IBIS writer plants in it can fail only the row that holds its pending row true. Its value is how far the figures move from the row, and the comment lines of each bench log name the figure.
 
 | configuration | entry | failed item | value (bound) |
 |---|---|---|---|
@@ -173,16 +173,18 @@ Each deck loaded the model library once and ran its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit a905332, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). The run passed (exit 0) in 2801 s, 46.7 minutes. Both configurations ended in SIGNOFF OPEN, with lock, rebuilt, liberty, spec (10 and 17 rows) and faults (3 of 3 each) passed, and logic and arcs open under 'tool:' rows only. The tests step ran 770 tests, of which 6 are expected failures. `python -m essotables.parts` listed the 5 parts left out, and `python -m essotables.pending` accepted the list.
+From `bash .ci/run` in a fresh clone of main at commit c4abe8d, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). The run passed (exit 0) in 2280 s, 38.0 minutes, which leaves 22 of the 60 minutes. Both configurations ended in SIGNOFF OPEN, with lock, rebuilt, liberty, spec (10 and 17 rows) and faults (3 of 3 each) passed, and logic and arcs open under 'tool:' rows only. The tests step ran 782 tests, of which 6 are expected failures. `python -m essotables.parts` listed the 5 parts left out, and `python -m essotables.pending` accepted the list.
 
 | step | time (s) | budget line (s) |
 |---|---|---|
-| install | 56 | 120 |
-| main job (all cores): IBIS, then Liberty | 589 | 600 |
+| install | 54 | 120 |
+| main job (all cores): IBIS, then Liberty | 554 | 600 |
 | main job from cache | 12 | |
-| tests | 402 | 420 |
-| signoff and pending list: both configurations, the playback as their IBIS benches, and six faults | 1742 | 1260 |
+| tests | 381 | 420 |
+| signoff and pending list: both configurations, the playback as their IBIS benches, and six faults | 1279 | 1260 |
 
-The playback has no step of its own: its 9 transistor decks run once, in the IBIS benches of signoff. The signoff step is past its line by 8 minutes. signoff's report gives, for esso_io_1v8, 392 s to its logic check and 477 s to its arcs and spec checks, which run together with the IBIS, power and arcs benches, and 403 s to the faults; for esso_io_3v3, 144 s, 242 s and 617 s. The faults of esso_io_3v3 take longest, because pullup_length_playback runs the three transistor decks of esso_driver_3v3 again on the patched netlist (about 66 s each on one core), and each writer fault runs its bench's 12 behavioural decks at each corner again (about 5 s each on one core). The run leaves 13.3 minutes of the 60, short of the 15 that the budget keeps for the gate-driven model. Both stand in signoff/pending as essotables:signoff_budget. The bench logs of that run's fault copies show that they ran every transistor deck and direct run again (for k_inverted, 9 decks run and 4 taken from the cache at each corner): signoff keeps a fault's run folder in the project's build folder, outside the copy, so the header was keyed by its path (design review F16). Since this run the key takes every included file by its content, and the pullup_length entry names its arcs item, so that its fault copy need not judge every arcs item again.
+The playback has no step of its own: its 9 transistor decks run once, in the IBIS benches of signoff, and the fault copies take them from the cache. The signoff step is 19 s past its line, and stands in signoff/pending as essotables:signoff_budget. signoff's report gives, for esso_io_1v8, 266 s to its logic check and 472 s to its arcs and spec checks, which run together with the IBIS, power and arcs benches, and 172 s to the faults; for esso_io_3v3, 137 s, 236 s and 394 s. The faults of esso_io_3v3 take longest, because pullup_length_playback runs the three transistor decks of esso_driver_3v3 again on the patched netlist (about 66 s each on one core) and its direct runs.
+
+An earlier run in the same way at commit a905332 took 2801 s (install 56 s, main job 589 s, from cache 12 s, tests 402 s, signoff 1742 s). Its fault copies ran every transistor deck and direct run of their benches again (for k_inverted, 9 decks run and 4 taken from the cache at each corner): signoff keeps a fault's run folder in the project's build folder, outside the copy, so the header was keyed by its path (design review F16). Since then the key takes every included file by its content, and the pullup_length entry names its arcs item, so that its fault copy need not judge every arcs item again.
 
 The runs before this change, with the playback in a step of its own and the extended variant, are in the history of this file (its version at commit c3d20ee): at commit 61cfdd9 the same measurement took 3180 s and failed on the playback rows.
