@@ -1,10 +1,12 @@
 """IBIS bench of one driver"""
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from essotables import parts, pending
-from essotables.characterise import LIBRARIES, SHAPES
+from essotables import parts, pending, reports
+from essotables.characterise import LIBRARIES, SHAPES, library_of
 from essotables.engine.cache import Cache
+from essotables.engine.files import write_atomic
 from essotables.engine.kit import ROOT, Corner, find_kit
 from essotables.engine.pool import Job, run_jobs
 from essotables.ibis.model import IbisFile, Model
@@ -48,6 +50,7 @@ class Figures:
     gated: dict[str, parts.Measured] = field(default_factory=dict)
     reported: dict[str, parts.Measured] = field(default_factory=dict)
     comparisons: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
 
 
 def left_out() -> dict:
@@ -97,12 +100,12 @@ def file_figures(ibs: IbisFile, model: Model, corner: Corner) -> dict[str, parts
 
 
 def direct_job(model: Model, corner: Corner, header: str, netlist: str) -> tuple[Job, dict]:
-    library = parts.library_of(model.name)
+    library = library_of(model.name)
     return proof_ibis.direct_job(model, corner, library, header, netlist, SHAPES[library])
 
 
-def direct_figures(model: Model, corner: Corner, direct: dict) -> dict[str, parts.Measured]:
-    """Tables at unseen points and waveforms against direct runs of the netlist"""
+def direct_figures(model: Model, corner: Corner, direct: dict) -> tuple[dict[str, parts.Measured], list]:
+    """Tables at unseen points and waveforms against direct runs of the netlist, and every unseen point"""
     found = {}
     misses = proof_ibis.interpolation_misses(direct["checks"], direct["currents"])
     for figure, tables in (("interpolation_pct", False), ("isso_interpolation_pct", True)):
@@ -116,7 +119,7 @@ def direct_figures(model: Model, corner: Corner, direct: dict) -> dict[str, part
             raise BenchError(f"no {table} table was checked")
         miss = max(mine, key=lambda item: item.error)
         found[figure] = parts.Measured(miss.percent, f"{table}, {miss.where} at {miss.time * 1e12:.2f} ps")
-    return found
+    return found, misses
 
 
 def playback_figures(by_variant: dict) -> tuple[dict[str, parts.Measured], dict[str, parts.Measured]]:
@@ -142,8 +145,9 @@ def measure(targets: list[tuple[str, Corner, str, str]], ibs: IbisFile, workers:
     for key, (model, corner, name, plan) in plans.items():
         result = Figures(*key)
         result.gated.update(file_figures(ibs, model, corner))
-        result.gated.update(direct_figures(model, corner, proof_ibis.reduce_direct(model, corner, plan,
-                                                                                  results[name])))
+        figures_of, result.misses = direct_figures(model, corner, proof_ibis.reduce_direct(model, corner, plan,
+                                                                                           results[name]))
+        result.gated.update(figures_of)
         found[key] = result
 
     comparisons, played = playback_run.playback(targets, ibs, workers=workers, cache=cache,
@@ -185,12 +189,16 @@ def lines(measured: Figures, left: dict) -> list[str]:
     return text
 
 
-def run(cell: str, corner: Corner, header: str, netlist: str, workers: int) -> int:
+def run(cell: str, corner: Corner, header: str, netlist: str, workers: int, folder: Path) -> int:
     """The bench of one driver at one corner, as signoff runs it"""
     left = left_out()
     ibs = measured_file(left)
     found, (direct, played) = measure([(cell, corner, header, netlist)], ibs, workers, Cache())
     print(f"# {cell} at {corner.name}: direct runs {direct}; playback {played}", flush=True)
+
+    # every unseen point of the tables, beside the bench's log
+    write_atomic(folder / "interpolation.md", reports.interpolation_report(
+        {(cell, corner.name): found[(cell, corner.name)].misses}, proof_ibis.INTERPOLATION_BOUND_PCT))
     for line in lines(found[(cell, corner.name)], left):
         print(line, flush=True)
     return 0
@@ -298,14 +306,10 @@ def markdown(found: dict, left: dict, convergences: list[playback_run.Convergenc
     for cell in cells:
         by_corner = {corner: figures_of.gated for (name, corner), figures_of in found.items() if name == cell}
         for part in parts.PARTS:
-            best = None
-            for corner, measured in by_corner.items():
-                figure = parts.worst(measured, part)
-                if figure and (best is None or measured[figure].ratio(figure) > best[0]):
-                    best = (measured[figure].ratio(figure), corner, figure)
+            best = parts.worst_corner(by_corner, part)
             if best is None:
                 continue
-            _, corner, figure = best
+            corner, figure = best
             item, gate = by_corner[corner][figure], parts.GATE[figure]
             state = "yes" if parts.written(left, cell, part) else "no, left out"
             lines.append(f"| {cell} | {parts.TITLES[part]} | {state} | {figure} | {parts.printed(item.value)} "

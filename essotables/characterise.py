@@ -6,7 +6,7 @@ import numpy
 
 from essotables.engine.cache import Cache
 from essotables.engine.decks import group_deck, project_header, project_netlist
-from essotables.engine.kit import Corner, Kit, find_kit, read_corners
+from essotables.engine.kit import Corner, Kit, KitError, find_kit, read_corners
 from essotables.engine.pool import Job, Stats, run_jobs
 from essotables.ibis.model import COLUMNS, IVTable, Model, Ramp, Waveform, WaveTable, format_number
 from essotables.measure import edge, iv, isso, offcap
@@ -59,6 +59,13 @@ class Companion:
     pad: dict[str, numpy.ndarray]
     vdd: dict[str, numpy.ndarray]
     vss: dict[str, numpy.ndarray]
+
+
+def library_of(cell: str) -> str:
+    for library, cells in LIBRARIES.items():
+        if cell in cells:
+            return library
+    raise KitError(f"no library holds cell {cell!r}; known cells: {', '.join(sum(LIBRARIES.values(), []))}")
 
 
 def span_of(corners: list[Corner]) -> float:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from essotables import bench, parts, reports
 from essotables.bench import COMMAND, COMPANION_FILE, IBIS_FILE, MEASURED_COMPANION, MEASURED_FILE
-from essotables.characterise import BUSES, LIBRARIES, SHAPES, characterise
+from essotables.characterise import BUSES, LIBRARIES, SHAPES, characterise, library_of
 from essotables.engine.cache import Cache
 from essotables.engine.decks import DeckError, project_header, project_netlist, render, signoff_sources
 from essotables.engine.files import write_atomic
@@ -81,13 +81,6 @@ def main(argv: list[str] | None = None) -> int:
             bench.BenchError, parts.PartsError, PendingError) as error:
         print(f"essotables: {error}", file=sys.stderr)
         return 1
-
-
-def library_of(cell: str) -> str:
-    for library, cells in LIBRARIES.items():
-        if cell in cells:
-            return library
-    raise KitError(f"no library holds cell {cell!r}; known cells: {', '.join(sum(LIBRARIES.values(), []))}")
 
 
 def build_models(workers: int | None, use_cache: bool) -> int:
@@ -248,7 +241,7 @@ def run_ibis_bench(cell: str) -> int:
     header, netlist = signoff_sources()
     # signoff runs the benches of every corner at once
     workers = max(2, cores() // 3)
-    return bench.run(cell, corner, header, netlist, workers)
+    return bench.run(cell, corner, header, netlist, workers, Path(os.environ.get("SIGNOFF_DIR", ".")))
 
 
 def written_library(cell: str) -> tuple[str, object, Path]:

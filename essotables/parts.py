@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from essotables.characterise import BUSES, LIBRARIES
+from essotables.characterise import BUSES, LIBRARIES, library_of
 from essotables.engine.kit import ROOT, read_corners
 from essotables.ibis.model import IbisFile, Model
 from essotables.playback.decks import SETUPS
@@ -132,13 +132,6 @@ def drivers() -> list[str]:
     return [cell for cells in LIBRARIES.values() for cell in cells]
 
 
-def library_of(driver: str) -> str:
-    for library, cells in LIBRARIES.items():
-        if driver in cells:
-            return library
-    raise PartsError(f"no library holds driver {driver!r}")
-
-
 def left_out(rows: list) -> dict[tuple[str, str], LeftOut]:
     """Every part that signoff/pending leaves out, by driver and part
 
@@ -219,24 +212,29 @@ def contradictions(row: LeftOut, corner: str, measured: dict[str, Measured]) -> 
     return found
 
 
-def rows_called_for(driver: str, measured: dict[str, dict[str, Measured]]) -> list[LeftOut]:
-    """The left-out rows that a driver's figures at every corner call for, by part
+def worst_corner(measured: dict[str, dict[str, Measured]], part: str) -> tuple[str, str] | None:
+    """The corner and figure of a part with the largest ratio to its bound over every corner
 
     measured holds the figures of every corner, in the order of the corners; a tie goes to the earlier corner.
     """
+    best = None
+    for corner, figures in measured.items():
+        figure = worst(figures, part)
+        if figure is not None and (best is None or figures[figure].ratio(figure) > best[0]):
+            best = (figures[figure].ratio(figure), corner, figure)
+    return best[1:] if best else None
+
+
+def rows_called_for(driver: str, measured: dict[str, dict[str, Measured]]) -> list[LeftOut]:
+    """The left-out rows that a driver's figures at every corner call for, by part"""
     found = []
     for part in PARTS:
-        best = None
-        for corner, figures in measured.items():
-            figure = worst(figures, part)
-            if figure is None:
-                continue
-            value = figures[figure].ratio(figure)
-            if value > 1 and (best is None or value > best[0]):
-                best = (value, corner, figure)
-        if best:
-            _, corner, figure = best
-            item = measured[corner][figure]
+        best = worst_corner(measured, part)
+        if best is None:
+            continue
+        corner, figure = best
+        item = measured[corner][figure]
+        if item.ratio(figure) > 1:
             found.append(LeftOut(driver, part, figure, printed(item.value), corner, item.detail))
     return found
 

@@ -52,9 +52,10 @@ def interpolation_report(results: dict, bound_pct: float) -> str:
     lines = [
         "# Interpolation at unseen points",
         "",
-        "Each written table is compared with direct ngspice operating points between its rows and in its last "
-        "interval. The figure is |I_table - I_direct| / max(|I_direct|, 0.001 Imax), where Imax is the table's "
-        f"largest magnitude. The bound is {bound_pct} %.",
+        "Each table of build/ibis/measured/esso_drivers.ibs, written or left out, is compared with direct ngspice "
+        "operating points between its rows and in its last interval. The figure is |I_table - I_direct| / "
+        "max(|I_direct|, 0.001 Imax), where Imax is the table's largest magnitude."
+        f" The bound is {bound_pct} %.",
         "",
         "| cell | corner | table | points | worst (%) | at (V) |",
         "|---|---|---|---|---|---|",

@@ -76,8 +76,9 @@ def test_interpolation_is_split_by_part_in_both_orders(monkeypatch, isso, pulldo
     class Column:
         column = "typ"
 
-    found = bench.direct_figures(None, Column(), {"checks": [], "currents": {}, "edges": {}})
+    found, unseen = bench.direct_figures(None, Column(), {"checks": [], "currents": {}, "edges": {}})
     print(found)
+    assert unseen == misses
     assert found["isso_interpolation_pct"].value == pytest.approx(isso)
     assert found["interpolation_pct"].value == pytest.approx(pulldown)
     assert found["interpolation_pct"].detail.startswith("[Pulldown]")
