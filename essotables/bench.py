@@ -1,18 +1,22 @@
-"""IBIS bench of one driver"""
+"""IBIS and gate-driven bench of one driver"""
 
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from essotables import parts, pending, reports
-from essotables.characterise import LIBRARIES, SHAPES, library_of
+from essotables.characterise import LIBRARIES, SHAPES, library_of, span_of
 from essotables.engine.cache import Cache
+from essotables.engine.decks import included_text
 from essotables.engine.files import write_atomic
-from essotables.engine.kit import ROOT, Corner, find_kit
+from essotables.engine.kit import ROOT, Corner, find_kit, read_corners
 from essotables.engine.pool import Job, run_jobs
 from essotables.ibis.model import IbisFile, Model
 from essotables.ibis.reader import read_ibs
 from essotables.ibis.writer import format_ibs
+from essotables.measure import devices
+from essotables.measure.roles import find_roles
 from essotables.playback import decks, figures
+from essotables.playback import gate as gate_driven
 from essotables.playback import run as playback_run
 from essotables.playback.pattern import BIT, LENGTH, RAMP, SEEDS
 from essotables.proof import ibis as proof_ibis
@@ -131,16 +135,66 @@ def playback_figures(by_variant: dict) -> tuple[dict[str, parts.Measured], dict[
     return gated, reported
 
 
+def gate_file(cell: str, corner: Corner, left: dict) -> Path:
+    """The gate-driven model a bench plays: the written file, shown to be the measured one, or the measured one
+
+    The written model must equal the measured model but for the folder of its device tables, and its tables
+    must hold what the measured tables hold.
+    """
+    measured = gate_driven.measured_path(cell, corner.name)
+    if not measured.is_file():
+        raise BenchError(f"{measured} is missing; run '{COMMAND}' first")
+    written = gate_driven.written_path(cell, corner.name)
+    if not parts.written(left, cell, parts.GATE_MODEL):
+        if written.exists():
+            raise BenchError(f"{written} exists, but signoff/pending leaves the gate-driven model of {cell} out")
+        return measured
+    if not written.is_file():
+        raise BenchError(f"{written} is missing; run '{COMMAND}' first")
+    try:
+        gate_driven.same_model(written, measured)
+    except gate_driven.GateError as error:
+        raise BenchError(f"{written} is not {measured}: {error}; run '{COMMAND}' again") from error
+    return written
+
+
+def device_job(cell: str, corner: Corner, header: str, netlist: str) -> tuple[Job, object, devices.Grid]:
+    """The six devices of the netlist under test, swept as the build sweeps them"""
+    library = library_of(cell)
+    roles = find_roles(included_text(netlist), cell)
+    grid = devices.Grid.of(span_of(read_corners(library)), devices.STEPS[library])
+    job = Job(f"devices.{cell}.{corner.name}", devices.deck(cell, corner, header, roles),
+              devices.points(roles, grid))
+    return job, roles, grid
+
+
+def device_figures(path: Path, roles, grid: devices.Grid, results: dict) -> dict[str, parts.Measured]:
+    """The device tables that the written model names, against direct operating points between their rows"""
+    tables = {role: {name: (x, y, values * (1.0 if name == "current" else 1e-12))
+                     for name, (x, y, values) in gate_driven.read_device(path, role).items()}
+              for role in devices.ROLES}
+    misses = devices.unseen(tables, grid.centres, devices.direct(roles, grid, results))
+    worst = max(misses, key=lambda miss: miss.percent)
+    return {"gate_devices_pct": parts.Measured(
+        worst.percent, f"{worst.role} {worst.table.replace('_', ' ')} at Vgs {worst.gate:.4g} V, Vds {worst.drain:.4g} V")}
+
+
 def measure(targets: list[tuple[str, Corner, str, str]], ibs: IbisFile, workers: int | None, cache: Cache | None,
-            progress=None) -> tuple[dict[tuple[str, str], Figures], object]:
+            progress=None, left: dict | None = None) -> tuple[dict[tuple[str, str], Figures], object]:
     """Every figure of some drivers and corners: direct runs first, then the playback in one pool"""
     kit = find_kit()
-    found, jobs, plans = {}, [], {}
+    left = left if left is not None else {}
+    found, jobs, plans, sweeps, gates = {}, [], {}, {}, {}
     for cell, corner, header, netlist in targets:
         model = model_of(ibs, cell)
         job, plan = direct_job(model, corner, header, netlist)
         jobs.append(job)
         plans[(cell, corner.name)] = (model, corner, job.name, plan)
+        path = gate_file(cell, corner, left)
+        gates[(cell, corner.name)] = (path, gate_driven.name_of(cell, corner.name))
+        job, roles, grid = device_job(cell, corner, header, netlist)
+        jobs.append(job)
+        sweeps[(cell, corner.name)] = (path, roles, grid, job.name)
     results, stats = run_jobs(jobs, workers=workers, cache=cache, kit_version=kit.version, progress=progress)
     for key, (model, corner, name, plan) in plans.items():
         result = Figures(*key)
@@ -148,10 +202,12 @@ def measure(targets: list[tuple[str, Corner, str, str]], ibs: IbisFile, workers:
         figures_of, result.misses = direct_figures(model, corner, proof_ibis.reduce_direct(model, corner, plan,
                                                                                            results[name]))
         result.gated.update(figures_of)
+        path, roles, grid, name = sweeps[key]
+        result.gated.update(device_figures(path, roles, grid, results[name]))
         found[key] = result
 
     comparisons, played = playback_run.playback(targets, ibs, workers=workers, cache=cache,
-                                                kit_version=kit.version, progress=progress)
+                                                kit_version=kit.version, progress=progress, gates=gates)
     for key, by_variant in comparisons.items():
         gated, reported = playback_figures(by_variant)
         found[key].gated.update(gated)
@@ -193,7 +249,7 @@ def run(cell: str, corner: Corner, header: str, netlist: str, workers: int, fold
     """The bench of one driver at one corner, as signoff runs it"""
     left = left_out()
     ibs = measured_file(left)
-    found, (direct, played) = measure([(cell, corner, header, netlist)], ibs, workers, Cache())
+    found, (direct, played) = measure([(cell, corner, header, netlist)], ibs, workers, Cache(), left=left)
     print(f"# {cell} at {corner.name}: direct runs {direct}; playback {played}", flush=True)
 
     # every unseen point of the tables, beside the bench's log

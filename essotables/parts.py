@@ -10,15 +10,17 @@ from pathlib import Path
 from essotables.characterise import BUSES, LIBRARIES, library_of
 from essotables.engine.kit import ROOT, read_corners
 from essotables.ibis.model import IbisFile, Model
+from essotables.measure.devices import UNSEEN_BOUND_PCT
 from essotables.playback.decks import SETUPS
 from essotables.playback.figures import CROSSING_BOUND, EDGE_BOUND, PATTERN_BOUND
 from essotables.proof import ibis as proof_ibis
 
-# parts of one driver's IBIS model, as signoff/pending keys them
+# parts of one driver's models, as signoff/pending keys them
 MODEL = "ibis_model"
 POWER = "ibis_power"
-PARTS = (MODEL, POWER)
-TITLES = {MODEL: "[Model]", POWER: "[ISSO PU], [ISSO PD] and [Composite Current]"}
+GATE_MODEL = "gate_model"
+PARTS = (MODEL, POWER, GATE_MODEL)
+TITLES = {MODEL: "[Model]", POWER: "[ISSO PU], [ISSO PD] and [Composite Current]", GATE_MODEL: "gate-driven model"}
 POWER_TABLES = ("ISSO PU", "ISSO PD")
 
 # significant digits of every printed figure, which a pending row repeats
@@ -61,6 +63,13 @@ def _gates() -> tuple[Gate, ...]:
             Gate(f"table_{setup}_crossing_pct", MODEL, CROSSING_BOUND, "%", f"4-level crossing, {setup} setup"),
             Gate(f"ibis_{setup}_edge_pct", POWER, EDGE_BOUND, "%", f"IBIS 5.0 supply current per edge, {setup} setup"),
             Gate(f"ibis_{setup}_pattern_pct", POWER, PATTERN_BOUND, "%", f"IBIS 5.0 supply current, {setup} pattern"),
+        ]
+    found.append(Gate("gate_devices_pct", GATE_MODEL, UNSEEN_BOUND_PCT, "%", "device tables between their rows"))
+    for setup in SETUPS:
+        found += [
+            Gate(f"gate_{setup}_crossing_pct", GATE_MODEL, CROSSING_BOUND, "%", f"gate-driven crossing, {setup} setup"),
+            Gate(f"gate_{setup}_edge_pct", GATE_MODEL, EDGE_BOUND, "%", f"gate-driven supply current per edge, {setup} setup"),
+            Gate(f"gate_{setup}_pattern_pct", GATE_MODEL, PATTERN_BOUND, "%", f"gate-driven supply current, {setup} pattern"),
         ]
     return tuple(found)
 
@@ -174,8 +183,8 @@ def left_out(rows: list) -> dict[tuple[str, str], LeftOut]:
 
 
 def written(left: dict[tuple[str, str], LeftOut], driver: str, part: str) -> bool:
-    """Whether a part is written: a part goes with its [Model]"""
-    if (driver, MODEL) in left:
+    """Whether a part is written: a part of the IBIS file goes with its [Model], the gate-driven model stands alone"""
+    if part != GATE_MODEL and (driver, MODEL) in left:
         return False
     return (driver, part) not in left
 

@@ -2,6 +2,7 @@
 
 import multiprocessing
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,7 @@ import pytest
 from essotables.engine.cache import Cache, CacheError, key
 from essotables.engine.decks import DeckError, expand_includes, key_text, project_header
 from essotables.engine.kit import ROOT, corner_by_name, find_kit
+from essotables.playback.tables import write_table2d
 
 CASES = Path(__file__).parent / "cases"
 FAULTS = Path(__file__).parent / "faults"
@@ -139,6 +141,46 @@ def test_bench_and_fault_copy_hit_the_same_entry(tmp_path, patch, same):
     theirs = transistor_key(fault_copy(tmp_path / "copy", patch), f"faults/{patch}")
     print(f"  keys: {mine[:16]} here, {theirs[:16]} in the copy")
     assert (mine == theirs) is same
+
+
+def table_deck(folder: Path, values: numpy.ndarray, quote: str = '"') -> str:
+    """A deck that includes a subcircuit whose table2d model reads a table file in the folder"""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_table2d(folder / "pullup.tbl", numpy.array([0.0, 1.8]), numpy.array([0.0, 0.9, 1.8]), values,
+                  ["pullup table"])
+    subcircuit = folder / "driver.spice"
+    subcircuit.write_text(f"* behavioural driver in {folder}\n.subckt driver pad vdd\n"
+                          "a1 %v(vdd) %v(pad) %i(vdd pad) pullup\n"
+                          ".model pullup table2d (offset=0 gain=1 order=2\n"
+                          f"+ file={quote}{folder / 'pullup.tbl'}{quote})\n.ends\n")
+    return f"* table deck\n.include {subcircuit}\nx1 pad vdd driver\n.end\n"
+
+
+def test_table_files_key_by_content(tmp_path, monkeypatch):
+    values = numpy.array([[0.0, 1e-3, 2e-3], [0.0, -1e-3, 5e-4]])
+    first = key_text(table_deck(tmp_path / "first", values))
+    second = key_text(table_deck(tmp_path / "second", values, quote="'"))
+    print(next(line for line in first.splitlines() if line.startswith(".model")))
+    assert first == second and str(tmp_path) not in first
+
+    # a relative name is taken from the working folder
+    monkeypatch.chdir(tmp_path / "first")
+    relative = key_text("* relative\n.model pullup table2d (offset=0 gain=1 order=2 file=pullup.tbl)\n")
+    assert relative.split("file=")[1] == first.split("file=")[1].split("\n")[0]
+
+    # one changed value
+    values[1, 2] = 5.0001e-4
+    third = key_text(table_deck(tmp_path / "second", values))
+    print("keys:", first.split("sha256:")[1][:12], third.split("sha256:")[1][:12])
+    assert third != first
+
+
+def test_missing_table_file_fails(tmp_path):
+    deck = table_deck(tmp_path, numpy.zeros((2, 3)))
+    (tmp_path / "pullup.tbl").unlink()
+    with pytest.raises(DeckError, match=re.escape(f"table file {tmp_path / 'pullup.tbl'} cannot be read")) as caught:
+        key_text(deck)
+    print(caught.value)
 
 
 def test_missing_project_include_fails():

@@ -1,5 +1,6 @@
 """SPICE deck templates"""
 
+import hashlib
 import os
 import re
 from pathlib import Path
@@ -21,6 +22,8 @@ _environment = jinja2.Environment(
 
 _INCLUDE = re.compile(r"^\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)\s*$", re.IGNORECASE)
 _LIB = re.compile(r"^\s*\.lib\s+(\"[^\"]+\"|'[^']+'|\S+)\s+(\S+)\s*$", re.IGNORECASE)
+_TABLE_MODEL = re.compile(r"^\.model\s+\S+\s+table[23]d\b", re.IGNORECASE)
+_TABLE_FILE = re.compile(r"\bfile\s*=\s*(\"[^\"]*\"|'[^']*'|[^\s()]+)", re.IGNORECASE)
 
 
 class DeckError(RuntimeError):
@@ -61,6 +64,25 @@ def signoff_sources() -> tuple[str, str]:
         if not Path(path).is_file():
             raise DeckError(f"signoff file {path} is missing")
     return f".include {header}", f".include {netlist}"
+
+
+def included_text(lines: str) -> str:
+    """The text of the files that some .include lines name, one after another"""
+    found = []
+    for line in lines.splitlines():
+        match = _INCLUDE.match(line)
+        if not match:
+            if line.strip() and not line.strip().startswith("*"):
+                raise DeckError(f"expected only .include lines, got {line.strip()!r}")
+            continue
+        path = Path(match.group(1).strip("\"'")).expanduser()
+        try:
+            found.append(path.read_text())
+        except OSError as error:
+            raise DeckError(f"included file {path} cannot be read: {error}") from error
+    if not found:
+        raise DeckError("no .include line names a netlist")
+    return "\n".join(found)
 
 
 def group_deck(group: str, corner: Corner, cells: list[str], header: str, netlist: str, shape) -> str:
@@ -108,9 +130,10 @@ def key_text(text: str) -> str:
     model files that it includes, so that a deck keys the same from any checkout, run folder or header that loads
     the same models.
     The title, comments, blank lines and spacing do not enter the key.
+    The data file of an XSPICE table model enters it by the digest of its content, as ngspice reads it at run time.
     """
     lines = _canonical(expand_includes(text).splitlines()[1:], Path.cwd(), 0)
-    return "\n".join(lines)
+    return "\n".join(_table_files(lines, Path.cwd()))
 
 
 def _canonical(lines: list[str], folder: Path, depth: int) -> list[str]:
@@ -155,3 +178,30 @@ def _section(path: Path, name: str, depth: int) -> list[str]:
         if end.match(lines[last]):
             return _canonical(lines[first + 1:last], path.parent, depth + 1)
     raise DeckError(f"section {name} of library {path} has no .endl")
+
+
+def _table_files(lines: list[str], folder: Path) -> list[str]:
+    """Lines with each table2d or table3d model card on one line, its file named by the digest of its content"""
+    cards = []
+    for line in lines:
+        if line.startswith("+") and cards:
+            cards[-1].append(line)
+        else:
+            cards.append([line])
+    found = []
+    for card in cards:
+        joined = " ".join([card[0]] + [part[1:].strip() for part in card[1:]])
+        if _TABLE_MODEL.match(joined):
+            found.append(_TABLE_FILE.sub(lambda match: f"file=sha256:{_digest(match.group(1), folder)}", joined))
+        else:
+            found += card
+    return found
+
+
+def _digest(name: str, folder: Path) -> str:
+    # table2D calls exit() on a file it cannot open, which would end a worker, so a missing table fails here
+    path = _absolute(name, folder)
+    try:
+        return hashlib.sha256(path.read_bytes()).hexdigest()
+    except OSError as error:
+        raise DeckError(f"table file {path} cannot be read: {error}") from error

@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from essotables.engine.decks import render
 from essotables.engine.kit import Corner
@@ -111,18 +112,33 @@ def _pattern_sources(found: list[Pattern]) -> list[str]:
     return ["\n+ " + pwl_text([number for pair in pattern.pwl() for number in pair]) + "\n+ " for pattern in found]
 
 
-def transistor_deck(cell: str, corner: Corner, header: str, netlist: str, found: list[Pattern]) -> str:
-    """Every setup with the driver's transistor netlist; the IBIS file plays no part in it"""
+def _instances(subcircuit: str, setups: tuple[str, ...]) -> list[str]:
+    """Each driver of some setups as an instance of a subcircuit with the ports A EN PAD VDD VSS"""
     instances = []
     for number in range(1, 7):
-        if number in TRISTATED:
-            instances.append(f"x{number} ss{number} ss{number} pad{number} dd{number} ss{number} {cell}")
-            continue
-        pattern = PATTERN_OF[number] + 1
-        instances.append(f"ba{number} a{number} 0 v = v(ss{number}) + v(pattern{pattern}) * "
-                         f"(v(dd{number}) - v(ss{number}))\n"
-                         f"x{number} a{number} dd{number} pad{number} dd{number} ss{number} {cell}")
-    return _render(cell, corner, "transistor netlist", header, netlist, found, instances, tuple(SETUPS))
+        if number not in drivers_of(setups):
+            instances.append("")
+        elif number in TRISTATED:
+            instances.append(f"x{number} ss{number} ss{number} pad{number} dd{number} ss{number} {subcircuit}")
+        else:
+            pattern = PATTERN_OF[number] + 1
+            instances.append(f"ba{number} a{number} 0 v = v(ss{number}) + v(pattern{pattern}) * "
+                             f"(v(dd{number}) - v(ss{number}))\n"
+                             f"x{number} a{number} dd{number} pad{number} dd{number} ss{number} {subcircuit}")
+    return instances
+
+
+def transistor_deck(cell: str, corner: Corner, header: str, netlist: str, found: list[Pattern]) -> str:
+    """Every setup with the driver's transistor netlist; the IBIS file plays no part in it"""
+    return _render(cell, corner, "transistor netlist", header, netlist, found, _instances(cell, tuple(SETUPS)),
+                   tuple(SETUPS))
+
+
+def gate_deck(cell: str, corner: Corner, model: Path, subcircuit: str, found: list[Pattern],
+              setups: tuple[str, ...]) -> str:
+    """Some setups with the written gate-driven model, included as a user includes it"""
+    return _render(cell, corner, "gate-driven model", "", f".include {model}", found, _instances(subcircuit, setups),
+                   setups)
 
 
 def subcircuit(driver: model.Behaviour, variant: str) -> str:

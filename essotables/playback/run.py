@@ -12,6 +12,10 @@ from essotables.playback import decks, figures
 from essotables.playback.pattern import Pattern
 
 
+# variant name of the gate-driven model
+GATE = "gate"
+
+
 class PlaybackError(RuntimeError):
     pass
 
@@ -110,15 +114,27 @@ def driver_model(ibs: IbisFile, cell: str, corner: Corner) -> model.Behaviour:
     return model.behaviour(found[0], corner.column)
 
 
+def gate_job(cell: str, corner: Corner, path, subcircuit: str, found: list[Pattern], step: float = decks.MAX_STEP,
+             setup: str = "alone") -> Job:
+    """One setup with the written gate-driven model"""
+    deck = decks.gate_deck(cell, corner, path, subcircuit, found, (setup,))
+    name = f"playback.{cell}.{corner.name}.{GATE}.{setup}"
+    return Job(name, deck, {"run": decks.point(decks.stop_time(found), step, (setup,))})
+
+
 def playback(targets: list[tuple[str, Corner, str, str]], ibs: IbisFile, workers: int | None = None,
              cache: Cache | None = None, kit_version: str = "", progress=None,
-             step: float = decks.MAX_STEP, variants: tuple[str, ...] = tuple(model.VARIANTS)) -> tuple[dict, Stats]:
+             step: float = decks.MAX_STEP, variants: tuple[str, ...] = tuple(model.VARIANTS),
+             gates: dict | None = None) -> tuple[dict, Stats]:
     """Comparisons of every variant of every (cell, corner, header, netlist), by (cell, corner name) and variant
 
-    The transistor runs and the behavioural runs share one pool. A behavioural deck that stops early leaves its
-    setup unmeasured, with the reason, while a transistor deck that stops early stops the whole playback.
+    gates gives, by (cell, corner name), the gate-driven model file and its subcircuit, which play as the variant
+    'gate'. The transistor runs and the behavioural runs share one pool. A behavioural deck that stops early
+    leaves its setup unmeasured, with the reason, while a transistor deck that stops early stops the whole
+    playback.
     """
     found = decks.patterns()
+    gates = gates or {}
     drivers, jobs = {}, []
     for cell, corner, header, netlist in targets:
         driver = driver_model(ibs, cell, corner)
@@ -126,6 +142,9 @@ def playback(targets: list[tuple[str, Corner, str, str]], ibs: IbisFile, workers
         jobs.append(transistor_job(cell, corner, header, netlist, found, step))
         jobs += [behavioural_job(driver, corner, variant, found, step=step, setup=setup)
                  for setup in decks.SETUPS for variant in variants]
+        if (cell, corner.name) in gates:
+            path, subcircuit = gates[(cell, corner.name)]
+            jobs += [gate_job(cell, corner, path, subcircuit, found, step, setup) for setup in decks.SETUPS]
     failed = {}
     results, stats = run_jobs(jobs, workers=workers, cache=cache, kit_version=kit_version, progress=progress,
                               failures=failed)
@@ -137,7 +156,7 @@ def playback(targets: list[tuple[str, Corner, str, str]], ibs: IbisFile, workers
     for (cell, corner_name), (driver, corner) in drivers.items():
         transistor = results[f"playback.{cell}.{corner_name}.transistor"]["run"]
         comparisons[(cell, corner_name)] = {}
-        for variant in variants:
+        for variant in variants + ((GATE,) if (cell, corner_name) in gates else ()):
             runs, details = {}, {}
             for setup in decks.SETUPS:
                 name = f"playback.{cell}.{corner_name}.{variant}.{setup}"
@@ -154,10 +173,11 @@ def playback(targets: list[tuple[str, Corner, str, str]], ibs: IbisFile, workers
 
 
 def run_times(stats: Stats) -> dict[str, tuple[int, float]]:
-    """Count and summed load-and-run time of the decks simulated, transistor and behavioural apart"""
-    found = {"transistor": [0, 0.0], "behavioural": [0, 0.0]}
+    """Count and summed load-and-run time of the decks simulated: transistor, IBIS behavioural and gate-driven"""
+    found = {"transistor": [0, 0.0], "behavioural": [0, 0.0], "gate-driven": [0, 0.0]}
     for name, seconds in stats.seconds.items():
-        kind = "transistor" if name.split(".")[3] == "transistor" else "behavioural"
+        variant = name.split(".")[3]
+        kind = {"transistor": "transistor", GATE: "gate-driven"}.get(variant, "behavioural")
         found[kind][0] += 1
         found[kind][1] += seconds
     return {kind: (count, total) for kind, (count, total) in found.items()}
