@@ -34,8 +34,8 @@ that part and its pending row, and stays open until its test exists.
      - high
      - The VSS edge current is written in a companion table. Every written
        model is gated on its VSS figures too (DR17), and a part that misses
-       them is left out by name (DR16); the gate-driven model is to carry
-       the VSS current.
+       them is left out by name (DR16); the gate-driven model carries the
+       VSS current.
      - Covered: build/ibis/measured/esso_drivers.vss.csv holds the VSS
        current of every edge on the time points of its [Composite Current],
        read back by tests/test_companion.py. The IBIS 5.0 model's VSS peaks
@@ -45,7 +45,10 @@ that part and its pending row, and stays open until its test exists.
        takes the worst of either rail in both orders). No power-aware part
        passes today, so each stands on signoff/pending as DRIVER:ibis_power
        with its worst figure, and esso_drivers.vss.csv is written beside the
-       .ibs only for a driver whose power-aware part is.
+       .ibs only for a driver whose power-aware part is. The gate-driven
+       model carries the VSS current of its devices and of the rest of the
+       pre-driver, and the rows playback_gate_SETUP_edge hold its VSS peaks
+       and charges per edge to 5 % in every setup.
    * - DR3
      - OpenSTA adds the PAD pin capacitance to set_load, so the power check
        was 25 % off at 0.05 pF.
@@ -170,11 +173,14 @@ Review of steps 2 to 4
        moves to the gate-driven model, which replays waveforms recorded one
        stage before the output gates. The extended variant and its start
        delay table are dropped.
-     - Open: the gate-driven model, pending row essotables:gate_driven_model
-       (issue 13). The crossing rows playback_ibis_SETUP_crossing and
-       playback_table_SETUP_crossing of each written [Model] are in the
-       configurations today; esso_driver_1v8 and esso_driver_1v8_lvt miss
-       them and stand on signoff/pending as DRIVER:ibis_model.
+     - Covered: the gate-driven model of every driver and corner
+       (essotables/playback/gate.py) times each replayed input at a rate
+       measured at five supplies, and the bench holds its crossings in all
+       four setups to 5 % through the rows playback_gate_SETUP_crossing;
+       tests/test_predriver.py::test_rate_at (a known rate given back) and the
+       fits of build/reports/gate.md cover the rate. The crossing rows of
+       each written [Model] stay; esso_driver_1v8 and esso_driver_1v8_lvt
+       miss them and stand on signoff/pending as DRIVER:ibis_model.
    * - DR13
      - Kirchhoff closure over VDD, VSS and the fixture misses 1 %, and 1 %
        of Q_VDD cannot see a wrong internal charge.
@@ -341,7 +347,7 @@ Findings of the work on Liberty
      - high
      - Every part that misses is left out of the written file at every
        corner and stands on signoff/pending by name with its worst figure
-       (DR16), and the gate-driven model is to meet the bounds. IBIS 5.0 has
+       (DR16), and the gate-driven model meets the bounds. IBIS 5.0 has
        no keyword for a capacitance that follows the driver's state. A trial
        of the extended variant, since dropped, with the measured capacitance
        of each state, as a B source on ddt() beside the
@@ -418,7 +424,9 @@ Findings of the work on Liberty
      - The rows DRIVER:ibis_model and DRIVER:ibis_power of signoff/pending,
        each held true by the [[spec]] row left_out_PART of its bench
        (essotables/parts.py, tests/test_parts.py), and
-       `python -m essotables.parts` in .ci/run.
+       `python -m essotables.parts` in .ci/run. The gate-driven model meets
+       every one of these bounds in every setup and at every corner, through
+       the rows playback_gate_SETUP_edge, _pattern and _crossing.
    * - F12
      - The first crossing of Vcc/2 moved by 112 ps when package ringing
        touched the level once before the edge was through.
@@ -466,6 +474,41 @@ Findings of the work on Liberty
        project, as signoff lays it out, and a writer patch hits the bench's
        entry, one with a netlist patch does not; a `.lib` section keys as
        its includes).
+   * - F17
+     - The gate-driven model stopped on "timestep too small" in the rpkg
+       setup of esso_driver_3v3 at tt, crawling at 0.07 ps steps from the
+       first edge on. Its pre-driver rate was a pwl() of the die supply
+       with a row at nominal, where the die rails sit, so Newton met a kink
+       on every iteration. With the rate as a smooth power of the supply the
+       same deck ran in 10 s.
+     - high
+     - Every scaling with the die supply is (supply / nominal) ** exponent,
+       the exponent fitted with lmfit, and no pwl() takes a supply as its
+       argument.
+     - essotables/playback/gate.py (_power); every gate-driven deck of the
+       benches runs to its end in the rpkg setup
+       (rows playback_gate_rpkg_edge of both configurations).
+   * - F18
+     - A timer that restarted from its saturated value while its edge's
+       tables still counted swept them back through their rows: the A-fall
+       rest current and replayed input played backwards for a few ps at
+       every rising edge, and in the rpkg setup the deck stopped on
+       "timestep too small" at 9.55 ns.
+     - high
+     - A timer restarts only once its input is 5 % of the supply past its
+       threshold the other way, where its tables are weighted out.
+     - essotables/playback/gate.py (RESTART); the rows playback_gate_rpkg_edge.
+   * - F19
+     - XSPICE table2D of ngspice 45 calls exit() when its table file is
+       missing, which killed a pool worker with no message, and it reads a
+       missing row as zeros and an unsorted axis silently.
+     - medium
+     - The cache key reads every table file that a deck names, so a
+       missing one fails with DeckError before any run, and the project's
+       reader refuses a short or unsorted table.
+     - tests/test_cache.py (a missing table file), tests/test_table_files.py
+       (the reader's refusals, and ngspice at an off-grid point and outside
+       the table).
 
 Review of the playback change
 -----------------------------
@@ -508,9 +551,15 @@ Review of the playback change
      - The IBIS 5.0 playback proves the .ibs, and its PWL layout stays
        internal to the bench. The written gate-driven subcircuit is to be
        event-driven and included unchanged in the benches.
-     - The IBIS 5.0 part: essotables/playback/behaviour.py (staircase) with
-       tests/test_playback_units.py. The gate-driven subcircuit is open,
-       pending row essotables:gate_driven_model (issue 13).
+     - Covered: the IBIS 5.0 part by essotables/playback/behaviour.py
+       (staircase) with tests/test_playback_units.py. The written gate-driven
+       subcircuit times its edges from its own A and EN, and the bench
+       includes build/spice/DRIVER__CORNER.gate.sp unchanged
+       (essotables/playback/decks.py gate_deck). tests/test_gate_model.py
+       runs it against the netlist with EN held low while A toggles, with EN
+       raised mid-pattern, and with a 150 ps pulse on A; the pulse's
+       waveform misses its bound of 10 % of Vcc (13.0 %) and stands on
+       signoff/pending as essotables:gate_short_pulse.
    * - DR19
      - The composite part of the VDD current may count C_comp_pullup's
        displacement current twice.

@@ -347,6 +347,8 @@ def markdown(found: dict, left: dict, convergences: list[playback_run.Convergenc
         "| isso | as table, scaled by k from [ISSO PU] and [ISSO PD] | none, reported |",
         "| ibis | as isso, with [Composite Current]; VSS mirrors the VDD extra current | the [Model]: crossings in "
         "every setup; the power-aware part: VDD and VSS per edge and over the pattern in every setup |",
+        "| gate | the written gate-driven model, build/spice/DRIVER__CORNER.gate.sp | every figure, VDD and VSS, in "
+        "every setup, and its device tables between their rows |",
         "",
         "## Parts",
         "",
@@ -375,9 +377,9 @@ def markdown(found: dict, left: dict, convergences: list[playback_run.Convergenc
     lines += [
         "## Time step",
         "",
-        f"The runs use a largest step of {decks.MAX_STEP * 1e12:g} ps. The convergence run repeats the transistor "
-        f"and IBIS 5.0 runs at {playback_run.CONVERGENCE_STEP * 1e12:g} ps, and gives the largest change of any per-edge "
-        "figure.",
+        f"The runs use a largest step of {decks.MAX_STEP * 1e12:g} ps. The convergence run repeats the transistor, "
+        f"IBIS 5.0 and gate-driven runs at {playback_run.CONVERGENCE_STEP * 1e12:g} ps, and gives the largest change of "
+        "any per-edge figure.",
         "",
         "| cell | corner | run | crossing (ps) | peak (%) | charge (%) |",
         "|---|---|---|---|---|---|",

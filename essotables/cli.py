@@ -331,8 +331,9 @@ def run_playback(workers: int | None, use_cache: bool) -> int:
     # convergence of the step at the typical corner
     cell = LIBRARIES["esso_io_1v8"][0]
     corner = next(item for item in read_corners("esso_io_1v8") if item.column == "typ")
+    model = (bench.gate_file(cell, corner, left), gate.name_of(cell, corner.name))
     converged, steps = playback_run.convergence(cell, corner, project_header(kit, corner), project_netlist([cell]),
-                                                ibs, workers=workers, cache=cache, kit_version=kit.version)
+                                                ibs, workers=workers, cache=cache, kit_version=kit.version, gate=model)
     print(f"  convergence run: {steps}", flush=True)
 
     # report, per-edge errors, histograms and the rows that the figures call for

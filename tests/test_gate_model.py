@@ -43,7 +43,7 @@ HAND_STEP = 1e-12
 EULER_STEP = 1e-12
 SLOPE = 1e-3
 
-# bounds from the brief
+# bounds of the checks
 STICK_BOUND = 0.02
 WAVE_BOUND = 0.10
 GATE_BOUND = 0.01
@@ -258,7 +258,8 @@ def test_short_pulse_does_not_stick(runs):
 
 
 @pytest.mark.xfail(strict=True, reason="the model's PAD is 234 mV (13.0 % of Vcc) off the netlist's at 1.327 ns: "
-                   "when A returns, the replayed pullup input stops at 0.77 V where the netlist's goes on to 1.20 V")
+                   "when A returns, the replayed pullup input stops at 0.77 V where the netlist's goes on to 1.20 V "
+                   "(the interrupted edge is truncated at the input's crossing)")
 def test_short_pulse_follows_the_netlist(runs):
     vcc, model, netlist = pulse_runs(runs)
     grid = numpy.arange(0.0, STOP, 1e-12)
@@ -288,8 +289,9 @@ def test_enable_low_holds_the_output_off(runs):
     assert floating <= FLOAT_BOUND
 
 
-@pytest.mark.xfail(strict=True, reason="the model's VDD charge over the toggles is 11.1 fC, 8.8 times the netlist's "
-                   "1.27 fC: per A rise -1.09 fC against -4.55 to -5.79 fC, per A fall +3.88 fC against +5.79 fC")
+@pytest.mark.xfail(strict=True, reason="the model's VDD charge over the toggles is 6.31 fC, 5.0 times the netlist's "
+                   "1.27 fC: per A rise -3.90 fC against -4.55 to -5.79 fC, per A fall +5.47 fC against +5.79 fC; "
+                   "the rest-current tables end at 0.1 % of their peak and drop the slow tails of the gating stacks")
 def test_enable_low_hidden_charge(runs):
     _, model, netlist = idle_runs(runs)
     mine, theirs = (charge(run, "vdd", *TOGGLES) for run in (model, netlist))

@@ -385,10 +385,11 @@ def test_worst_pattern_figure_in_both_orders(total, detail):
 def test_run_times_split_transistor_from_behavioural():
     stats = run.Stats(seconds={"playback.esso_driver_1v8.tt_025C_1v80.transistor": 60.0,
                                "playback.esso_driver_1v8.tt_025C_1v80.ibis.alone": 10.0,
-                               "playback.esso_driver_1v8.tt_025C_1v80.table.rpkg": 12.5})
+                               "playback.esso_driver_1v8.tt_025C_1v80.table.rpkg": 12.5,
+                               "playback.esso_driver_1v8.tt_025C_1v80.gate.rpkg": 7.5})
     found = run.run_times(stats)
     print(found)
-    assert found == {"transistor": (1, 60.0), "behavioural": (2, 22.5)}
+    assert found == {"transistor": (1, 60.0), "behavioural": (2, 22.5), "gate-driven": (1, 7.5)}
 
 
 def test_setup_without_a_run_is_not_measured():

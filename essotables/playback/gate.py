@@ -31,11 +31,12 @@ RESTART = 0.05
 # levels of an input, in shares of the supply, that start or restart an edge
 LEVELS = (REST_LEVEL - RESTART, REST_LEVEL, 0.5 - RESTART, 0.5, 0.5 + RESTART, 1 - REST_LEVEL, 1 - REST_LEVEL + RESTART)
 
-# conductance that restarts a timer, 10 ps on its 1 pF
-RESTART_CONDUCTANCE = 0.1
+# conductance that restarts a timer, 1 ps on its 1 pF
+RESTART_CONDUCTANCE = 1.0
 
 # conductance that still pulls a held value towards the present one, so that it has an operating point
 HOLD_LEAK = 1e-9
+
 
 # values per continuation line
 PER_LINE = 6
@@ -76,14 +77,13 @@ def pwl(argument: str, axis: numpy.ndarray, values: numpy.ndarray) -> str:
     return f"pwl({argument},\n+ " + ",\n+ ".join(lines) + ")"
 
 
-def _power(exponent: float, vcc: float) -> str:
+def _power(exponent: float) -> str:
     """The die supply over nominal to a power, smooth, because a pwl() kink at nominal stalls Newton"""
-    return f"exp({_number(exponent)} * ln(max(v(supply), 1e-3) / {_number(vcc)}))"
+    return f"exp({_number(exponent)} * ln(max(v(supply_ratio), 1e-3)))"
 
 
 def _above(input_name: str, level: float) -> str:
-    share = f"(v({input_name}) - v(vss)) / max(v(supply), 1e-3)"
-    return f"0.5 * (1 + tanh(({share} - {level!r}) / {THRESHOLD_WIDTH!r}))"
+    return f"0.5 * (1 + tanh((v(share_{input_name}) - {level!r}) / {THRESHOLD_WIDTH!r}))"
 
 
 def _level(trigger: str, level: float) -> str:
@@ -129,22 +129,20 @@ def _device(role: str, polarity: str, drain: str, gate: str, source: str, table:
     in pC, and a current-controlled source mirrors that capacitor's current into the terminal.
     """
     sense = 1 if polarity == "n" else -1
-    gates, drains = table.gate, table.drain
-    difference = (lambda a, b: f"(v({a}) - v({b}))") if sense == 1 else (lambda a, b: f"(v({b}) - v({a}))")
     paths = table_paths(folder, role)
-    channel = f"%id({drain} {source})" if sense == 1 else f"%id({source} {drain})"
+    if sense == 1:
+        vgs, vds, channel = f"%vd({gate} {source})", f"%vd({drain} {source})", f"%id({drain} {source})"
+    else:
+        vgs, vds, channel = f"%vd({source} {gate})", f"%vd({source} {drain})", f"%id({source} {drain})"
     lines = [
-        f"* {role}: {table.instance} of the netlist, its inputs held inside its tables",
-        f"b{role}_vgs {role}_vgs 0 v = min(max({difference(gate, source)}, {_number(gates[0])}), {_number(gates[-1])})",
-        f"b{role}_vds {role}_vds 0 v = min(max({difference(drain, source)}, {_number(drains[0])}), "
-        f"{_number(drains[-1])})",
-        f"a{role}_current %v({role}_vgs) %v({role}_vds) {channel} {role}_current",
+        f"* {role}: {table.instance} of the netlist; outside its tables each input is held at their edge",
+        f"a{role}_current {vgs} {vds} {channel} {role}_current",
         f'.model {role}_current table2d (offset=0 gain=1 order=2 file="{paths["current"]}")',
     ]
     for terminal, node in (("gate", gate), ("drain", drain)):
         table_name = f"{terminal}_charge"
         lines += [
-            f"a{role}_{terminal} %v({role}_vgs) %v({role}_vds) %v({role}_{terminal}_charge) {role}_{table_name}",
+            f"a{role}_{terminal} {vgs} {vds} %v({role}_{terminal}_charge) {role}_{table_name}",
             f'.model {role}_{table_name} table2d (offset=0 gain=1 order=2 file="{paths[table_name]}")',
             f"v{role}_{terminal}_meter {role}_{terminal}_charge {role}_{terminal}_mirror 0",
             f"c{role}_{terminal} {role}_{terminal}_mirror 0 1p",
@@ -173,8 +171,10 @@ def subcircuit(model: Model, folder: Path, comments: list[str]) -> str:
     lines += [f"* {line}" for line in comments]
     lines += [f".subckt {name} A EN PAD VDD VSS", "",
               "* die supply, and where each input stands against the levels that start and restart its edges",
-              "bsupply supply 0 v = max(v(vdd) - v(vss), 1e-3)"]
+              "bsupply supply 0 v = max(v(vdd) - v(vss), 1e-3)",
+              f"bsupply_ratio supply_ratio 0 v = max(v(supply), 1e-3) / {_number(vcc)}"]
     for trigger in ("a", "en"):
+        lines.append(f"bshare_{trigger} share_{trigger} 0 v = (v({trigger}) - v(vss)) / max(v(supply), 1e-3)")
         for level in LEVELS:
             lines.append(f"b{_level(trigger, level)} {_level(trigger, level)} 0 v = {_above(trigger, level)}")
     lines.append("")
@@ -191,7 +191,7 @@ def subcircuit(model: Model, folder: Path, comments: list[str]) -> str:
                 on = f"(1 - v({_level(trigger, 1 - start)}))"
                 restart = f"v({_level(trigger, 1 - start + RESTART)})"
             lines += [
-                f"b{node} 0 {node} i = 1e-3 * {on} * {_power(rate.exponent, vcc)} * (1 - v({node}) / {SATURATION!r})"
+                f"b{node} 0 {node} i = 1e-3 * {on} * {_power(rate.exponent)} * (1 - v({node}) / {SATURATION!r})"
                 f" - {RESTART_CONDUCTANCE!r} * {restart} * v({node})",
                 f"c{node} {node} 0 1p",
                 f"belapsed_{timer} elapsed_{timer} 0 v = -{SATURATION!r} * ln(max(1 - v({node}) / {SATURATION!r}, "
@@ -213,10 +213,12 @@ def subcircuit(model: Model, folder: Path, comments: list[str]) -> str:
         # 1 where the edge of EN sets the start
         later = (a_time, en_time) if choice == "later" else (en_time, a_time)
         chosen = f"0.5 * (1 + tanh(({later[0]} - {later[1]}) / {CHOICE_WIDTH!r}))"
-        by_a_wave, by_en_wave = driven.waves[(by_a, node)], driven.waves[(by_en, node)]
-        lines.append(f"b{node}_{sense} {node}_{sense} 0 v = {chosen} * "
-                     f"{pwl(en_time, by_en_wave.time * 1e9, by_en_wave.value)}\n+ + (1 - {chosen}) * "
-                     f"{pwl(a_time, by_a_wave.time * 1e9, by_a_wave.value)}")
+        # each table on a node of its own, so that no B source carries a derivative of a pwl() in several inputs
+        for kind, elapsed in ((by_a, a_time), (by_en, en_time)):
+            found = driven.waves[(kind, node)]
+            lines.append(f"bwave_{kind}_{node} wave_{kind}_{node} 0 v = {pwl(elapsed, found.time * 1e9, found.value)}")
+        lines.append(f"b{node}_{sense} {node}_{sense} 0 v = {chosen} * v(wave_{by_en}_{node}) + (1 - {chosen}) * "
+                     f"v(wave_{by_a}_{node})")
     for node in ("pullup", "pulldown"):
         lines += [
             f"bhold_{node}_rise 0 hold_{node}_rise i = (1 - v({node}_on) + {HOLD_LEAK!r}) * "
@@ -233,16 +235,27 @@ def subcircuit(model: Model, folder: Path, comments: list[str]) -> str:
 
     # the rest of the pre-driver
     lines.append("* current of the rest of the pre-driver: each edge's, scaled with the die supply, and leakage")
+    for kind in KINDS:
+        lines.append(f"bweight_{kind} weight_{kind} 0 v = {_state(kind)}")
+    for (a, en) in sorted(driven.static):
+        high_a, high_en = f"v({_level('a', 0.5)})", f"v({_level('en', 0.5)})"
+        lines.append(f"bstate_{a}{en} state_{a}{en} 0 v = {high_a if a else f'(1 - {high_a})'} * "
+                     f"{high_en if en else f'(1 - {high_en})'}")
     for terminal in ("vdd", "vss"):
         terms = []
         for kind, (trigger, sense, _, _) in KINDS.items():
             rest = driven.rest[(kind, terminal)]
-            terms.append(f"{_state(kind)} * {_power(rest.exponent, vcc)}\n+ * "
-                         f"{pwl(f'v(elapsed_rest_{trigger}_{sense})', rest.time * 1e9, rest.current)}")
+            table = f"rest_{kind}_{terminal}"
+            # in mA, so that the node's value stands well above ngspice's voltage tolerance; each product on a
+            # node of its own, because ngspice evaluates a B source's derivative in every node that it reads
+            lines += [f"b{table} {table} 0 v = "
+                      f"{pwl(f'v(elapsed_rest_{trigger}_{sense})', rest.time * 1e9, rest.current * 1e3)}",
+                      f"bterm_{kind}_{terminal} term_{kind}_{terminal} 0 v = v(weight_{kind}) * "
+                      f"{_power(rest.exponent)} * v({table})"]
+            terms.append(f"v(term_{kind}_{terminal})")
+        terms = [f"1e-3 * ({' + '.join(terms)})"]
         for (a, en), values in sorted(driven.static.items()):
-            high_a, high_en = f"v({_level('a', 0.5)})", f"v({_level('en', 0.5)})"
-            state = f"{high_a if a else f'(1 - {high_a})'} * {high_en if en else f'(1 - {high_en})'}"
-            terms.append(f"{state} * {_number(values[terminal])}")
+            terms.append(f"v(state_{a}{en}) * {_number(values[terminal])}")
         lines.append(f"brest_{terminal} {terminal} 0 i =\n+ " + "\n+ + ".join(terms))
     lines.append("")
 
@@ -286,12 +299,19 @@ def tables_folder(spice: Path) -> Path:
     return spice.with_suffix("").with_suffix("")
 
 
+_FILE = re.compile(r'file="[^"]*/([^"/]+)"')
+
+
 def same_model(written: Path, measured: Path) -> None:
-    """Raise unless two model files differ only in the folder of their tables, and their tables are equal"""
+    """Raise unless two model files differ only in the folders of their tables, and their tables are equal
+
+    A copy of the project, as signoff makes for a planted fault, keeps the absolute paths of the build it was
+    copied from, so the folders are not compared, only the tables in them.
+    """
     texts = []
     for path in (written, measured):
         try:
-            texts.append(path.read_text().replace(str(tables_folder(path).resolve()), "TABLES"))
+            texts.append(_FILE.sub(r'file="\1"', path.read_text()))
         except OSError as error:
             raise GateError(f"cannot read {path}: {error}") from error
     if texts[0] != texts[1]:

@@ -248,8 +248,8 @@ def step_changes(fine: dict, coarse: dict, found: list[Pattern], level: float,
 
 
 def convergence(cell: str, corner: Corner, header: str, netlist: str, ibs: IbisFile, workers: int | None = None,
-                cache: Cache | None = None, kit_version: str = "") -> tuple[Convergence, Stats]:
-    """Transistor and IBIS 5.0 runs at the chosen step and at half of it"""
+                cache: Cache | None = None, kit_version: str = "", gate: tuple | None = None) -> tuple[Convergence, Stats]:
+    """Transistor, IBIS 5.0 and, given its file and subcircuit, gate-driven runs at the chosen step and at half of it"""
     found = decks.patterns()
     driver = driver_model(ibs, cell, corner)
     jobs = {}
@@ -257,6 +257,8 @@ def convergence(cell: str, corner: Corner, header: str, netlist: str, ibs: IbisF
         jobs[("transistor", step, None)] = transistor_job(cell, corner, header, netlist, found, step)
         for setup in decks.SETUPS:
             jobs[("ibis", step, setup)] = behavioural_job(driver, corner, "ibis", found, step=step, setup=setup)
+            if gate:
+                jobs[(GATE, step, setup)] = gate_job(cell, corner, *gate, found, step, setup)
     for (kind, step, setup), job in jobs.items():
         if step != decks.MAX_STEP:
             job.name += f".step{step * 1e12:g}ps"
@@ -267,9 +269,10 @@ def convergence(cell: str, corner: Corner, header: str, netlist: str, ibs: IbisF
 
     changes = {"transistor": step_changes(run_of("transistor", CONVERGENCE_STEP),
                                           run_of("transistor", decks.MAX_STEP), found, corner.vdd / 2)}
-    changes["ibis"] = {}
-    for setup in decks.SETUPS:
-        moved = step_changes(run_of("ibis", CONVERGENCE_STEP, setup), run_of("ibis", decks.MAX_STEP, setup), found,
-                             corner.vdd / 2, decks.SETUPS[setup])
-        changes["ibis"] = {name: max(value, changes["ibis"].get(name, 0.0)) for name, value in moved.items()}
+    for kind in ("ibis", GATE) if gate else ("ibis",):
+        changes[kind] = {}
+        for setup in decks.SETUPS:
+            moved = step_changes(run_of(kind, CONVERGENCE_STEP, setup), run_of(kind, decks.MAX_STEP, setup), found,
+                                 corner.vdd / 2, decks.SETUPS[setup])
+            changes[kind] = {name: max(value, changes[kind].get(name, 0.0)) for name, value in moved.items()}
     return Convergence(cell, corner.name, (decks.MAX_STEP, CONVERGENCE_STEP), changes), stats

@@ -100,12 +100,13 @@ Each Verilog model in build/verilog is cells/CELL.v with a specify block whose d
 
 ## Parts
 
-Each driver's IBIS model is judged as two parts.
+Each driver's IBIS model is judged as two parts, and its gate-driven model as a third.
 
 | part | keywords | its figures |
 |---|---|---|
 | [Model] (signoff/pending key DRIVER:ibis_model) | I-V tables, clamps, C_comp and its split, [Ramp], the waveforms | C_comp split, end voltage, [Ramp] dV, interpolation, waveform, and the playback crossings of the IBIS 5.0 model and of the [Model] read as an IBIS 4-level model, in all four setups |
 | power-aware part (DRIVER:ibis_power) | [ISSO PU], [ISSO PD], [Composite Current] | the ISSO rules, ISSO interpolation, end current, time points, composite, and the IBIS 5.0 model's VDD and VSS peak and charge per edge and whole-pattern figures in all four setups |
+| gate-driven model (DRIVER:gate_model) | build/spice/DRIVER__CORNER.gate.sp and its tables | its device tables between their rows, and every playback figure, VDD and VSS, in all four setups |
 
 `essotables build` writes build/ibis/measured/esso_drivers.ibs with every part as measured, and build/ibis/esso_drivers.ibs as that file less the parts that signoff/pending leaves out. A part that misses any of its figures at any corner is left out at every corner, because a simulator reads NA in a min or max column as the typical value (design review DR16). A [Model] left out takes its pins with it, and the supply pins of a domain with no [Model] left. A [Model] that loses its power-aware part is written as an IBIS 4-level model, and its notes name the keywords left out and the figure that missed. The build reads the list, so a build is a function of committed files, and it stops on a driver's row that it cannot read.
 
@@ -128,6 +129,7 @@ Playback proves the IBIS model the way a signal-integrity engineer would use it.
 | table | I-V tables, clamps, C_comp split, Ku and Kd: the [Model] as a tool reads an IBIS 4-level model | the [Model]'s crossings |
 | isso | as table, scaled by k | none, reported |
 | ibis | as isso, with [Composite Current] | the [Model]'s crossings; the power-aware part's VDD and VSS figures |
+| gate | the written gate-driven model (see Gate-driven model) | every figure of the gate-driven model |
 
 Ku and Kd are solved at every time point from the two 50 ohm waveforms of the edge, with the clamps and C_comp taken off the fixture current. The extra current of the two fixtures is weighted by where PAD lies between their two waveforms, within 0 to 1. Replayed in its own 50 ohm fixtures, the model gives [Composite Current] back at its peak within 1 % (tests/test_playback_hand.py).
 
@@ -153,6 +155,55 @@ VDD's peak and charge are the current it delivers, VSS's the current it takes ba
 
 The playback runs once, as signoff's benches. `essotables bench ibis --cell CELL` runs at the corner that signoff sets, on signoff's header and netlist: the file's own checks, the direct runs of the netlist, the transistor deck and the three variants in the four setups. It prints every figure of both parts, each with a comment line that says what gave it, and the truth figure of each row that leaves a part of its driver out. `essotables playback` (the second half of `make models`) runs the same bench for every driver and corner on the project's header, whose lines key the same in the cache as signoff's, and writes build/reports/playback.md with the parts, the rows that the figures call for against signoff/pending, every gated figure and the worst errors, build/reports/playback_edges.csv with every per-edge error, and build/reports/playback_*.png with their histograms. When a part passes or misses by another amount, copy the row that the report calls for into signoff/pending, run `make build`, and move its [[spec]] rows to follow it.
 
+## Gate-driven model
+
+The gate-driven model is the behavioural driver that you include in a deck of your own. `essotables build` writes one for every driver and corner, build/spice/DRIVER__CORNER.gate.sp, an ngspice subcircuit named DRIVER__CORNER with the ports of the netlist:
+
+    .include build/spice/esso_driver_3v3__tt_025C_3v30.gate.sp
+    x1 a en pad vdd vss esso_driver_3v3__tt_025C_3v30
+
+It holds no kit device and loads no model library. The model replaces the last pre-driver inverters and the output stage, six devices, with tables of the same devices, and drives them with the inputs of the last inverters (pu1 and pd1 in the netlists) as recorded one stage earlier, where Miller feedback from PAD does not reach. The output gates (pug and pdg) are nodes of the model with the names that the netlist gives them, so you can probe them. The rest of the pre-driver is a current per input edge between each rail and ground. Each .gate.sp names its device tables in the folder of the same name beside it by absolute path, so keep the two together, or build again after a move.
+
+### Device tables
+
+The six devices are found by their role in each netlist (essotables/measure/roles.py): the p device between PAD and VDD, the n device between PAD and VSS, and the two inverters that drive their gates. decks/devices.spice places each with its own instance line in a fixture of its own, every terminal but the body through a meter, all six in one deck for each driver and corner, so each kind of sweep costs one model-library load. A p device is swept with its voltages negated, so that every table is in the frame of an n device: Vgs, Vds and the current from drain to source.
+
+| table | from | |
+|---|---|---|
+| drain current | a DC sweep over the grid | the drain meter, junction leakage included |
+| gate and drain charge, intrinsic | the same sweep | the model's qg and qd |
+| gate-drain overlap | an AC sweep at 1 MHz along Vds with the gate at the source | the gate meter's current, less the intrinsic part |
+| gate-source overlap | an AC sweep along Vgs up to 0 V, the source excited with the body held | the gate meter's current |
+| drain junction | the AC sweep along Vds | the drain meter's current, less the overlap and intrinsic parts |
+
+The AC lines run only where the channel is off both ways, so the drain line stops at -0.1 Vcc; beyond each line its last capacitance is held. Each capacitance is integrated into charge from 0 V and added to the intrinsic charge of its terminal, so the gate and drain tables hold every charge of the device. The source takes the rest, because every driver ties the body to the source.
+
+The grid runs from -0.15 to 1.2 times the domain's highest Vcc in Vgs and from -0.3 to 1.25 in Vds. Its step was chosen with scripts/device_step.py, which sweeps every driver and corner at a few steps and checks each table at the centre of every cell, off the grid in both axes and in the last interval, against direct operating points of the same instance line. The error is read against the table's largest current or the range of its charge, and the bound is 0.5 %. The coarsest step within it is 60 mV in the 1.8 V domain and 30 mV in the 3.3 V domain. The worst points lie where the drain junction conducts, below Vds = -0.5 V. The bench checks the written tables the same way (gate_devices_pct).
+
+### Replayed inputs and the rest of the pre-driver
+
+decks/predriver.spice runs each driver through a copy of its netlist whose rest devices draw their supply through pins of their own, VDDP and VSSP. Eight input edges are run: A rising and falling with EN high and with EN low, and EN rising and falling with A high and with A low. Each edge is run at 0.9, 0.95, 1.0, 1.05 and 1.1 of nominal supply, in the 50 ohm fixture that its output moves through, and the edges of A at nominal also in the other 50 ohm fixture.
+
+| constant | how it is chosen |
+|---|---|
+| replayed input of each edge | the input of the last inverter over the die supply, from the input's 50 % crossing, at nominal supply, averaged over the two fixtures for the edges of A, its movement before the crossing taken off, rows placed to 1e-4 of the swing |
+| rate of each input edge | at each supply, the factor that maps the crossings of 10 to 90 % of every input that the edge moves onto the nominal ones; lmfit fits rate = (supply / nominal) ** exponent |
+| current of the rest of the pre-driver | VDDP and VSSP currents of each edge at nominal supply, less their value 5 ns after the edge, from the input's 10 % crossing (90 % falling), because the first gates draw current from the start of the input's ramp |
+| its supply scaling | lmfit fits I(t) = (supply / nominal) ** exponent I_nominal(rate t) over the five supplies |
+| leakage | the currents 5 ns after the edges, for each state of A and EN |
+
+build/reports/gate.md gives every constant's fit: the fixture spread of each replayed input, the measured rates and the residual of their fit, and for every rest current its exponent, the RMS residual in percent of its peak, the worst charge error over the supplies, and the share of its charge that flows before the input's 10 % crossing, which the table leaves out.
+
+### How it runs
+
+Each input edge has a timer, a 1 pF capacitor charged at 1 V per ns of nominal pre-driver time, scaled by the rate at the present die supply VDD - VSS. It starts when its input crosses 50 % of the die supply, and restarts only once the input is 5 % past the threshold the other way, when that edge's tables are weighted out. A second set of timers starts at the 10 % and 90 % crossings for the rest currents. Each timer saturates, so that it has an operating point, and the time it stands for is taken back through a logarithm. The pullup's input follows A and EN and the pulldown's A or not EN, each edge from its own input: an edge of EN plays the table recorded for EN, and the later (or earlier) of two edges starts it as the logic says. An edge that interrupts another starts from the present level, which a hold capacitor keeps from the moment of the input's crossing. With EN low both replayed inputs stay at the levels that hold the output gates off, whatever A does.
+
+The device currents are XSPICE table2D models, which interpolate bilinearly and hold each input at the edge of its table beyond it. Each charge drives a 1 pF capacitor as a voltage in pC, and a current-controlled source mirrors that capacitor's current into the terminal, because a B source with ddt() stops with "timestep too small". Every pwl() ends flat with an added point, because pwl() extrapolates. The supply scalings are smooth powers rather than pwl() tables: a kink at nominal supply, where a die rail sits, stalled Newton in the rpkg setup.
+
+### Its proof
+
+The bench of each driver (`essotables bench ibis`) plays the gate-driven model as a fourth variant, in the same four setups and on the same transistor deck as the IBIS 5.0 model, including the written file unchanged: build/spice/DRIVER__CORNER.gate.sp where it is written, after showing that it equals build/spice/measured/DRIVER__CORNER.gate.sp but for the folder of its tables, and the measured one where signoff/pending leaves it out. Its figures are those of the playback, VDD and VSS alike, with the same bounds, as gate_SETUP_edge_pct, gate_SETUP_pattern_pct and gate_SETUP_crossing_pct. The bench also sweeps the six devices of the netlist under test and checks the written tables at the centres of their cells (gate_devices_pct), so a netlist that has changed since the build fails there too. The gate-driven model is a part of its own, DRIVER:gate_model, left out of build/spice at every corner when it misses at any corner.
+
 ## Planted faults
 
 tests/faults holds deliberate test bugs as patches. The [[fault]] entries of the two configurations apply each to a copy of the project, rebuild the models where the patch touches the writer, and require the named row or check to go from pass to fail on a value outside its bound. A writer fault changes only the IBIS file, so the copy finds every transistor run in build/cache and re-runs only the behavioural decks. The power-aware part of every driver is left out, so the faults that the writer plants there can fail only the row that holds that part's pending row true.
@@ -165,6 +216,7 @@ tests/faults holds deliberate test bugs as patches. The [[fault]] entries of the
 | milliamperes_isso | the same patch | IBIS writer | esso_io_1v8 row left_out_ibis_power |
 | pullup_length | the output pullup of esso_driver_1v8 drawn at twice its length, the models left as built | driver netlist | signoff's arcs check |
 | pullup_length_playback | the output pullup of esso_driver_3v3 drawn at twice its length, the models left as built | driver netlist | esso_io_3v3 row playback_table_alone_crossing |
+| pullup_length_gate | the same patch, the gate-driven model and its device tables left as built | driver netlist | esso_io_3v3 row playback_gate_alone_crossing |
 
 tests/faults/composite_c_comp_pullup.patch is applied by tests/test_playback_hand.py to a copy of the package: with the C_comp_pullup term left in the composite residual, the replay in its own fixtures must miss [Composite Current] at its peak by more than 1 %.
 
@@ -191,6 +243,8 @@ The IBIS checks read only the written .ibs files, and arcs and the power checks 
 | hidden_power_5ns | the same at 5 ns | none | reported as the measured dependence on the interval (DR14) |
 | playback_ibis_SETUP_crossing, playback_table_SETUP_crossing | worst crossing of the IBIS 5.0 variant and of the [Model] read as an IBIS 4-level model, in each setup | 5 | accuracy gate, 5 % or 2 ps |
 | playback_ibis_SETUP_edge, _pattern | worst VDD and VSS per-edge peak and charge, and whole-pattern figure, of the IBIS 5.0 variant in each setup | 5 %, 10 % | accuracy gate |
+| gate_devices | the device tables that the written gate-driven model names, at the centre of every cell, against direct operating points of the netlist's instance lines, over the table's full scale | 0.5 % | accuracy gate |
+| playback_gate_SETUP_edge, _pattern, _crossing | the playback figures of the gate-driven model in each setup | 5 %, 10 %, 5 | accuracy gate |
 | left_out_PART | departure of the bench's figures from the row of signoff/pending that leaves the part out | 0 % | the list stays true |
 
 The accuracy gates run on signoff's own header and netlist, and a miss fails CI. The clamp pair is checked as a sum, where both tables hold the pad voltage. k(x) = Isso(x) / Isso(0) is computed by `essotables.measure.isso.scale_factor`.
