@@ -4,7 +4,9 @@ essotables characterises sky130 output drivers from the kit's device models in n
 
 A Liberty library is written for each supply domain and corner, build/lib/esso_io_1v8__CORNER.lib for the two 1.8 V drivers and build/lib/esso_io_3v3__CORNER.lib for the 3.3 V driver, with timing, internal, hidden and leakage power in the form of the kit's sky130_fd_sc_hd__ebufn cells, and a Verilog model of each driver with its delays in build/verilog. OpenSTA's report_power with these libraries is held to the supply power that ngspice integrates for the same instance, within 5 %.
 
-Every IBIS model is played back the way a signal-integrity engineer would use it. A behavioural driver built from the file alone runs in ngspice against the driver's transistor netlist on a PRBS7, alone, with 5 ohm in its supply, and with a second driver on a package supply, and its supply currents and crossing times are compared edge by edge. Each driver's model is judged as two parts, its [Model] (I-V tables, clamps, C_comp with C_comp_pullup and C_comp_pulldown, [Ramp], and a [Rising Waveform] and a [Falling Waveform] into 50 ohm to each rail) and its power-aware part ([ISSO PU], [ISSO PD] and [Composite Current]). A part that misses any of its bounds at any corner is left out of build/ibis/esso_drivers.ibs and stands in signoff/pending by name with its worst figure, and build/ibis/measured/esso_drivers.ibs keeps every part as measured. Today the file holds the [Model] of esso_driver_3v3 as an IBIS 4-level model. The [Model]s of the two 1.8 V drivers miss the crossing bound in the package setups, and the power-aware part of every driver misses the 5 % bound on the per-edge peak supply current (doc/results.md, Playback). The gate-driven behavioural model, which is to meet those bounds, is not built yet. The VSS current of every edge, for which IBIS 5.0 has no keyword, is written in build/ibis/measured/esso_drivers.vss.csv, and beside the .ibs for every driver whose power-aware part is written. The parts that are not built yet, and those left out, are listed in signoff/pending.
+Every IBIS model is played back the way a signal-integrity engineer would use it. A behavioural driver built from the file alone runs in ngspice against the driver's transistor netlist on a PRBS7, alone, with 5 ohm in its supply, and with a second driver on a package supply, and its supply currents and crossing times are compared edge by edge. Each driver's model is judged as two parts, its [Model] (I-V tables, clamps, C_comp with C_comp_pullup and C_comp_pulldown, [Ramp], and a [Rising Waveform] and a [Falling Waveform] into 50 ohm to each rail) and its power-aware part ([ISSO PU], [ISSO PD] and [Composite Current]). A part that misses any of its bounds at any corner is left out of build/ibis/esso_drivers.ibs and stands in signoff/pending by name with its worst figure, and build/ibis/measured/esso_drivers.ibs keeps every part as measured. Today the file holds the [Model] of esso_driver_3v3 as an IBIS 4-level model. The [Model]s of the two 1.8 V drivers miss the crossing bound in the package setups, and the power-aware part of every driver misses the 5 % bound on the per-edge peak supply current (doc/results.md, Playback).
+
+The gate-driven behavioural model meets every one of those bounds, for every driver at every corner. It is an ngspice subcircuit that you include in a deck of your own, build/spice/DRIVER__CORNER.gate.sp with its device tables beside it, and it holds no kit device. It replaces the last pre-driver inverters and the output stage with XSPICE table2D tables of the same six devices, swept from the netlist's own instance lines, and replays the inputs of those inverters as recorded in the 50 ohm fixtures, at a rate that follows the die supply. It times each edge from its own A and EN, and is played back in the same four setups against the transistor netlist (doc/guide.md, Gate-driven model). The VSS current of every edge, for which IBIS 5.0 has no keyword, is written in build/ibis/measured/esso_drivers.vss.csv, and beside the .ibs for every driver whose power-aware part is written. The parts that are not built yet, and those left out, are listed in signoff/pending.
 
 ## Set-up and use
 
@@ -12,7 +14,7 @@ On a fresh machine, run the main job from the repository's root:
 
     make models
 
-This creates a Python 3.11 venv in .venv, installs the package, characterises every driver at every corner, and writes build/ibis/esso_drivers.ibs, build/ibis/measured/ with every part as measured, the Liberty libraries in build/lib, the Verilog models in build/verilog and the reports in build/reports (among them charge_split.md). It then runs the IBIS bench of every driver and corner by hand (`make playback`), as signoff runs it, and writes build/reports/playback.md with the rows of signoff/pending that the figures call for, and its histograms. Results are cached in build/cache, so a second run simulates nothing. Pass `JOBS=2` to limit the worker processes.
+This creates a Python 3.11 venv in .venv, installs the package, characterises every driver at every corner, and writes build/ibis/esso_drivers.ibs, build/ibis/measured/ with every part as measured, the gate-driven models in build/spice (every one in build/spice/measured), the Liberty libraries in build/lib, the Verilog models in build/verilog and the reports in build/reports (among them charge_split.md and gate.md). It then runs the IBIS bench of every driver and corner by hand (`make playback`), as signoff runs it, and writes build/reports/playback.md with the rows of signoff/pending that the figures call for, and its histograms. Results are cached in build/cache, so a second run simulates nothing. Pass `JOBS=2` to limit the worker processes.
 
 To run the tests, which also set up the venv if it is missing:
 
@@ -20,7 +22,7 @@ To run the tests, which also set up the venv if it is missing:
 
 ## Tools
 
-You need ngspice 45 with libngspice, the sky130A kit in $PDK_ROOT, Python 3.11, git, patch, OpenSTA (`sta`), Yosys, Icarus Verilog and `signoff`, the sign-off command of this machine. `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` judge the written models of each domain and print their verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. signoff's arcs check times a load index as an external capacitor, which counts each driver's own PAD capacitance twice, and its logic check pulls a three-stated PAD too weakly for these pads. Those items stand as 'tool:' rows in signoff/pending, each with the figure that the project's own check reads. Both configurations end in SIGNOFF OPEN.
+You need ngspice 45 with libngspice and its XSPICE code models (table2d), the sky130A kit in $PDK_ROOT, Python 3.11, git, patch, OpenSTA (`sta`), Yosys, Icarus Verilog and `signoff`, the sign-off command of this machine. `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` judge the written models of each domain and print their verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. signoff's arcs check times a load index as an external capacitor, which counts each driver's own PAD capacitance twice, and its logic check pulls a three-stated PAD too weakly for these pads. Those items stand as 'tool:' rows in signoff/pending, each with the figure that the project's own check reads. Both configurations end in SIGNOFF OPEN.
 
 ## Drivers
 

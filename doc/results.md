@@ -145,6 +145,70 @@ The convergence run moved the per-edge figures of esso_driver_1v8 at tt, from a 
 
 From tests/test_playback_hand.py at commit a905332, the IBIS 5.0 model replayed in its own 50 ohm fixtures at tt gives [Composite Current] back at its peak within 0.134 % for esso_driver_3v3 (falling into 50 ohm to 3.3 V, 5.4935 mA against 5.5008 mA) and within 0.336 % for esso_driver_1v8. With tests/faults/composite_c_comp_pullup.patch applied to a copy, the same replay of esso_driver_3v3 gives 6.5032 mA there (+18.2 %).
 
+## Gate-driven model
+
+From `essotables playback -j 6` at commit 8961433 (build/reports/playback.md), whose benches played the gate-driven model of every driver and corner beside the IBIS 5.0 model, on the same transistor decks. Every gated figure of every gate-driven model passes, so each is written in build/spice. Each entry is the worst magnitude over the edges and drivers of the setup, in percent; per edge the worst of VDD and VSS peak and charge, crossing in percent of the transistor delay with a 40 ps floor, and over the pattern the worst of total charge and RMS difference, VDD and VSS. The bounds are 5 %, 5 % and 10 %.
+
+| driver | corner | setup | gate-driven per edge | gate-driven crossing | gate-driven pattern | IBIS 5.0 per edge | IBIS 5.0 crossing | IBIS 5.0 pattern |
+|---|---|---|---|---|---|---|---|---|
+| esso_driver_1v8 | tt | alone | 0.99 | 0.39 | 0.94 | 1.13 | 2.48 | 2.76 |
+| esso_driver_1v8 | tt | rpkg | 0.43 | 0.67 | 0.90 | 1.90 | 4.52 | 6.66 |
+| esso_driver_1v8 | tt | tristated | 2.30 | 0.55 | 0.79 | 3.77 | 2.19 | 2.72 |
+| esso_driver_1v8 | tt | two_patterns | 2.41 | 0.77 | 0.71 | 3.96 | 3.74 | 3.74 |
+| esso_driver_1v8_lvt | tt | alone | 1.06 | 0.98 | 0.98 | 3.06 | 1.78 | 2.32 |
+| esso_driver_1v8_lvt | tt | rpkg | 1.33 | 1.04 | 1.01 | 4.72 | 5.12 | 4.35 |
+| esso_driver_1v8_lvt | tt | tristated | 1.11 | 0.98 | 0.97 | 4.86 | 1.86 | 2.36 |
+| esso_driver_1v8_lvt | tt | two_patterns | 0.93 | 0.96 | 1.00 | 8.01 | 2.49 | 2.57 |
+| esso_driver_1v8 | ss | alone | 2.07 | 1.25 | 2.59 | 0.91 | 2.22 | 2.51 |
+| esso_driver_1v8 | ss | rpkg | 1.58 | 1.23 | 2.22 | 1.88 | 4.91 | 7.10 |
+| esso_driver_1v8 | ss | tristated | 2.18 | 1.18 | 2.48 | 2.50 | 1.95 | 2.52 |
+| esso_driver_1v8 | ss | two_patterns | 2.19 | 1.19 | 2.35 | 3.31 | 3.46 | 3.31 |
+| esso_driver_1v8_lvt | ss | alone | 2.55 | 1.98 | 2.04 | 2.91 | 2.10 | 2.21 |
+| esso_driver_1v8_lvt | ss | rpkg | 2.66 | 2.07 | 2.10 | 4.32 | 5.35 | 4.94 |
+| esso_driver_1v8_lvt | ss | tristated | 2.42 | 1.96 | 1.88 | 4.04 | 2.78 | 2.99 |
+| esso_driver_1v8_lvt | ss | two_patterns | 2.82 | 2.29 | 1.86 | 4.84 | 7.35 | 4.19 |
+| esso_driver_1v8 | ff | alone | 2.30 | 0.38 | 0.87 | 6.47 | 3.05 | 3.31 |
+| esso_driver_1v8 | ff | rpkg | 0.65 | 0.79 | 0.96 | 2.68 | 4.26 | 6.41 |
+| esso_driver_1v8 | ff | tristated | 1.78 | 0.43 | 0.68 | 4.73 | 1.95 | 2.90 |
+| esso_driver_1v8 | ff | two_patterns | 1.89 | 0.50 | 0.53 | 8.72 | 3.92 | 4.03 |
+| esso_driver_1v8_lvt | ff | alone | 0.36 | 0.33 | 0.37 | 3.11 | 1.09 | 2.30 |
+| esso_driver_1v8_lvt | ff | rpkg | 0.66 | 0.61 | 0.40 | 5.06 | 4.36 | 4.11 |
+| esso_driver_1v8_lvt | ff | tristated | 0.32 | 0.42 | 0.39 | 5.93 | 1.81 | 2.39 |
+| esso_driver_1v8_lvt | ff | two_patterns | 1.01 | 0.51 | 0.44 | 5.07 | 2.45 | 2.65 |
+| esso_driver_3v3 | tt | alone | 0.26 | 0.40 | 0.43 | 2.67 | 0.66 | 3.13 |
+| esso_driver_3v3 | tt | rpkg | 0.35 | 0.63 | 0.65 | 3.14 | 3.46 | 5.00 |
+| esso_driver_3v3 | tt | tristated | 0.33 | 0.50 | 0.41 | 7.08 | 0.88 | 3.46 |
+| esso_driver_3v3 | tt | two_patterns | 0.42 | 0.53 | 0.39 | 8.06 | 1.36 | 3.46 |
+| esso_driver_3v3 | ss | alone | 1.12 | 1.21 | 1.54 | 3.09 | 0.55 | 2.95 |
+| esso_driver_3v3 | ss | rpkg | 1.29 | 1.41 | 1.73 | 2.72 | 3.12 | 4.92 |
+| esso_driver_3v3 | ss | tristated | 1.13 | 1.37 | 1.37 | 2.72 | 1.92 | 3.07 |
+| esso_driver_3v3 | ss | two_patterns | 1.20 | 1.38 | 1.27 | 3.28 | 3.77 | 3.32 |
+| esso_driver_3v3 | ff | alone | 0.23 | 0.16 | 0.23 | 3.63 | 0.34 | 2.97 |
+| esso_driver_3v3 | ff | rpkg | 0.24 | 0.36 | 0.39 | 4.47 | 3.05 | 4.49 |
+| esso_driver_3v3 | ff | tristated | 0.24 | 0.23 | 0.25 | 7.06 | 0.76 | 3.47 |
+| esso_driver_3v3 | ff | two_patterns | 0.26 | 0.32 | 0.28 | 8.22 | 1.28 | 3.60 |
+
+The largest per-edge error is 2.82 % (esso_driver_1v8_lvt at ss, VDD charge with two patterns), the largest crossing error 2.29 % (the same, -11.2 ps on a 490 ps delay) and the largest pattern error 2.59 % (esso_driver_1v8 at ss alone, VSS RMS). At ss the model's crossings lead the netlist's by 9 to 11 ps for esso_driver_1v8_lvt and esso_driver_3v3, by as much alone as in the package setups, so the lead does not come from the supply's timing.
+
+The device tables, from build/reports/gate.md of the same build, against direct operating points at the centres of their cells:
+
+| domain | grid | worst current | worst gate charge | worst drain charge |
+|---|---|---|---|---|
+| 1.8 V | 45 x 52 at 60 mV | 0.434 % (esso_driver_1v8 at ff, pullup_driver_n) | 0.102 % | 0.170 % |
+| 3.3 V | 163 x 187 at 30 mV | 0.329 % (esso_driver_3v3 at tt, pullup) | 0.014 % | 0.030 % |
+
+scripts/device_step.py chose the steps (run at commit 8961433): the worst error over every driver and corner was 0.434 % at 60 mV, 0.254 % at 45 mV, 0.122 % at 30 mV and 0.110 % at 20 mV in the 1.8 V domain, and 3.507 % at 100 mV, 0.870 % at 50 mV, 0.593 % at 40 mV, 0.328 % at 30 mV and 0.232 % at 25 mV in the 3.3 V domain, against the bound of 0.5 %. Every worst point lies where a drain junction conducts, 0.45 to 1.07 V beyond a rail.
+
+Of the fits in build/reports/gate.md: the replayed inputs of the two 50 ohm fixtures cross 50 % within 0.76 ps of each other, and move by at most 0.55 % of their swing before the input's crossing. The rate exponents run from 0.72 to 1.94, and the power law departs from a measured rate by up to 2.67 % (esso_driver_1v8 at ss, A falling, whose rate runs from 0.80 to 1.18 over the five supplies). The rest currents of the enabled edges fit their supply scaling within 7.9 % of charge at worst (esso_driver_1v8_lvt at ff, EN falling with A low, VSS); those of the three-stated edges, whose charge is a few fC, within 12.1 %.
+
+### Second simulations
+
+tests/test_devices.py compares, at one point inside a cell of the 1.8 V tables, the table current of each output device of esso_driver_1v8 at tt with a direct ngspice operating point of its instance line: within 0.03 % (pullup) and 0.04 % (pulldown), where half or double the current misses by 50 to 100 %, and the same line with drain and source exchanged and the body moving with the source misses by about 23 %. tests/test_gate_model.py integrates PAD of one falling edge of esso_driver_1v8 at tt in the alone load from the model's own tables and its saved gate waveforms: the hand crossing is 0.004 ps from the model's (309.029 ps after A), the same integration with the pulldown current doubled moves it by 26.9 ps, against a bound of 15.5 ps, and the rising edge's gate waveforms give no falling crossing in the bit.
+
+### Input edges
+
+tests/test_gate_model.py runs the model against the netlist of esso_driver_1v8 at its three corners and of esso_driver_3v3 at tt on edges that the playback does not hold. With EN held low while A toggles, the output gates stay on their rails within 0.1 uV and PAD within 1 uV of Vcc/2. With EN raised mid-pattern, the EN edge's crossing is within 2.3 ps of the netlist's at every corner (esso_driver_1v8 at ss, A low), every later A edge within 6.2 ps against bounds of 8.7 to 26.4 ps, and the EN edge's VDD and VSS charge within 4.0 %. Two figures miss and stand on signoff/pending: a 150 ps pulse on A moves PAD 13.0 % of Vcc off the netlist's (essotables:gate_short_pulse), and with EN low the net VDD charge of eight toggles is 5.0 times the netlist's, 6.31 against 1.27 fC (essotables:gate_hidden_charge).
+
 ## Planted faults
 
 From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` at commit a905332, on cores 4 to 7 (291 s and 288 s for the faults check), and again at commit c4abe8d, each on three cores of its own (118 s and 132 s), with the same items and values. Every entry turned a passing item into a failing one at every corner. At c4abe8d every fault copy took the transistor decks and direct runs of its bench from the cache, but those that its patch changes: k_inverted ran 376 direct operating points again at each corner, because the reversed [ISSO PD] and [ISSO PU] move the unseen points, and pullup_length_playback ran its direct runs and one transistor deck again; the other two transistor decks of the patched netlist were in this checkout's cache from a probe of the same patch outside signoff, so its 132 s is low. The power-aware part of every driver is left out, so the faults that the IBIS writer plants in it can fail only the row that holds its pending row true. Its value is how far the figures move from the row, and the comment lines of each bench log name the figure.
