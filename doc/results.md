@@ -197,7 +197,7 @@ The device tables, from build/reports/gate.md of the same build, against direct 
 | 1.8 V | 45 x 52 at 60 mV | 0.434 % (esso_driver_1v8 at ff, pullup_driver_n) | 0.102 % | 0.170 % |
 | 3.3 V | 163 x 187 at 30 mV | 0.329 % (esso_driver_3v3 at tt, pullup) | 0.014 % | 0.030 % |
 
-scripts/device_step.py chose the steps (run at commit COMMIT_DEVICE_STEP): the worst error over every driver and corner was 0.434 % at 60 mV, 0.254 % at 45 mV, 0.122 % at 30 mV and 0.110 % at 20 mV in the 1.8 V domain, and 3.507 % at 100 mV, 0.870 % at 50 mV, 0.593 % at 40 mV, 0.329 % at 30 mV and 0.232 % at 25 mV in the 3.3 V domain, against the bound of 0.5 %. Every worst point lies where a drain junction conducts, 0.45 to 1.07 V beyond a rail.
+scripts/device_step.py chose the steps (run at commit 332f991): the worst error over every driver and corner was 0.434 % at 60 mV, 0.254 % at 45 mV, 0.122 % at 30 mV and 0.110 % at 20 mV in the 1.8 V domain, and 3.507 % at 100 mV, 0.870 % at 50 mV, 0.593 % at 40 mV, 0.329 % at 30 mV and 0.232 % at 25 mV in the 3.3 V domain, against the bound of 0.5 %. Every worst point lies where a drain junction conducts, 0.45 to 1.07 V beyond a rail.
 
 Of the fits in build/reports/gate.md: the replayed inputs of the two 50 ohm fixtures cross 50 % within 0.76 ps of each other, and move by at most 0.55 % of their swing before the input's crossing. The rate exponents run from 0.72 to 1.94, and the power law departs from a measured rate by up to 2.67 % (esso_driver_1v8 at ss, A falling, whose rate runs from 0.80 to 1.18 over the five supplies). The rest currents of the enabled edges fit their supply scaling within 7.9 % of charge at worst (esso_driver_1v8_lvt at ff, EN falling with A low, VSS); those of the three-stated edges, whose charge is a few fC, within 12.1 %.
 
