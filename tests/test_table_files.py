@@ -134,13 +134,13 @@ def test_reader_refuses_a_missing_file(tmp_path):
 
 
 @pytest.mark.parametrize("x, y, values, message", [
-    (X_AXIS, Y_AXIS, numpy.where(numpy.array(GRID) == 5.0, numpy.inf, GRID), r"value at index \(1, 2\) is inf"),
-    (X_AXIS, Y_AXIS, numpy.where(numpy.array(GRID) == 5.0, numpy.nan, GRID), r"value at index \(1, 2\) is nan"),
-    ([0.0, numpy.nan, 3.0], Y_AXIS, GRID, r"x value at index 1 is nan"),
-    ([0.0, 3.0, 1.0], Y_AXIS, GRID, r"x axis is not strictly increasing as written: index 2 \(1\)"),
-    (X_AXIS, [0.0, 2.0, 2.0, 5.0], GRID, r"y axis is not strictly increasing as written: index 2 \(2\)"),
+    (X_AXIS, Y_AXIS, numpy.where(numpy.array(GRID) == 5.0, numpy.inf, GRID), r"value at index \(1, 2\) is .*inf.*, not finite"),
+    (X_AXIS, Y_AXIS, numpy.where(numpy.array(GRID) == 5.0, numpy.nan, GRID), r"value at index \(1, 2\) is .*nan.*, not finite"),
+    ([0.0, numpy.nan, 3.0], Y_AXIS, GRID, r"axis 0 \(x\): index 1 is .*nan.*, not finite"),
+    ([0.0, 3.0, 1.0], Y_AXIS, GRID, r"axis 0 \(x\) must be strictly increasing: index 2"),
+    (X_AXIS, [0.0, 2.0, 2.0, 5.0], GRID, r"axis 1 \(y\) must be strictly increasing: index 2 .* repeats"),
     (X_AXIS, [0.0, 2.0, 2.0 + 1e-12, 5.0], GRID, r"y axis is not strictly increasing as written: index 2"),
-    ([1.0], Y_AXIS, [GRID[0]], r"x axis has 1 point\(s\)"),
+    ([1.0], Y_AXIS, [GRID[0]], r"axis 0 \(x\) has 1 point\(s\)"),
     (X_AXIS, Y_AXIS, numpy.array(GRID).T, r"values have shape \(4, 3\), the axes need \(3, 4\)"),
 ], ids=["infinite value", "nan value", "nan on x", "unsorted x", "repeated y", "y equal to ten digits",
         "one x point", "transposed values"])

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 
 from essotables.engine.files import write_atomic
-from essotables.table import Table
+from essotables.table import Table, TableError
 
 # a plain decimal number; ngspice would read engineering suffixes and underscores differently from Python
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -22,20 +22,14 @@ def write_table2d(path: Path, x: numpy.ndarray, y: numpy.ndarray, values: numpy.
     """A table2D file of values[ix, iy], the first index along x, with the comments at its top"""
     path = Path(path)
 
-    # check the grid as it will be written
-    axes = []
+    # check the grid with the project's own table, then as it will be written
+    try:
+        table = Table([x, y], values, names=["x", "y"])
+    except TableError as error:
+        raise TableFileError(f"{path}: {error}") from None
+    x, y = (numpy.asarray(axis, dtype=float) for axis in table.axes)
+    values = numpy.asarray(values, dtype=float)
     for name, axis in (("x", x), ("y", y)):
-        try:
-            axis = numpy.array(axis, dtype=float)
-        except (TypeError, ValueError) as error:
-            raise TableFileError(f"{path}: {name} axis is not numeric: {error}") from None
-        if axis.ndim != 1:
-            raise TableFileError(f"{path}: {name} axis must be one-dimensional, got shape {axis.shape}")
-        if axis.size < 2:
-            raise TableFileError(f"{path}: {name} axis has {axis.size} point(s), table2D needs at least 2")
-        if not numpy.isfinite(axis).all():
-            index = int(numpy.flatnonzero(~numpy.isfinite(axis))[0])
-            raise TableFileError(f"{path}: {name} value at index {index} is {float(axis[index])}, not finite")
         # two points that differ only past the tenth digit would be written equal
         written = numpy.array([float(_text(number)) for number in axis])
         index = _not_increasing(written)
@@ -44,17 +38,6 @@ def write_table2d(path: Path, x: numpy.ndarray, y: numpy.ndarray, values: numpy.
                 f"{path}: {name} axis is not strictly increasing as written: index {index} "
                 f"({_text(axis[index])}) is not above index {index - 1} ({_text(axis[index - 1])})"
             )
-        axes.append(axis)
-    x, y = axes
-    try:
-        values = numpy.array(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise TableFileError(f"{path}: values are not numeric: {error}") from None
-    if values.shape != (x.size, y.size):
-        raise TableFileError(f"{path}: values have shape {values.shape}, the axes need {(x.size, y.size)}")
-    if not numpy.isfinite(values).all():
-        index = tuple(int(i) for i in numpy.argwhere(~numpy.isfinite(values))[0])
-        raise TableFileError(f"{path}: value at index {index} is {float(values[index])}, not finite")
 
     # comments, counts, axes, then one row for each y
     lines = [f"* {line}" for comment in comments for line in (comment.splitlines() or [""])]
