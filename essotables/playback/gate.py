@@ -37,7 +37,6 @@ RESTART_CONDUCTANCE = 1.0
 # conductance that still pulls a held value towards the present one, so that it has an operating point
 HOLD_LEAK = 1e-9
 
-
 # values per continuation line
 PER_LINE = 6
 
