@@ -303,3 +303,10 @@ def test_output_table_against_ngspice(role, tmp_path):
                              tmp_path / "swapped")
     print(f"  drain and source exchanged {exchanged * 1e3:.5g} mA, with the body on the source {swapped * 1e3:.5g} mA")
     assert abs(looked_up - swapped) > 10 * DIRECT_BOUND * abs(straight)
+
+    # the table read as a model with drain and source swapped would see Vgd and -Vds, held at the table's edge
+    # as table2D holds them, and reverse the current
+    reversed_current = -table(numpy.clip(gate_source - drain_source, x[0], x[-1]),
+                              numpy.clip(-drain_source, y[0], y[-1]))
+    print(f"  the table read with drain and source swapped {reversed_current * 1e3:.5g} mA")
+    assert abs(reversed_current - straight) > 5 * DIRECT_BOUND * abs(straight)

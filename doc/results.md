@@ -203,7 +203,7 @@ Of the fits in build/reports/gate.md: the replayed inputs of the two 50 ohm fixt
 
 ### Second simulations
 
-From the tests at commit 4074e61: tests/test_devices.py compares, at one point inside a cell of the 1.8 V tables, the table current of each output device of esso_driver_1v8 at tt with a direct ngspice operating point of its instance line: within 0.03 % (pullup) and 0.04 % (pulldown), where half or double the current misses by 50 to 100 %, and the same line with drain and source exchanged and the body moving with the source misses by about 23 %. tests/test_gate_model.py integrates PAD of one falling edge of esso_driver_1v8 at tt in the alone load from the model's own tables and its saved gate waveforms: the hand crossing is 0.004 ps from the model's (309.045 ps after A), the same integration with the pulldown current doubled moves it by 26.9 ps, against a bound of 15.5 ps, and the rising edge's gate waveforms give no falling crossing in the bit.
+From the tests at commit 4074e61: tests/test_devices.py compares, at one point inside a cell of the 1.8 V tables, the table current of each output device of esso_driver_1v8 at tt with a direct ngspice operating point of its instance line: within 0.03 % (pullup) and 0.04 % (pulldown), where half or double the current misses by 50 to 100 %, the same line with drain and source exchanged and the body moving with the source misses by about 23 %, and the table read as a model with drain and source swapped would give 16.75 mA against 14.875 mA for the pullup (12.6 %) and 21.59 against 18.60 mA for the pulldown (16.1 %). tests/test_gate_model.py integrates PAD of one falling edge of esso_driver_1v8 at tt in the alone load from the model's own tables and its saved gate waveforms: the hand crossing is 0.004 ps from the model's (309.045 ps after A), the same integration with the pulldown current doubled moves it by 26.9 ps, against a bound of 15.5 ps, and the rising edge's gate waveforms give no falling crossing in the bit.
 
 ### Input edges
 
