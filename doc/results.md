@@ -209,6 +209,18 @@ From the tests at commit 4074e61: tests/test_devices.py compares, at one point i
 
 From tests/test_gate_model.py at commit 4074e61: it runs the model against the netlist of esso_driver_1v8 at its three corners and of esso_driver_3v3 at tt on edges that the playback does not hold. With EN held low while A toggles, the output gates stay on their rails within 0.1 uV and PAD within 1 uV of Vcc/2. With EN raised mid-pattern, the EN edge's crossing is within 2.34 ps of the netlist's (esso_driver_1v8 at ss, A high), every later A edge within 6.17 ps against bounds of 8.7 to 30.2 ps, and the EN edge's VDD and VSS charge within 4.02 % (the same, VSS). Two figures miss and stand on signoff/pending: a 150 ps pulse on A moves PAD 13.0 % of Vcc off the netlist's (essotables:gate_short_pulse), and with EN low the net VDD charge of eight toggles is 5.0 times the netlist's, 6.31 against 1.27 fC (essotables:gate_hidden_charge).
 
+### Deck times
+
+From `.venv/bin/python scripts/gate_speed.py --repeats 2` at commit 125a2a1, held to four idle cores of the 8-core machine, each deck run afresh and alone and timed from its load to its last vector, for esso_driver_3v3 at tt:
+
+| model | decks | runs | time points | median (s) | against the transistor deck |
+|---|---|---|---|---|---|
+| transistor | 1 | 2 | 32936 | 56.0 | 1.00 |
+| IBIS 5.0 | 4 | 8 | 140217 | 19.6 | 0.35 |
+| gate-driven | 4 | 8 | 159137 | 121.4 | 2.17 |
+
+The gate-driven decks are about twice as slow as the transistor deck, which holds all four setups and six drivers in one transient. A deck's time points are set by the 5 ps step, so the cost is that of one iteration, about 100 us for one driver, against about 60 us for one driver's 20 BSIM4 devices. Runs of the alone deck on one idle core at the same commit, with parts of the model taken out, show where it goes: 11.6 s as written, 7.3 s without the 46 B sources of the rest of the pre-driver, 5.3 s without the 12 charge tables as well. The number of pwl() rows does not matter (12.2 s with every table's rows at a tenth of their tolerance, 11.6 s at ten times it), nor does the table2D order. Each B source and code model costs about 1 to 2.5 us an iteration, at about 3 Newton iterations a time point.
+
 ## Planted faults
 
 From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` at commit a905332, on cores 4 to 7 (291 s and 288 s for the faults check), and again at commit c4abe8d, each on three cores of its own (118 s and 132 s), with the same items and values. Every entry turned a passing item into a failing one at every corner. At c4abe8d every fault copy took the transistor decks and direct runs of its bench from the cache, but those that its patch changes: k_inverted ran 376 direct operating points again at each corner, because the reversed [ISSO PD] and [ISSO PU] move the unseen points, and pullup_length_playback ran its direct runs and one transistor deck again; the other two transistor decks of the patched netlist were in this checkout's cache from a probe of the same patch outside signoff, so its 132 s is low. The power-aware part of every driver is left out, so the faults that the IBIS writer plants in it can fail only the row that holds its pending row true. Its value is how far the figures move from the row, and the comment lines of each bench log name the figure.
