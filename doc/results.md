@@ -219,7 +219,7 @@ From `.venv/bin/python scripts/gate_speed.py --repeats 2` at commit 125a2a1, hel
 | IBIS 5.0 | 4 | 8 | 140217 | 19.6 | 0.35 |
 | gate-driven | 4 | 8 | 159137 | 121.4 | 2.17 |
 
-The gate-driven decks are about twice as slow as the transistor deck, which holds all four setups and six drivers in one transient. A deck's time points are set by the 5 ps step, so the cost is that of one iteration, about 100 us for one driver, against about 60 us for one driver's 20 BSIM4 devices. Runs of the alone deck on one idle core at the same commit, with parts of the model taken out, show where it goes: 11.6 s as written, 7.3 s without the 46 B sources of the rest of the pre-driver, 5.3 s without the 12 charge tables as well. The number of pwl() rows does not matter (12.2 s with every table's rows at a tenth of their tolerance, 11.6 s at ten times it), nor does the table2D order. Each B source and code model costs about 1 to 2.5 us an iteration, at about 3 Newton iterations a time point.
+The gate-driven decks are about twice as slow as the transistor deck, which holds all four setups and six drivers in one transient. A deck's time points are set by the 5 ps step, so the cost is that of one iteration, about 100 us for one driver, against about 60 us for one driver's 20 BSIM4 devices. Runs of the alone deck on one idle core at the same commit, with parts of the model taken out, show where it goes: 11.6 s as written, 7.3 s without the 46 B sources of the rest of the pre-driver, 5.3 s without the 12 charge tables as well. The number of pwl() rows matters little (12.2 s with the 1028 rows of replayed inputs and 1291 of rest currents as written, 11.6 s with tolerances ten and five times looser, 310 and 574 rows), nor does the table2D order (3 against 2: slower). Each B source and code model costs about 1 to 2.5 us an iteration, at about 3 Newton iterations a time point.
 
 ## Planted faults
 
