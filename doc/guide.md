@@ -200,6 +200,8 @@ Each input edge has a timer, a 1 pF capacitor charged at 1 V per ns of nominal p
 
 The device currents are XSPICE table2D models, which interpolate bilinearly and hold each input at the edge of its table beyond it. Each charge drives a 1 pF capacitor as a voltage in pC, and a current-controlled source mirrors that capacitor's current into the terminal, because a B source with ddt() stops with "timestep too small". Every pwl() ends flat with an added point, because pwl() extrapolates. The supply scalings are smooth powers rather than pwl() tables: a kink at nominal supply, where a die rail sits, stalled Newton in the rpkg setup.
 
+The constants of this machinery are numerical, not measured: the threshold's width of 0.5 % of the supply, the restart band of 5 %, the restart's 1 ps, the timers' saturation at 20 ns and the holds' leak of 1 nS on 1 pF. They give every node an operating point and keep every restart outside the tables that it would sweep. The restart band was set after decks of the rpkg setup stopped (design review F17 and F18), and the restart's speed after the short-pulse test. No constant was chosen from a playback figure, and every measured constant comes from the device sweeps or the pre-driver runs above.
+
 ### Its proof
 
 The bench of each driver (`essotables bench ibis`) plays the gate-driven model as a fourth variant, in the same four setups and on the same transistor deck as the IBIS 5.0 model, including the written file unchanged: build/spice/DRIVER__CORNER.gate.sp where it is written, after showing that it equals build/spice/measured/DRIVER__CORNER.gate.sp but for the folder of its tables, and the measured one where signoff/pending leaves it out. Its figures are those of the playback, VDD and VSS alike, with the same bounds, as gate_SETUP_edge_pct, gate_SETUP_pattern_pct and gate_SETUP_crossing_pct. The bench also sweeps the six devices of the netlist under test and checks the written tables at the centres of their cells (gate_devices_pct), so a netlist that has changed since the build fails there too. The gate-driven model is a part of its own, DRIVER:gate_model, left out of build/spice at every corner when it misses at any corner.
