@@ -68,8 +68,10 @@ def _gates() -> tuple[Gate, ...]:
     for setup in SETUPS:
         found += [
             Gate(f"gate_{setup}_crossing_pct", GATE_MODEL, CROSSING_BOUND, "%", f"gate-driven crossing, {setup} setup"),
-            Gate(f"gate_{setup}_edge_pct", GATE_MODEL, EDGE_BOUND, "%", f"gate-driven supply current per edge, {setup} setup"),
-            Gate(f"gate_{setup}_pattern_pct", GATE_MODEL, PATTERN_BOUND, "%", f"gate-driven supply current, {setup} pattern"),
+            Gate(f"gate_{setup}_edge_pct", GATE_MODEL, EDGE_BOUND, "%",
+                 f"gate-driven supply current per edge, {setup} setup"),
+            Gate(f"gate_{setup}_pattern_pct", GATE_MODEL, PATTERN_BOUND, "%",
+                 f"gate-driven supply current, {setup} pattern"),
         ]
     return tuple(found)
 

@@ -28,8 +28,8 @@ KINDS = {
     "en_fall_low": ("en", "fall", (0, 0), (1, 0)),
 }
 
-# edges whose replayed inputs are recorded in both 50 ohm fixtures
-BOTH_FIXTURES = ("a_rise", "a_fall")
+# edges that switch the output, whose replayed inputs are recorded in both 50 ohm fixtures
+BOTH_FIXTURES = ("a_rise", "a_fall", "en_rise_high", "en_fall_high", "en_rise_low", "en_fall_low")
 
 # run length, time step and accepted points of one edge
 STOP = 5e-9

@@ -121,7 +121,8 @@ def write_tables(folder: Path, tables: dict[str, DeviceTable], title: str) -> No
                       comments + ["drain charge in pC"])
 
 
-def _device(role: str, polarity: str, drain: str, gate: str, source: str, table: DeviceTable, folder: Path) -> list[str]:
+def _device(role: str, polarity: str, drain: str, gate: str, source: str, table: DeviceTable,
+            folder: Path) -> list[str]:
     """One device: its drain current from a table, and its gate and drain charges through a 1 pF mirror
 
     A B source with ddt() stops with 'timestep too small', so each charge drives a 1 pF capacitor as a voltage
@@ -455,9 +456,9 @@ def report(models: dict[tuple[str, str], Model], run_name: str) -> str:
 
     lines += ["", "## Replayed inputs", "",
               "The input of each last inverter, as a share of the die supply, from the input's 50 % crossing. The "
-              "edges of A are recorded in both 50 ohm fixtures and averaged; the spread is the distance between "
-              "their 50 % crossings. The movement before the input's crossing, a feed-through of the input edge, is "
-              "taken off the table.", "",
+              "edges that switch the output are recorded in both 50 ohm fixtures and averaged; the spread is the "
+              "distance between their 50 % crossings. The movement before the input's crossing, a feed-through of "
+              "the input edge, is taken off the table.", "",
               "| cell | corner | edge | input | rows | fixture spread (ps) | moved before the crossing |",
               "|---|---|---|---|---|---|---|"]
     for (cell, corner), model in models.items():

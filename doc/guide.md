@@ -182,11 +182,11 @@ The grid runs from -0.15 to 1.2 times the domain's highest Vcc in Vgs and from -
 
 ### Replayed inputs and the rest of the pre-driver
 
-decks/predriver.spice runs each driver through a copy of its netlist whose rest devices draw their supply through pins of their own, VDDP and VSSP. Eight input edges are run: A rising and falling with EN high and with EN low, and EN rising and falling with A high and with A low. Each edge is run at 0.9, 0.95, 1.0, 1.05 and 1.1 of nominal supply, in the 50 ohm fixture that its output moves through, and the edges of A at nominal also in the other 50 ohm fixture.
+decks/predriver.spice runs each driver through a copy of its netlist whose rest devices draw their supply through pins of their own, VDDP and VSSP. Eight input edges are run: A rising and falling with EN high and with EN low, and EN rising and falling with A high and with A low. Each edge is run at 0.9, 0.95, 1.0, 1.05 and 1.1 of nominal supply, in the 50 ohm fixture that its output moves through, and each edge that switches the output also in the other 50 ohm fixture at nominal supply.
 
 | constant | how it is chosen |
 |---|---|
-| replayed input of each edge | the input of the last inverter over the die supply, from the input's 50 % crossing, at nominal supply, averaged over the two fixtures for the edges of A, its movement before the crossing taken off, rows placed to 1e-4 of the swing |
+| replayed input of each edge | the input of the last inverter over the die supply, from the input's 50 % crossing, at nominal supply, averaged over the two fixtures for the edges that switch the output, its movement before the crossing taken off, rows placed to 1e-4 of the swing |
 | rate of each input edge | at each supply, the factor that maps the crossings of 10 to 90 % of every input that the edge moves onto the nominal ones; lmfit fits rate = (supply / nominal) ** exponent |
 | current of the rest of the pre-driver | VDDP and VSSP currents of each edge at nominal supply, less their value 5 ns after the edge, from the input's 10 % crossing (90 % falling), because the first gates draw current from the start of the input's ramp |
 | its supply scaling | lmfit fits I(t) = (supply / nominal) ** exponent I_nominal(rate t) over the five supplies |
