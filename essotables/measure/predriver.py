@@ -31,9 +31,10 @@ KINDS = {
 # edges that switch the output, whose replayed inputs are recorded in both 50 ohm fixtures
 BOTH_FIXTURES = ("a_rise", "a_fall", "en_rise_high", "en_fall_high", "en_rise_low", "en_fall_low")
 
-# run length, time step and accepted points of one edge
+# run length, time step and accepted points of one edge; at 2 ps the replayed inputs of esso_driver_1v8 at tt
+# crossed within 0.4 ps of these and the rest currents' charges moved by under 0.5 %
 STOP = 5e-9
-STEP = 2e-12
+STEP = 5e-12
 MAX_POINTS = 20000
 
 # share of its swing that an input has moved when the rest of the pre-driver starts its edge: its first gates
