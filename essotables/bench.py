@@ -6,7 +6,7 @@ from pathlib import Path
 from essotables import parts, pending, reports
 from essotables.characterise import LIBRARIES, SHAPES, library_of, span_of
 from essotables.engine.cache import Cache
-from essotables.engine.decks import included_text
+from essotables.engine.decks import expand_includes
 from essotables.engine.files import write_atomic
 from essotables.engine.kit import ROOT, Corner, find_kit, read_corners
 from essotables.engine.pool import Job, run_jobs
@@ -161,7 +161,7 @@ def gate_file(cell: str, corner: Corner, left: dict) -> Path:
 def device_job(cell: str, corner: Corner, header: str, netlist: str) -> tuple[Job, object, devices.Grid]:
     """The six devices of the netlist under test, swept as the build sweeps them"""
     library = library_of(cell)
-    roles = find_roles(included_text(netlist), cell)
+    roles = find_roles(expand_includes(netlist), cell)
     grid = devices.Grid.of(span_of(read_corners(library)), devices.STEPS[library])
     job = Job(f"devices.{cell}.{corner.name}", devices.deck(cell, corner, header, roles),
               devices.points(roles, grid))

@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from essotables import bench, parts
-from essotables.engine.kit import corner_by_name
+from essotables.engine.kit import ROOT, corner_by_name
 from essotables.playback import gate
 
 CELL = "esso_driver_1v8"
@@ -94,3 +94,13 @@ def test_bench_refuses_a_written_model_of_a_part_left_out(tmp_path, monkeypatch)
     measured.unlink()
     with pytest.raises(bench.BenchError, match="is missing"):
         bench.gate_file(CELL, corner, {})
+
+
+def test_bench_reads_the_netlist_through_nested_includes(tmp_path):
+    print("bench: the six devices found through a wrapper that includes the netlist, as signoff writes it")
+    wrapper = tmp_path / "cells.spice"
+    wrapper.write_text(f'* The cells of a bench\n.include "{ROOT / "cells" / f"{CELL}.spice"}"\n')
+    corner = corner_by_name(CORNER, "esso_io_1v8")
+    job, roles, grid = bench.device_job(CELL, corner, "* no header", f".include {wrapper}")
+    assert roles.devices["pullup"].name == "xmp" and roles.pullup_input == "pu1"
+    assert "xpullup" in job.deck

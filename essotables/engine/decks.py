@@ -66,25 +66,6 @@ def signoff_sources() -> tuple[str, str]:
     return f".include {header}", f".include {netlist}"
 
 
-def included_text(lines: str) -> str:
-    """The text of the files that some .include lines name, one after another"""
-    found = []
-    for line in lines.splitlines():
-        match = _INCLUDE.match(line)
-        if not match:
-            if line.strip() and not line.strip().startswith("*"):
-                raise DeckError(f"expected only .include lines, got {line.strip()!r}")
-            continue
-        path = Path(match.group(1).strip("\"'")).expanduser()
-        try:
-            found.append(path.read_text())
-        except OSError as error:
-            raise DeckError(f"included file {path} cannot be read: {error}") from error
-    if not found:
-        raise DeckError("no .include line names a netlist")
-    return "\n".join(found)
-
-
 def group_deck(group: str, corner: Corner, cells: list[str], header: str, netlist: str, shape) -> str:
     return render("group.spice", group=group, corner=corner, cells=cells, header=header, netlist=netlist,
                   shape=shape)
