@@ -147,50 +147,50 @@ From tests/test_playback_hand.py at commit a905332, the IBIS 5.0 model replayed 
 
 ## Gate-driven model
 
-From `essotables playback -j 6` at commit 8961433 (build/reports/playback.md), whose benches played the gate-driven model of every driver and corner beside the IBIS 5.0 model, on the same transistor decks. Every gated figure of every gate-driven model passes, so each is written in build/spice. Each entry is the worst magnitude over the edges and drivers of the setup, in percent; per edge the worst of VDD and VSS peak and charge, crossing in percent of the transistor delay with a 40 ps floor, and over the pattern the worst of total charge and RMS difference, VDD and VSS. The bounds are 5 %, 5 % and 10 %.
+From `essotables playback -j 4` at commit 6b2c83a (build/reports/playback.md), whose benches played the gate-driven model of every driver and corner beside the IBIS 5.0 model, on the same transistor decks. Every gated figure of every gate-driven model passes, so each is written in build/spice. Each entry is the worst magnitude over the edges and drivers of the setup, in percent; per edge the worst of VDD and VSS peak and charge, crossing in percent of the transistor delay with a 40 ps floor, and over the pattern the worst of total charge and RMS difference, VDD and VSS. The bounds are 5 %, 5 % and 10 %.
 
 | driver | corner | setup | gate-driven per edge | gate-driven crossing | gate-driven pattern | IBIS 5.0 per edge | IBIS 5.0 crossing | IBIS 5.0 pattern |
 |---|---|---|---|---|---|---|---|---|
-| esso_driver_1v8 | tt | alone | 0.99 | 0.39 | 0.94 | 1.13 | 2.48 | 2.76 |
-| esso_driver_1v8 | tt | rpkg | 0.43 | 0.67 | 0.90 | 1.90 | 4.52 | 6.66 |
-| esso_driver_1v8 | tt | tristated | 2.30 | 0.55 | 0.79 | 3.77 | 2.19 | 2.72 |
-| esso_driver_1v8 | tt | two_patterns | 2.41 | 0.77 | 0.71 | 3.96 | 3.74 | 3.74 |
-| esso_driver_1v8_lvt | tt | alone | 1.06 | 0.98 | 0.98 | 3.06 | 1.78 | 2.32 |
-| esso_driver_1v8_lvt | tt | rpkg | 1.33 | 1.04 | 1.01 | 4.72 | 5.12 | 4.35 |
-| esso_driver_1v8_lvt | tt | tristated | 1.11 | 0.98 | 0.97 | 4.86 | 1.86 | 2.36 |
-| esso_driver_1v8_lvt | tt | two_patterns | 0.93 | 0.96 | 1.00 | 8.01 | 2.49 | 2.57 |
-| esso_driver_1v8 | ss | alone | 2.07 | 1.25 | 2.59 | 0.91 | 2.22 | 2.51 |
-| esso_driver_1v8 | ss | rpkg | 1.58 | 1.23 | 2.22 | 1.88 | 4.91 | 7.10 |
-| esso_driver_1v8 | ss | tristated | 2.18 | 1.18 | 2.48 | 2.50 | 1.95 | 2.52 |
-| esso_driver_1v8 | ss | two_patterns | 2.19 | 1.19 | 2.35 | 3.31 | 3.46 | 3.31 |
+| esso_driver_1v8 | tt | alone | 1.02 | 0.41 | 0.97 | 1.13 | 2.48 | 2.76 |
+| esso_driver_1v8 | tt | rpkg | 0.50 | 0.68 | 0.88 | 1.90 | 4.52 | 6.66 |
+| esso_driver_1v8 | tt | tristated | 2.44 | 0.54 | 0.83 | 3.77 | 2.19 | 2.72 |
+| esso_driver_1v8 | tt | two_patterns | 2.24 | 0.76 | 0.72 | 3.96 | 3.74 | 3.74 |
+| esso_driver_1v8_lvt | tt | alone | 1.04 | 0.96 | 0.95 | 3.06 | 1.78 | 2.32 |
+| esso_driver_1v8_lvt | tt | rpkg | 1.34 | 1.03 | 0.98 | 4.72 | 5.12 | 4.35 |
+| esso_driver_1v8_lvt | tt | tristated | 1.13 | 0.96 | 0.94 | 4.86 | 1.86 | 2.36 |
+| esso_driver_1v8_lvt | tt | two_patterns | 0.97 | 0.94 | 0.96 | 8.01 | 2.49 | 2.57 |
+| esso_driver_1v8 | ss | alone | 2.08 | 1.24 | 2.58 | 0.91 | 2.22 | 2.51 |
+| esso_driver_1v8 | ss | rpkg | 1.59 | 1.22 | 2.22 | 1.88 | 4.91 | 7.10 |
+| esso_driver_1v8 | ss | tristated | 2.19 | 1.17 | 2.48 | 2.50 | 1.95 | 2.52 |
+| esso_driver_1v8 | ss | two_patterns | 2.21 | 1.18 | 2.35 | 3.31 | 3.46 | 3.31 |
 | esso_driver_1v8_lvt | ss | alone | 2.55 | 1.98 | 2.04 | 2.91 | 2.10 | 2.21 |
-| esso_driver_1v8_lvt | ss | rpkg | 2.66 | 2.07 | 2.10 | 4.32 | 5.35 | 4.94 |
+| esso_driver_1v8_lvt | ss | rpkg | 2.67 | 2.07 | 2.10 | 4.32 | 5.35 | 4.94 |
 | esso_driver_1v8_lvt | ss | tristated | 2.42 | 1.96 | 1.88 | 4.04 | 2.78 | 2.99 |
 | esso_driver_1v8_lvt | ss | two_patterns | 2.82 | 2.29 | 1.86 | 4.84 | 7.35 | 4.19 |
-| esso_driver_1v8 | ff | alone | 2.30 | 0.38 | 0.87 | 6.47 | 3.05 | 3.31 |
-| esso_driver_1v8 | ff | rpkg | 0.65 | 0.79 | 0.96 | 2.68 | 4.26 | 6.41 |
-| esso_driver_1v8 | ff | tristated | 1.78 | 0.43 | 0.68 | 4.73 | 1.95 | 2.90 |
-| esso_driver_1v8 | ff | two_patterns | 1.89 | 0.50 | 0.53 | 8.72 | 3.92 | 4.03 |
-| esso_driver_1v8_lvt | ff | alone | 0.36 | 0.33 | 0.37 | 3.11 | 1.09 | 2.30 |
-| esso_driver_1v8_lvt | ff | rpkg | 0.66 | 0.61 | 0.40 | 5.06 | 4.36 | 4.11 |
-| esso_driver_1v8_lvt | ff | tristated | 0.32 | 0.42 | 0.39 | 5.93 | 1.81 | 2.39 |
-| esso_driver_1v8_lvt | ff | two_patterns | 1.01 | 0.51 | 0.44 | 5.07 | 2.45 | 2.65 |
-| esso_driver_3v3 | tt | alone | 0.26 | 0.40 | 0.43 | 2.67 | 0.66 | 3.13 |
-| esso_driver_3v3 | tt | rpkg | 0.35 | 0.63 | 0.65 | 3.14 | 3.46 | 5.00 |
+| esso_driver_1v8 | ff | alone | 2.32 | 0.42 | 0.95 | 6.47 | 3.05 | 3.31 |
+| esso_driver_1v8 | ff | rpkg | 0.56 | 0.81 | 0.97 | 2.68 | 4.26 | 6.41 |
+| esso_driver_1v8 | ff | tristated | 1.76 | 0.48 | 0.76 | 4.73 | 1.95 | 2.90 |
+| esso_driver_1v8 | ff | two_patterns | 2.11 | 0.52 | 0.59 | 8.72 | 3.92 | 4.03 |
+| esso_driver_1v8_lvt | ff | alone | 0.35 | 0.28 | 0.35 | 3.11 | 1.09 | 2.30 |
+| esso_driver_1v8_lvt | ff | rpkg | 0.63 | 0.58 | 0.38 | 5.06 | 4.36 | 4.11 |
+| esso_driver_1v8_lvt | ff | tristated | 0.30 | 0.39 | 0.37 | 5.93 | 1.81 | 2.39 |
+| esso_driver_1v8_lvt | ff | two_patterns | 1.00 | 0.47 | 0.42 | 5.07 | 2.45 | 2.65 |
+| esso_driver_3v3 | tt | alone | 0.26 | 0.39 | 0.43 | 2.67 | 0.66 | 3.13 |
+| esso_driver_3v3 | tt | rpkg | 0.35 | 0.62 | 0.65 | 3.14 | 3.46 | 5.00 |
 | esso_driver_3v3 | tt | tristated | 0.33 | 0.50 | 0.41 | 7.08 | 0.88 | 3.46 |
-| esso_driver_3v3 | tt | two_patterns | 0.42 | 0.53 | 0.39 | 8.06 | 1.36 | 3.46 |
-| esso_driver_3v3 | ss | alone | 1.12 | 1.21 | 1.54 | 3.09 | 0.55 | 2.95 |
-| esso_driver_3v3 | ss | rpkg | 1.29 | 1.41 | 1.73 | 2.72 | 3.12 | 4.92 |
-| esso_driver_3v3 | ss | tristated | 1.13 | 1.37 | 1.37 | 2.72 | 1.92 | 3.07 |
-| esso_driver_3v3 | ss | two_patterns | 1.20 | 1.38 | 1.27 | 3.28 | 3.77 | 3.32 |
-| esso_driver_3v3 | ff | alone | 0.23 | 0.16 | 0.23 | 3.63 | 0.34 | 2.97 |
-| esso_driver_3v3 | ff | rpkg | 0.24 | 0.36 | 0.39 | 4.47 | 3.05 | 4.49 |
-| esso_driver_3v3 | ff | tristated | 0.24 | 0.23 | 0.25 | 7.06 | 0.76 | 3.47 |
-| esso_driver_3v3 | ff | two_patterns | 0.26 | 0.32 | 0.28 | 8.22 | 1.28 | 3.60 |
+| esso_driver_3v3 | tt | two_patterns | 0.43 | 0.52 | 0.39 | 8.06 | 1.36 | 3.46 |
+| esso_driver_3v3 | ss | alone | 1.12 | 1.22 | 1.54 | 3.09 | 0.55 | 2.95 |
+| esso_driver_3v3 | ss | rpkg | 1.29 | 1.42 | 1.74 | 2.72 | 3.12 | 4.92 |
+| esso_driver_3v3 | ss | tristated | 1.12 | 1.37 | 1.37 | 2.72 | 1.92 | 3.07 |
+| esso_driver_3v3 | ss | two_patterns | 1.20 | 1.39 | 1.28 | 3.28 | 3.77 | 3.32 |
+| esso_driver_3v3 | ff | alone | 0.23 | 0.17 | 0.24 | 3.63 | 0.34 | 2.97 |
+| esso_driver_3v3 | ff | rpkg | 0.23 | 0.35 | 0.38 | 4.47 | 3.05 | 4.49 |
+| esso_driver_3v3 | ff | tristated | 0.24 | 0.22 | 0.24 | 7.06 | 0.76 | 3.47 |
+| esso_driver_3v3 | ff | two_patterns | 0.26 | 0.30 | 0.27 | 8.22 | 1.28 | 3.60 |
 
-The largest per-edge error is 2.82 % (esso_driver_1v8_lvt at ss, VDD charge with two patterns), the largest crossing error 2.29 % (the same, -11.2 ps on a 490 ps delay) and the largest pattern error 2.59 % (esso_driver_1v8 at ss alone, VSS RMS). At ss the model's crossings lead the netlist's by 9 to 11 ps for esso_driver_1v8_lvt and esso_driver_3v3, by as much alone as in the package setups, so the lead does not come from the supply's timing.
+The largest per-edge error is 2.82 % (esso_driver_1v8_lvt at ss, VDD charge with two patterns), the largest crossing error 2.29 % (the same, -11.2 ps on a 490 ps delay) and the largest pattern error 2.58 % (esso_driver_1v8 at ss alone, VSS RMS). The convergence run of the same command moved the gate-driven figures of esso_driver_1v8 at tt, from a 5 ps step to 2.5 ps, by at most 0.170 ps (crossing), 0.617 % (peak) and 0.083 % (charge). At ss the model's crossings lead the netlist's by 9 to 11 ps for esso_driver_1v8_lvt and esso_driver_3v3, by as much alone as in the package setups, so the lead does not come from the supply's timing.
 
-The device tables, from build/reports/gate.md of the same build, against direct operating points at the centres of their cells:
+The device tables, from build/reports/gate.md of the build at the same commit, against direct operating points at the centres of their cells:
 
 | domain | grid | worst current | worst gate charge | worst drain charge |
 |---|---|---|---|---|
@@ -199,7 +199,7 @@ The device tables, from build/reports/gate.md of the same build, against direct 
 
 scripts/device_step.py chose the steps (run at commit 332f991): the worst error over every driver and corner was 0.434 % at 60 mV, 0.254 % at 45 mV, 0.122 % at 30 mV and 0.110 % at 20 mV in the 1.8 V domain, and 3.507 % at 100 mV, 0.870 % at 50 mV, 0.593 % at 40 mV, 0.329 % at 30 mV and 0.232 % at 25 mV in the 3.3 V domain, against the bound of 0.5 %. Every worst point lies where a drain junction conducts, 0.45 to 1.07 V beyond a rail.
 
-Of the fits in build/reports/gate.md: the replayed inputs of the two 50 ohm fixtures cross 50 % within 0.76 ps of each other, and move by at most 0.55 % of their swing before the input's crossing. The rate exponents run from 0.72 to 1.94, and the power law departs from a measured rate by up to 2.67 % (esso_driver_1v8 at ss, A falling, whose rate runs from 0.80 to 1.18 over the five supplies). The rest currents of the enabled edges fit their supply scaling within 7.9 % of charge at worst (esso_driver_1v8_lvt at ff, EN falling with A low, VSS); those of the three-stated edges, whose charge is a few fC, within 12.1 %.
+Of the fits in build/reports/gate.md of that build: the replayed inputs of the two 50 ohm fixtures cross 50 % within 0.76 ps of each other, and move by at most 0.54 % of their swing before the input's crossing. The rate exponents run from 0.72 to 1.94, and the power law departs from a measured rate by up to 2.67 % (esso_driver_1v8 at ss, A falling, whose rate runs from 0.80 to 1.18 over the five supplies). The rest currents of the enabled edges fit their supply scaling within 9.2 % of charge at worst (esso_driver_1v8_lvt at ff, EN falling with A low, VSS), and those of the three-stated edges, whose charge is a few fC, within 10.9 %. Up to 8.7 % of an enabled edge's rest charge, and 14.7 % of a three-stated one's, flows before the input's 10 % crossing and is left out.
 
 ### Second simulations
 
