@@ -289,8 +289,8 @@ def test_enable_low_holds_the_output_off(runs):
     assert floating <= FLOAT_BOUND
 
 
-@pytest.mark.xfail(strict=True, reason="the model's VDD charge over the toggles is 6.31 fC, 5.0 times the netlist's "
-                   "1.27 fC: per A rise -3.90 fC against -4.55 to -5.79 fC, per A fall +5.47 fC against +5.79 fC; "
+@pytest.mark.xfail(strict=True, reason="the model's VDD charge over the toggles is 6.23 fC, 4.9 times the netlist's "
+                   "1.27 fC: per A rise -3.92 fC against -4.55 to -5.79 fC, per A fall +5.47 fC against +5.79 fC; "
                    "the rest-current tables end at 0.1 % of their peak and drop the slow tails of the gating stacks")
 def test_enable_low_hidden_charge(runs):
     _, model, netlist = idle_runs(runs)

@@ -203,11 +203,11 @@ Of the fits in build/reports/gate.md of that build: the replayed inputs of the t
 
 ### Second simulations
 
-From the tests at commit 4074e61: tests/test_devices.py compares, at one point inside a cell of the 1.8 V tables, the table current of each output device of esso_driver_1v8 at tt with a direct ngspice operating point of its instance line: within 0.03 % (pullup) and 0.04 % (pulldown), where half or double the current misses by 50 to 100 %, the same line with drain and source exchanged and the body moving with the source misses by about 23 %, and the table read as a model with drain and source swapped would give 16.75 mA against 14.875 mA for the pullup (12.6 %) and 21.59 against 18.60 mA for the pulldown (16.1 %). tests/test_gate_model.py integrates PAD of one falling edge of esso_driver_1v8 at tt in the alone load from the model's own tables and its saved gate waveforms: the hand crossing is 0.004 ps from the model's (309.045 ps after A), the same integration with the pulldown current doubled moves it by 26.9 ps, against a bound of 15.5 ps, and the rising edge's gate waveforms give no falling crossing in the bit.
+From the tests at commit 9f4aebb: tests/test_devices.py compares, at one point inside a cell of the 1.8 V tables, the table current of each output device of esso_driver_1v8 at tt with a direct ngspice operating point of its instance line: within 0.03 % (pullup) and 0.04 % (pulldown), where half or double the current misses by 50 to 100 %, the same line with drain and source exchanged and the body moving with the source misses by about 23 %, and the table read as a model with drain and source swapped would give 16.75 mA against 14.875 mA for the pullup (12.6 %) and 21.59 against 18.60 mA for the pulldown (16.1 %). tests/test_gate_model.py integrates PAD of one falling edge of esso_driver_1v8 at tt in the alone load from the model's own tables and its saved gate waveforms: the hand crossing is 0.004 ps from the model's (309.096 ps after A), the same integration with the pulldown current doubled moves it by 26.9 ps, against a bound of 15.5 ps, and the rising edge's gate waveforms give no falling crossing in the bit.
 
 ### Input edges
 
-From tests/test_gate_model.py at commit 4074e61: it runs the model against the netlist of esso_driver_1v8 at its three corners and of esso_driver_3v3 at tt on edges that the playback does not hold. With EN held low while A toggles, the output gates stay on their rails within 0.1 uV and PAD within 1 uV of Vcc/2. With EN raised mid-pattern, the EN edge's crossing is within 2.34 ps of the netlist's (esso_driver_1v8 at ss, A high), every later A edge within 6.17 ps against bounds of 8.7 to 30.2 ps, and the EN edge's VDD and VSS charge within 4.02 % (the same, VSS). Two figures miss and stand on signoff/pending: a 150 ps pulse on A moves PAD 13.0 % of Vcc off the netlist's (essotables:gate_short_pulse), and with EN low the net VDD charge of eight toggles is 5.0 times the netlist's, 6.31 against 1.27 fC (essotables:gate_hidden_charge).
+From tests/test_gate_model.py at commit 9f4aebb: it runs the model against the netlist of esso_driver_1v8 at its three corners and of esso_driver_3v3 at tt on edges that the playback does not hold. With EN held low while A toggles, the output gates stay on their rails within 0.1 uV and PAD within 1 uV of Vcc/2. With EN raised mid-pattern, the EN edge's crossing is within 2.35 ps of the netlist's (esso_driver_1v8 at ss, A high), every later A edge within 6.13 ps against bounds of 8.7 to 30.2 ps, and the EN edge's VDD and VSS charge within 4.02 % (the same, VSS). Two figures miss and stand on signoff/pending: a 150 ps pulse on A moves PAD 13.0 % of Vcc off the netlist's (essotables:gate_short_pulse), and with EN low the net VDD charge of eight toggles is 4.9 times the netlist's, 6.23 against 1.27 fC (essotables:gate_hidden_charge).
 
 ### Deck times
 
