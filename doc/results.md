@@ -223,7 +223,7 @@ The gate-driven decks are about twice as slow as the transistor deck, which hold
 
 ## Planted faults
 
-From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` at commit a905332, on cores 4 to 7 (291 s and 288 s for the faults check), and again at commit c4abe8d, each on three cores of its own (118 s and 132 s), with the same items and values. Every entry turned a passing item into a failing one at every corner. At c4abe8d every fault copy took the transistor decks and direct runs of its bench from the cache, but those that its patch changes: k_inverted ran 376 direct operating points again at each corner, because the reversed [ISSO PD] and [ISSO PU] move the unseen points, and pullup_length_playback ran its direct runs and one transistor deck again; the other two transistor decks of the patched netlist were in this checkout's cache from a probe of the same patch outside signoff, so its 132 s is low. The power-aware part of every driver is left out, so the faults that the IBIS writer plants in it can fail only the row that holds its pending row true. Its value is how far the figures move from the row, and the comment lines of each bench log name the figure.
+The row pullup_length_gate is from the clean-clone CI run at commit 6b2c83a (see CI), which caught all seven entries with the same values for the other six. The rest is from `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` at commit a905332, on cores 4 to 7 (291 s and 288 s for the faults check), and again at commit c4abe8d, each on three cores of its own (118 s and 132 s), with the same items and values. Every entry turned a passing item into a failing one at every corner. At c4abe8d every fault copy took the transistor decks and direct runs of its bench from the cache, but those that its patch changes: k_inverted ran 376 direct operating points again at each corner, because the reversed [ISSO PD] and [ISSO PU] move the unseen points, and pullup_length_playback ran its direct runs and one transistor deck again; the other two transistor decks of the patched netlist were in this checkout's cache from a probe of the same patch outside signoff, so its 132 s is low. The power-aware part of every driver is left out, so the faults that the IBIS writer plants in it can fail only the row that holds its pending row true. Its value is how far the figures move from the row, and the comment lines of each bench log name the figure.
 
 | configuration | entry | failed item | value (bound) |
 |---|---|---|---|
@@ -233,6 +233,7 @@ From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3
 | esso_io_3v3 | k_inverted | spec row left_out_ibis_power | 1.172e6 to 1.177e6 % (0) |
 | esso_io_3v3 | milliamperes | spec row left_out_ibis_power | 6.076e7 % (0) |
 | esso_io_3v3 | pullup_length_playback | spec row playback_table_alone_crossing | 18.15 to 20.77 % (5) |
+| esso_io_3v3 | pullup_length_gate | spec row playback_gate_alone_crossing | 18.81 to 20.6 % (5) |
 
 A run of the esso_driver_3v3 bench in a patched copy, outside signoff, showed that the three writer faults move no figure of the written [Model] past its bound: its worst crossing was 4.244 % with composite_swap, 3.723 % with k_inverted, and with milliamperes the package-setup decks of the IBIS 5.0 model did not run to their end, which is no catch.
 
@@ -249,18 +250,16 @@ Each deck loaded the model library once and ran its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit c4abe8d, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). The run passed (exit 0) in 2280 s, 38.0 minutes, which leaves 22 of the 60 minutes. Both configurations ended in SIGNOFF OPEN, with lock, rebuilt, liberty, spec (10 and 17 rows) and faults (3 of 3 each) passed, and logic and arcs open under 'tool:' rows only. The tests step ran 782 tests, of which 6 are expected failures. `python -m essotables.parts` listed the 5 parts left out, and `python -m essotables.pending` accepted the list.
+From `bash .ci/run` in a fresh clone of main at commit 6b2c83a, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). Other runs of this change used cores 4 to 7 of the machine while it ran. The run passed (exit 0) in 2944 s, 49.1 minutes, which leaves 11 of the 60 minutes. Both configurations ended in SIGNOFF OPEN, with lock, rebuilt, liberty, spec (36 and 30 rows) and faults (3 of 3 and 4 of 4) passed, and logic and arcs open under 'tool:' rows only. The tests step ran 911 tests, of which 8 are expected failures. `python -m essotables.parts` listed the 5 parts left out, and `python -m essotables.pending` accepted the list.
 
 | step | time (s) | budget line (s) |
 |---|---|---|
 | install | 54 | 120 |
-| main job (all cores): IBIS, then Liberty | 554 | 600 |
-| main job from cache | 12 | |
-| tests | 381 | 420 |
-| signoff and pending list: both configurations, the playback as their IBIS benches, and six faults | 1279 | 1260 |
+| main job (all cores): IBIS, gate-driven models, then Liberty | 790 | 900 |
+| main job from cache | 20 | |
+| tests | 344 | 480 |
+| signoff and pending list: both configurations, the IBIS and gate-driven playback as their benches, and seven faults | 1736 | 1920 |
 
-The playback has no step of its own: its 9 transistor decks run once, in the IBIS benches of signoff, and the fault copies take them from the cache. The signoff step is 19 s past its line, and stands in signoff/pending as essotables:signoff_budget. signoff's report gives, for esso_io_1v8, 266 s to its logic check and 472 s to its arcs and spec checks, which run together with the IBIS, power and arcs benches, and 172 s to the faults; for esso_io_3v3, 137 s, 236 s and 394 s. The faults of esso_io_3v3 take longest, because pullup_length_playback runs the three transistor decks of esso_driver_3v3 again on the patched netlist (about 66 s each on one core) and its direct runs.
+The gate-driven models' device and pre-driver runs took about 173 s of the main job. signoff's report gives 791 s to the spec check of esso_io_1v8, whose benches hold the 24 gate-driven decks of its two drivers beside their IBIS decks, and 188 s to its faults; 367 s and 383 s for esso_io_3v3, whose faults include pullup_length_gate, which runs the transistor decks of the patched netlist again.
 
-An earlier run in the same way at commit a905332 took 2801 s (install 56 s, main job 589 s, from cache 12 s, tests 402 s, signoff 1742 s). Its fault copies ran every transistor deck and direct run of their benches again (for k_inverted, 9 decks run and 4 taken from the cache at each corner): signoff keeps a fault's run folder in the project's build folder, outside the copy, so the header was keyed by its path (design review F16). Since then the key takes every included file by its content, and the pullup_length entry names its arcs item, so that its fault copy need not judge every arcs item again.
-
-The runs before this change, with the playback in a step of its own and the extended variant, are in the history of this file (its version at commit c3d20ee): at commit 61cfdd9 the same measurement took 3180 s and failed on the playback rows.
+An earlier run in the same way at commit c4abe8d, before the gate-driven model, took 2280 s (install 54 s, main job 554 s, from cache 12 s, tests 381 s, signoff 1279 s); one at a905332 took 2801 s. The runs before the playback landed, with the playback in a step of its own and the extended variant, are in the history of this file (its version at commit c3d20ee): at commit 61cfdd9 the same measurement took 3180 s and failed on the playback rows.
