@@ -163,8 +163,7 @@ def device_job(cell: str, corner: Corner, header: str, netlist: str) -> tuple[Jo
     library = library_of(cell)
     roles = find_roles(expand_includes(netlist), cell)
     grid = devices.Grid.of(span_of(read_corners(library)), devices.STEPS[library])
-    job = Job(f"devices.{cell}.{corner.name}", devices.deck(cell, corner, header, roles),
-              devices.points(roles, grid))
+    job = gate_driven.device_job(gate_driven.Target(library, cell, corner, netlist), roles, header, grid)
     return job, roles, grid
 
 
