@@ -26,6 +26,7 @@ test: $(VENV)/installed
 signoff: models
 	signoff run signoff/esso_io_1v8.toml
 	signoff run signoff/esso_io_3v3.toml
+	signoff run signoff/esso_hd_sample.toml
 
 clean:
 	rm -rf build

@@ -62,7 +62,13 @@ that part and its pending row, and stays open until its test exists.
        tests/test_hand_checks.py::test_rise_plus_fall_internal_energy_from_the_vdd_charge.
        signoff's arcs check times the index as an external load, so its
        delay and slew items stand as 'tool:' rows, and the [[spec]] rows
-       arcs and arcs_lvt stand in for them.
+       arcs and arcs_lvt stand in for them. The kit sample's ebufn cells
+       take the same index with Z's capacitance, as the kit's own tables
+       do: the [[spec]] rows arcs_ebufn_1 and arcs_ebufn_4 of
+       esso_hd_sample stand in for their 'tool:' rows, power_ebufn_1,
+       hidden_power_ebufn_1, power_ebufn_4 and hidden_power_ebufn_4 for
+       their energy items, and tests/test_sample_hand.py holds Z's
+       capacitance to AC runs of the extracted netlist.
    * - DR4
      - OpenSTA ignores three_state when it propagates activity, so hidden
        power read 2.0e-4 W where 1.0e-6 W was true.

@@ -10,7 +10,8 @@ from essotables import bench, parts, reports
 from essotables.bench import COMMAND, COMPANION_FILE, IBIS_FILE, MEASURED_COMPANION, MEASURED_FILE
 from essotables.characterise import BUSES, LIBRARIES, SHAPES, characterise, library_of, span_of
 from essotables.engine.cache import Cache
-from essotables.engine.decks import CELLS, DeckError, project_header, project_netlist, render, signoff_sources
+from essotables.engine.decks import (CELLS, DeckError, expand_includes, project_header, project_netlist, render,
+                                     signoff_sources)
 from essotables.engine.files import write_atomic
 from essotables.engine.kit import ROOT, Corner, KitError, corner_by_name, find_kit, read_corners
 from essotables.engine.ngspice import SimulationError
@@ -20,10 +21,13 @@ from essotables.ibis.companion import CompanionError
 from essotables.ibis.model import IbisError, IbisFile, Pin, PinMapping
 from essotables.ibis.reader import read_ibs
 from essotables.ibis.writer import write_ibs
+from essotables import pending
+from essotables.liberty import sample as liberty_sample
 from essotables.liberty import tables as liberty_tables
 from essotables.liberty import verilog
 from essotables.liberty import writer as liberty_writer
 from essotables.measure import edge, split, timing
+from essotables.measure import sample as measure_sample
 from essotables.measure.dc import MeasureError
 from essotables.measure.roles import RoleError
 from essotables.measure.rows import RowError
@@ -34,7 +38,7 @@ from essotables.playback import gate
 from essotables.playback import report as playback_report
 from essotables.playback import run as playback_run
 from essotables.playback.tables import TableFileError
-from essotables.proof import arcs, sta
+from essotables.proof import arcs, sample_arcs, sta
 from essotables.proof import ibis as proof_ibis
 from essotables.table import TableError
 
@@ -81,6 +85,7 @@ def main(argv: list[str] | None = None) -> int:
     except (KitError, DeckError, SimulationError, MeasureError, IbisError, proof_ibis.ProofError,
             TableError, RowError, CompanionError, liberty_writer.LibertyError, verilog.VerilogError, sta.StaError,
             playback_run.PlaybackError, playback_model.BehaviourError, playback_figures.FigureError,
+            liberty_sample.SampleError,
             bench.BenchError, parts.PartsError, PendingError, gate.GateError, RoleError, TableFileError) as error:
         print(f"essotables: {error}", file=sys.stderr)
         return 1
@@ -214,6 +219,24 @@ def build_models(workers: int | None, use_cache: bool) -> int:
     write_atomic(reports.REPORTS / "charge_split.md",
                  reports.charge_split_report(split.measured_splits(measured), hidden, late))
     print(f"  wrote build/reports/charge_split.md; {time.monotonic() - start:.1f} s")
+
+    # kit sample on the C-only extraction that signoff simulates
+    print(f"characterising {', '.join(liberty_sample.CELLS)} at every corner of {liberty_sample.LIBRARY}", flush=True)
+    kit = find_kit()
+    paths = liberty_sample.extract(list(liberty_sample.CELLS))
+    sample_corners = read_corners(liberty_sample.LIBRARY)
+    tables, plans, stats = liberty_sample.characterise(kit, sample_corners, header, paths, workers=workers,
+                                                       cache=Cache() if use_cache else None,
+                                                       progress=lambda name: print(f"  simulated {name}", flush=True))
+    print(f"  {stats}", flush=True)
+    written = liberty_sample.write_all(tables, sample_corners, header, kit, pending.read(pending.PENDING), COMMAND,
+                                       write_atomic)
+    for corner in sample_corners:
+        loads = ", ".join(f"{name.removeprefix('sky130_fd_sc_hd__')} {plans[corner.name].loads[name][-1] * 1e12:.4g}"
+                          for name in liberty_sample.CELLS)
+        print(f"  {corner.name} largest external loads (pF): {loads}", flush=True)
+    print(f"  wrote {', '.join(path.name for path in written['written']) or 'no library'} in build/lib, and every "
+          f"corner in build/lib/measured; {time.monotonic() - start:.1f} s", flush=True)
     return 0
 
 
@@ -279,6 +302,8 @@ def written_library(cell: str) -> tuple[str, object, Path]:
 
 def run_arcs_bench(cell: str) -> int:
     """Delay and slew tables against direct ngspice runs at unseen points, on signoff's header and netlist"""
+    if cell in liberty_sample.CELLS:
+        return run_sample_arcs_bench(cell)
     name, corner, path = written_library(cell)
     header, netlist = signoff_sources()
     arcs.bench(cell, name, corner, path, liberty_tables.plan(liberty_writer.kit_header()), header, netlist,
@@ -286,8 +311,26 @@ def run_arcs_bench(cell: str) -> int:
     return 0
 
 
+def run_sample_arcs_bench(cell: str) -> int:
+    """A kit sample cell's timed arcs at unseen points, on signoff's header and its extracted netlist"""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise DeckError("SIGNOFF_CORNER is not set; a bench runs under 'signoff run'")
+    corner = corner_by_name(name, liberty_sample.LIBRARY)
+    path = LIBERTY_DIR / f"{liberty_sample.LIBRARY}__{corner.name}.lib"
+    if not path.is_file():
+        raise proof_ibis.ProofError(f"{path} is missing; run '{COMMAND}' first, or signoff/pending leaves the "
+                                    "corner out")
+    header, _ = signoff_sources()
+    sample_arcs.bench(cell, corner, path, header, Path(os.environ["SIGNOFF_NETLIST"]), find_kit().version,
+                      liberty_writer.kit_header(), Path(os.environ.get("SIGNOFF_DIR", ".")))
+    return 0
+
+
 def run_power_bench(cell: str) -> int:
     """Supply power of one instance in ngspice against OpenSTA's report_power of the written library"""
+    if cell in liberty_sample.CELLS:
+        return run_sample_power_bench(cell)
     name, corner, path = written_library(cell)
 
     # ngspice on signoff's own header and netlist
@@ -306,6 +349,54 @@ def run_power_bench(cell: str) -> int:
     }
     print(f"# {cell} at {corner.name}: load {load:.4g} pF, slew {slew:.4g} ns; the EN-low runs set PAD's "
           "activity to zero, because OpenSTA ignores three_state", flush=True)
+    for figure, (ngspice_power, report) in checks.items():
+        check = liberty_tables.PowerCheck(ngspice_power, report.total)
+        print(f"# {figure}: ngspice {ngspice_power:.6e} W, OpenSTA {report.total:.6e} W (internal "
+              f"{report.internal:.4e}, switching {report.switching:.4e}, leakage {report.leakage:.4e})", flush=True)
+        print(f"{figure} = {check.percent:.4g}", flush=True)
+    return 0
+
+
+def run_sample_power_bench(cell: str) -> int:
+    """A kit sample cell's supply power in ngspice against OpenSTA's report_power, on signoff's header and netlist"""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise DeckError("SIGNOFF_CORNER is not set; a bench runs under 'signoff run'")
+    corner = corner_by_name(name, liberty_sample.LIBRARY)
+
+    # a corner that signoff/pending leaves out is checked on its library as measured
+    left_corners, _ = liberty_sample.left_out(pending.read(pending.PENDING))
+    folder = liberty_sample.MEASURED if corner.name in left_corners else LIBERTY_DIR
+    path = folder / f"{liberty_sample.LIBRARY}__{corner.name}.lib"
+    if not path.is_file():
+        raise proof_ibis.ProofError(f"{path} is missing; run '{COMMAND}' first")
+    print(f"# {cell} at {corner.name} on {path.relative_to(ROOT)}", flush=True)
+
+    # read the cell through signoff's includes, since signoff wraps the extracted netlist
+    header, netlist = signoff_sources()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    sample_cell = measure_sample.read_cell(cell, write_atomic(folder / "netlist.spice", expand_includes(netlist)))
+
+    # ngspice on signoff's own header and netlist
+    found = liberty_sample.power_runs(sample_cell, corner, find_kit(), liberty_writer.kit_header(), header, netlist)
+
+    # OpenSTA on the written library, A toggling and the other inputs letting it through
+    kind = sample_cell.kind
+    side = next(item.side for item in sample_cell.arcs if item.kind == "data" and item.pin == "A")
+    load, slew = liberty_sample.POWER_LOAD * 1e12, liberty_sample.POWER_SLEW * 1e9
+    interval = liberty_sample.INTERVAL * 1e9
+    enabled = sta.Pins("A", tuple(sorted(side.items())), kind.output, False)
+    checks = {"power_pct": (found["enabled"], sta.report_power(path, cell, load, interval, slew, True, pins=enabled))}
+    note = ""
+    if kind.enable:
+        hidden = sta.Pins("A", ((kind.enable, 1),), kind.output, True)
+        checks["hidden_power_pct"] = (found["hidden"],
+                                      sta.report_power(path, cell, load, interval, slew, False, pins=hidden))
+        note = (f"; the {kind.enable}-high run sets {kind.output}'s activity to zero, because OpenSTA ignores "
+                "three_state")
+    held = ", ".join(f"{pin}={level}" for pin, level in enabled.held) or "no other input"
+    print(f"# {cell} at {corner.name}: load {load:.4g} pF, slew {slew:.4g} ns, A toggling every {interval:.4g} ns "
+          f"with {held}{note}", flush=True)
     for figure, (ngspice_power, report) in checks.items():
         check = liberty_tables.PowerCheck(ngspice_power, report.total)
         print(f"# {figure}: ngspice {ngspice_power:.6e} W, OpenSTA {report.total:.6e} W (internal "

@@ -181,7 +181,7 @@ class Power:
 class Pin:
     name: str
     direction: str
-    capacitance: float
+    capacitance: float | None
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
     function: str = ""
@@ -200,6 +200,7 @@ class Cell:
     leakage: list[tuple[str, float]]
     power_pin: str = "VDD"
     ground_pin: str = "VSS"
+    bias_pins: tuple[tuple[str, str], ...] = ()
 
 
 @dataclass
@@ -211,6 +212,7 @@ class Library:
     temperature: float
     cells: list[Cell]
     comments: list[str] = field(default_factory=list)
+    voltages: tuple[tuple[str, float], ...] = ()
 
 
 def number(value: float) -> str:
@@ -279,8 +281,8 @@ def write(library: Library) -> str:
     lines.append(f"        voltage : {number(library.voltage)};")
     lines.append(f'        tree_type : "{library.header.tree_type}";')
     lines.append("    }")
-    lines.append(f'    voltage_map ("VDD", {number(library.voltage)});')
-    lines.append('    voltage_map ("VSS", 0.0);')
+    for name, value in library.voltages or (("VDD", library.voltage), ("VSS", 0.0)):
+        lines.append(f'    voltage_map ("{name}", {number(value)});')
 
     # templates of every table shape in use
     for (variables, sizes), name in sorted(templates.items(), key=lambda item: item[1]):
@@ -307,7 +309,7 @@ def _cell(cell: Cell, templates: dict) -> list[str]:
         lines += ["        leakage_power () {", f"            value : {number(value)};",
                   f'            when : "{when}";', "        }"]
     lines.append(f"        cell_leakage_power : {number(sum(value for _, value in cell.leakage) / len(cell.leakage))};")
-    for name, kind in ((cell.power_pin, "primary_power"), (cell.ground_pin, "primary_ground")):
+    for name, kind in ((cell.power_pin, "primary_power"), (cell.ground_pin, "primary_ground"), *cell.bias_pins):
         lines += [f'        pg_pin ("{name}") {{', f'            pg_type : "{kind}";',
                   f'            voltage_name : "{name}";', "        }"]
     for pin in cell.pins:
@@ -318,8 +320,9 @@ def _cell(cell: Cell, templates: dict) -> list[str]:
 
 def _pin(pin: Pin, cell: Cell, templates: dict) -> list[str]:
     indent = " " * 12
-    lines = [f'        pin ("{pin.name}") {{', f'{indent}direction : "{pin.direction}";',
-             f"{indent}capacitance : {number(pin.capacitance)};"]
+    lines = [f'        pin ("{pin.name}") {{', f'{indent}direction : "{pin.direction}";']
+    if pin.capacitance is not None:
+        lines.append(f"{indent}capacitance : {number(pin.capacitance)};")
     if pin.rise_capacitance is not None:
         lines.append(f"{indent}rise_capacitance : {number(pin.rise_capacitance)};")
     if pin.fall_capacitance is not None:

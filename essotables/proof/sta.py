@@ -1,4 +1,4 @@
-"""OpenSTA power of one driver"""
+"""OpenSTA power of one cell"""
 
 import math
 import os
@@ -30,6 +30,25 @@ class StaError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class Pins:
+    """Roles of an instance's pins: one input toggles, the others hold a level, and the output's activity is
+    propagated or zeroed"""
+    toggle: str
+    held: tuple[tuple[str, int], ...]
+    output: str
+    zeroed: bool
+
+    @property
+    def names(self) -> tuple[str, ...]:
+        return (self.toggle, *(pin for pin, _ in self.held), self.output)
+
+
+def driver_pins(enabled: bool) -> Pins:
+    """A driver's pins: A toggles, EN holds its level, and PAD is zeroed with EN low"""
+    return Pins("A", (("EN", int(enabled)),), "PAD", not enabled)
+
+
+@dataclass(frozen=True)
 class Activity:
     density: float
     duty: float
@@ -46,15 +65,25 @@ class Power:
     settings: dict[str, str]
     notes: list[str] = field(default_factory=list)
 
+    def zeroed(self, pin: str) -> bool:
+        return self.activities[pin].origin == "user" and self.activities[pin].density == 0.0
+
     @property
     def pad_zeroed(self) -> bool:
-        return self.activities["PAD"].origin == "user" and self.activities["PAD"].density == 0.0
+        return self.zeroed("PAD")
 
 
 def report_power(library: Path, cell: str, load_pf: float, interval_ns: float, slew_ns: float, enabled: bool,
-                 executable: str = "sta", timeout: float = TIMEOUT) -> Power:
-    """Power of one instance of cell with A toggling once every interval and EN held high or low"""
+                 executable: str = "sta", timeout: float = TIMEOUT, pins: Pins | None = None) -> Power:
+    """Power of one instance of cell with one input toggling once every interval and the others held
+
+    Without pins the cell is a driver, whose A toggles and whose EN is held high or low as enabled says.
+    """
     # check the inputs and the tool
+    pins = pins or driver_pins(enabled)
+    if pins.zeroed == enabled:
+        raise StaError(f"an enabled run of {cell} must propagate {pins.output}'s activity, and a disabled one "
+                       "must zero it")
     library = Path(library)
     if not library.is_file():
         raise StaError(f"library {library} does not exist")
@@ -74,6 +103,9 @@ def report_power(library: Path, cell: str, load_pf: float, interval_ns: float, s
             "ESSO_STA_INTERVAL_NS": repr(float(interval_ns)),
             "ESSO_STA_SLEW_NS": repr(float(slew_ns)),
             "ESSO_STA_ENABLED": "1" if enabled else "0",
+            "ESSO_STA_TOGGLE": pins.toggle,
+            "ESSO_STA_HELD": " ".join(f"{pin} {level}" for pin, level in pins.held),
+            "ESSO_STA_OUTPUT": pins.output,
             "ESSO_STA_NETLIST": str(Path(folder) / "esso_power.v"),
         })
         command = [tool, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
@@ -97,12 +129,12 @@ def report_power(library: Path, cell: str, load_pf: float, interval_ns: float, s
         raise StaError(f"OpenSTA wrote to stderr on {library} {cell}:\n  {done.stderr.strip()}")
 
     # read the figures and check the activities behind them
-    power = parse_report(done.stdout)
-    check(power, interval_ns, enabled)
+    power = parse_report(done.stdout, pins.names)
+    check(power, interval_ns, enabled, pins)
     return power
 
 
-def parse_report(text: str) -> Power:
+def parse_report(text: str, names: tuple[str, ...] = PINS) -> Power:
     """The figures that power.tcl prints, every line accounted for"""
     # sort every line by its key
     settings, activities, figures, notes = {}, {}, {}, []
@@ -122,7 +154,7 @@ def parse_report(text: str) -> Power:
             settings[key] = " ".join(values)
         elif key in SETTINGS and len(values) == 1 and key not in settings:
             settings[key] = values[0]
-        elif key == "activity" and len(values) == 4 and values[0] in PINS and values[0] not in activities:
+        elif key == "activity" and len(values) == 4 and values[0] in names and values[0] not in activities:
             activities[values[0]] = Activity(_number(values[1], line), _number(values[2], line), values[3])
         elif key in FIGURES and len(values) == 1 and key not in figures:
             figures[key] = _number(values[0], line)
@@ -131,7 +163,7 @@ def parse_report(text: str) -> Power:
 
     # check that nothing is missing
     missing = [name for name in SETTINGS if name not in settings]
-    missing += [f"activity {pin}" for pin in PINS if pin not in activities]
+    missing += [f"activity {pin}" for pin in names if pin not in activities]
     missing += [name for name in FIGURES if name not in figures]
     if not ended:
         missing.append("end")
@@ -151,15 +183,14 @@ def _number(text: str, line: str) -> float:
     return value
 
 
-def check(power: Power, interval_ns: float, enabled: bool) -> None:
+def check(power: Power, interval_ns: float, enabled: bool, pins: Pins | None = None) -> None:
     """Raise unless OpenSTA used the activities that were asked for"""
     # compare each pin with the density and duty asked for
+    pins = pins or driver_pins(enabled)
     density = 1e9 / interval_ns
-    wanted = {
-        "A": (density, 0.5),
-        "EN": (0.0, 1.0 if enabled else 0.0),
-        "PAD": (density if enabled else 0.0, None),
-    }
+    wanted = {pins.toggle: (density, 0.5)}
+    wanted.update({pin: (0.0, float(level)) for pin, level in pins.held})
+    wanted[pins.output] = (0.0 if pins.zeroed else density, None)
     for pin, (expected, duty) in wanted.items():
         used = power.activities[pin]
         # OpenSTA caps a pin's density at one transition per slew of that pin
@@ -170,8 +201,8 @@ def check(power: Power, interval_ns: float, enabled: bool) -> None:
             raise StaError(f"OpenSTA used duty {used.duty} on {pin}, not {duty}")
 
     # compare the state and the sum
-    if not enabled and not power.pad_zeroed:
-        raise StaError(f"PAD's activity was not zeroed with EN low: {power.activities['PAD']}")
+    if pins.zeroed and not power.zeroed(pins.output):
+        raise StaError(f"{pins.output}'s activity was not zeroed in a disabled run: {power.activities[pins.output]}")
     if enabled != (power.settings["enabled"] == "1"):
         raise StaError(f"the report is for enabled {power.settings['enabled']}, not {int(enabled)}")
     total = power.internal + power.switching + power.leakage

@@ -98,6 +98,33 @@ Each Verilog model in build/verilog is cells/CELL.v with a specify block whose d
 
 `essotables bench power --cell CELL` runs one instance in OpenSTA (sta/power.tcl) and in ngspice at the same load (0.5 pF on PAD), input slew (0.1 ns) and activity (one transition of A every 1.25 ns), both off the table grid. With no clock, OpenSTA refuses `-activity`, so A is given `-density` in transitions per ns. EN is held by `set_power_activity -density 0` with duty 1 or 0, because OpenSTA ignores case analysis in power. The EN-low run also sets PAD's activity to zero, because OpenSTA ignores three_state when it propagates activity (DR4). The ngspice side runs the same toggles on signoff's own header and netlist and takes the mean VDD power of the last period (EN high) or of the whole burst (EN low). The figure is |P_sta - P_ngspice| / P_ngspice, with a bound of 5 %.
 
+## Kit sample
+
+`make models` also characterises seven cells of the kit's sky130_fd_sc_hd library, inv_1, inv_4, buf_2, nand2_1, nor2_1, ebufn_1 and ebufn_4, and writes build/lib/esso_hd_sample__CORNER.lib under the kit's own cell names. The netlists are the C-only extraction of the kit's layout that `signoff extract signoff/esso_hd_sample.toml` writes into build/extracted, which is the netlist that signoff simulates for `parasitics = "c"`. Nothing is taken from the kit's Liberty but its header (units, thresholds, slew index and operating-condition style), and the area comes from the kit's LEF.
+
+All seven cells sit in one fixture deck per corner (decks/sample.spice), each with a pwl source and a meter on every input, meters on VPWR and VGND (VPB and VNB are tied to them), a load capacitor, and a conductance from the output to a reference for the fixtures that hold the output. The cells are swept in lockstep: a run gives every cell the same slew and the same position on its own load index, and the data edges of all cells share their times. A corner is two jobs, the data arcs and the enable's arcs, each loading the model library once.
+
+| group | related pin | when | content |
+|---|---|---|---|
+| pg_pin VPWR, VGND, VPB, VNB | | | primary_power, primary_ground, nwell and pwell |
+| pin of each input | | | capacitance, charge over swing of a rising and a falling edge at the kit's middle slew and the least load |
+| output pin | | | function, max_capacitance at the last index; for ebufn three_state "TE_B" and the three-stated capacitance of Z |
+| combinational | each data input | | cell_rise, cell_fall, rise_transition, fall_transition, with the other inputs in the one state that lets it through |
+| three_state_enable, negative_unate | TE_B | | cell_rise (A high), cell_fall (A low), transitions |
+| three_state_disable, positive_unate | TE_B | | cell_rise (A low), cell_fall (A high), scalar transitions of 0 as in the kit |
+| internal_power on the output | each data input | ebufn: !TE_B | rise_power, fall_power |
+| internal_power on Z | TE_B | A, !A | enable energy, and the energy of a disable that moves no load |
+| internal_power on A of ebufn | | TE_B | hidden energy, the mean of a burst of eight edges at 1.25 ns |
+| leakage_power | | every input state | power of every source into the cell |
+
+The slew index is the kit's seven points and 1.0 ns, which was added because the delay of inv_4 at small loads passes through zero between 0.65 and 1.5 ns and signoff's point between them missed by 3.7 ps. The load index has the kit's form, seven points spaced geometrically from 0.5 fF. Its last point is set at each corner by a probe run of two loads at the least slew, as the load at which the slower output transition reaches the library's default_max_transition of 1.5 ns. For the ebufn cells the index adds Z's own three-stated capacitance, as the kit's index does, because OpenSTA adds it to the load (DR3), and a grid point is simulated with the index less that capacitance.
+
+An enable run ties the floating output to the other rail and releases it 0.1 ns before TE_B falls, so that the output starts at the other rail as signoff's deck has it. A disable is timed with the output held by a stiff source 10 % of Vcc inside its driven rail, from TE_B's 50 % crossing until the output's current has fallen to a tenth of its enabled value. The held output does not move, so the load does not enter the figure, and the table is flat in load as the kit's is. signoff does not simulate three_state_disable.
+
+The largest step of a run is a round 5, 10 or 20 ps, at most a tenth of the fastest ramp or output transition in it, and the stop time lies off the grid of steps. ngspice 45 can fail with a step of 1e-24 s where a step that is not a round figure meets a pwl breakpoint, or where the stop time lies a whole number of steps after one.
+
+A corner or a cell that misses signoff's reference median is left out of build/lib and listed in signoff/pending as esso_hd_sample:liberty:CORNER/present or esso_hd_sample:liberty:CELL/CORNER/present, with its figure. build/lib/measured holds every corner as measured. signoff's arcs check times a load index as an external capacitor, which counts Z's capacitance twice, and its energy item subtracts only the index's CV2, so the missed items of the ebufn cells stand as 'tool:' rows whose stand-ins are `essotables bench arcs --cell sky130_fd_sc_hd__ebufn_1` (and ebufn_4) and the power check.
+
 ## Parts
 
 Each driver's IBIS model is judged as two parts, and its gate-driven model as a third.

@@ -237,6 +237,33 @@ The row pullup_length_gate is from the clean-clone CI run at commit 6b2c83a (see
 
 A run of the esso_driver_3v3 bench in a patched copy, outside signoff, showed that the three writer faults move no figure of the written [Model] past its bound: its worst crossing was 4.244 % with composite_swap, 3.723 % with k_inverted, and with milliamperes the package-setup decks of the IBIS 5.0 model did not run to their end, which is no catch.
 
+## Kit sample
+
+From `essotables build -j 4` and `signoff run signoff/esso_hd_sample.toml` on the work tree of this change (build/signoff/esso_hd_sample/report.json). signoff's reference check gives the median error of the written delay and slew tables against the kit's own tables of the same corner, with the extracted bound of 10 %. The ss and ff rows are from `signoff run --only reference` on a configuration that names build/lib/measured.
+
+| corner | kit median (%) | entries | cell furthest from the kit | written |
+|---|---|---|---|---|
+| tt_025C_1v80 | 7.53 | 2400 | ebufn_4, 16.2 % | yes |
+| ss_100C_1v60 | 15.65 | 2464 | ebufn_4, 29.5 % | left out |
+| ff_n40C_1v95 | 15.77 | 2400 | nor2_1, 24.5 % | left out |
+
+At ss the falling edges, which the nfets drive, are about 12 to 31 % faster than the kit's, and at ff the rising edges, which the pfets drive, are about 13 to 47 % slower, while the other edge of each corner stays near the kit's. The shift follows the device type and not the cell, so the ss and ff corners of the kit's device models here (libs.tech/combined) differ from those that the kit's tables came from. Both corners are left out of build/lib and stand in signoff/pending.
+
+At tt, signoff's liberty (25 items), logic (7 cells) and reference checks pass, and its arcs check passes 113 of 137 items. The 24 that miss are all on ebufn_1 and ebufn_4. signoff times a load index as an external capacitor, so Z's own capacitance (2.78 fF on ebufn_1, 8.27 fF on ebufn_4) enters twice. Looked up at the load plus Z's capacitance, as OpenSTA does, the written tables are within -0.60 to +1.87 % of signoff's own ngspice values at all 22 delay and slew items. The energy items differ by about Z's C Vcc^2. The stand-ins, `essotables bench arcs` on each ebufn cell at unseen points with the load less Z's capacitance, give 3.41 % (ebufn_1) and 3.91 % (ebufn_4) against the bound of 5 % or 2 ps.
+
+tests/test_sample_hand.py holds the two figures that signoff does not simulate against hand-written ngspice decks on ebufn_1 at tt. The disable delays at the kit's middle slew are 73.375 ps (0 to Z) and 15.526 ps (1 to Z) in the table against 73.228 and 15.365 ps from .meas, and Z's three-stated capacitance is 2.7812 fF against 2.7392 fF, the Simpson mean of AC runs at five biases from 0 to Vcc.
+
+### Against CharLib
+
+From `.venv/bin/python scripts/charlib_bench.py` on the work tree of this change, on core 3 of the 8-core machine, characterising sky130_fd_sc_hd__nand2_1 at tt on the project's grid (8 slews by 7 loads) and its extracted netlist, with no cache. The median error is the benchmark's own comparison with the kit's nand2_1 tables, interpolated at the grid points.
+
+| tool | wall time (s) | ngspice runs | model-library loads | median error of delays (%) | median error of slews (%) |
+|---|---|---|---|---|---|
+| essotables | 32.8 | 143 | 3 | 11.67 | 8.76 |
+| CharLib 1.0.0 | did not run | | | | |
+
+CharLib 1.0.0 from PyPI stops on import: charlib/characterizer/TestManager.py imports PySpice, which the package does not declare. Its own instructions install a modified PySpice from a git repository, which the registry does not carry, and the PySpice releases on PyPI lack the calls that CharLib makes. So there is no ratio. The project's rising edges of nand2_1 are 17.6 to 19.4 % slower than the kit's at tt and its falling edges 3.3 to 7.3 % slower. The 143 runs include 24 enable runs that hold the cell idle; the benchmark's cell has no enable, and later builds skip them.
+
 ## Benchmark
 
 From `.venv/bin/python scripts/benchmark.py`, characterising the three drivers at their six corners from an empty cache, with the process held to two cores of the 8-core machine (`taskset -c 4,5`).
