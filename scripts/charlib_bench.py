@@ -213,7 +213,7 @@ def run_charlib(netlist: Path, slews, loads, folder: Path) -> Outcome:
     try:
         version = metadata.version("charlib")
     except metadata.PackageNotFoundError:
-        return Outcome("CharLib", stopped="charlib is not installed; install the project's 'bench' extra")
+        return Outcome("CharLib", stopped="charlib is not installed; install it with 'pip install --no-deps charlib==1.0.0', since its own pins of numpy and liberty-parser conflict with the project's")
     name = f"CharLib {version}"
     try:
         from charlib.characterizer import TestManager as managers

@@ -231,15 +231,16 @@ class PendingRow:
 
 def test_parts_left_out_by_the_pending_list():
     print("reading the corners and cells that signoff/pending leaves out")
-    rows = [PendingRow(1, "esso_hd_sample:liberty:ss_100C_1v60/present", "left out: kit median 16 %"),
-            PendingRow(2, "esso_hd_sample:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "left out: 9 %"),
-            PendingRow(3, "esso_hd_sample:arcs:sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay", "tool: something")]
+    rows = [PendingRow(1, "esso_hd_sample__ss_100C_1v60:library", "left out: kit median 16 %"),
+            PendingRow(2, "esso_hd_sample__tt_025C_1v80:sky130_fd_sc_hd__inv_1", "left out: 9 %"),
+            PendingRow(3, "esso_hd_sample:arcs:sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay", "tool: something"),
+            PendingRow(4, "esso_hd_sample:liberty:ff_n40C_1v95/present", "left out: signoff's own form")]
     corners, cells = liberty_sample.left_out(rows)
     assert corners == {"ss_100C_1v60"}
     assert cells == {("sky130_fd_sc_hd__inv_1", "tt_025C_1v80")}
-    for bad in (PendingRow(4, "esso_hd_sample:liberty:ss_100C_1v60/present", "too slow"),
-                PendingRow(5, "esso_hd_sample:liberty:nokit_corner/present", "left out: 1 %"),
-                PendingRow(6, "esso_hd_sample:liberty:sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/present", "left out")):
+    for bad in (PendingRow(5, "esso_hd_sample__ss_100C_1v60:library", "too slow"),
+                PendingRow(6, "esso_hd_sample__nokit_corner:library", "left out: 1 %"),
+                PendingRow(7, "esso_hd_sample__tt_025C_1v80:sky130_fd_sc_hd__dfxtp_1", "left out")):
         with pytest.raises(SampleError):
             liberty_sample.left_out([bad])
 
@@ -260,3 +261,73 @@ def test_writer_omits_a_missing_capacitance_and_writes_bias_pins():
     assert "capacitance" not in pin_text.split("}")[0]
     assert 'pg_type : "nwell"' in text and 'pg_type : "pwell"' in text
     assert 'voltage_map ("VPWR", 1.8);' in text and 'voltage_map ("VDD"' not in text
+
+
+# lockstep points
+
+def made_plan(cells: list[sample.Cell]) -> liberty_sample.Plan:
+    header = liberty_writer.Header({"default_max_transition": 1.5, "slew_derate_from_library": 1.0,
+                                    **{f"{name}_{edge}": value for name, value in
+                                       (("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0),
+                                        ("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0))
+                                       for edge in ("rise", "fall")}}, (0.01, 0.1, 1.5), "balanced_tree")
+    probes = {cell.name: liberty_sample.Probe(20e-12, 1e4) for cell in cells}
+    return liberty_sample.plan(cells, header, probes)
+
+
+def test_points_of_a_corner_in_lockstep():
+    print("laying out the slots, the disable runs at one load, and the enable's extra runs")
+    ebufn = sample.Cell("sky130_fd_sc_hd__ebufn_1", sample.KINDS["ebufn"], ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR",
+                                                                            "Z"))
+    cells = [nand2(), ebufn]
+    grid = made_plan(cells)
+    assert grid.slews == pytest.approx((0.01e-9, 0.1e-9, 0.43e-9, 1.0e-9, 1.5e-9))
+    parts = liberty_sample.timing_points(cells, TT, grid)
+    slews, loads = len(grid.slews), liberty_sample.LOAD_POINTS
+    data = [name for name in parts["data"] if name.startswith("t")]
+    enable = [name for name in parts["enable"] if name.startswith("t")]
+    assert len(data) == 2 * slews * loads
+    assert len(enable) == slews * loads + 2 * slews
+    assert sum(name.startswith(("quiet", "hidden")) for name in parts["enable"]) == 3 * slews
+    assert "offcap" in parts["data"] and sum(name.startswith("leakage") for name in parts["data"]) == 4
+
+    # the data edges of both cells share their times
+    runs = liberty_sample.slot_runs(cells, 0, 1, 3, grid, TT.vdd)
+    assert runs[nand2().name].edges == runs[ebufn.name].edges
+
+    # with no enable in the group, nothing is run for it
+    alone = liberty_sample.timing_points([nand2()], TT, made_plan([nand2()]))
+    assert not alone["enable"]
+
+
+def test_probe_refuses_a_transition_that_does_not_grow():
+    print("refusing a probe whose output transition falls as the load grows")
+    cell = nand2()
+    header = made_plan([cell]).header
+    found = {}
+    for index, load in enumerate(liberty_sample.PROBE_LOADS):
+        slew = header.slew_index[0] * 1e-9
+        ramp = slew / 0.6
+        timed = sample.Timed(cell.arcs[0], ramp, load, liberty_sample.PROBE_TRANSITION)
+        first, second = timed.edges
+        time = numpy.linspace(0, timed.stop, 40001)
+        length = (200e-12 if index == 0 else 100e-12) / 0.6
+        out = numpy.where(time < second, ramps(time, first + ramp / 2, length, rising=False),
+                          ramps(time, second + ramp / 2, length))
+        pin = numpy.where(time < second, ramps(time, first, ramp), ramps(time, second, ramp, rising=False))
+        names = sample.meters(cell)
+        found[f"probe.{index}"] = {"time": time, "v(nand2_1_out)": out, "v(nand2_1_a)": pin,
+                                   "v(nand2_1_b)": numpy.full_like(time, 1.8),
+                                   **{name: numpy.zeros_like(time) for name in names.values()}}
+    with pytest.raises(SampleError, match="does not grow"):
+        liberty_sample.reduce_probe(cell, TT, header, found)
+
+
+def test_added_load_point_sits_in_the_middle_of_its_interval():
+    print("adding a load point at the geometric middle of the fourth interval")
+    plain = liberty_sample.load_index(100e-15)
+    added = liberty_sample.load_index(100e-15, added=(3,))
+    assert len(added) == 8 and set(plain) < set(added)
+    assert added[4] == pytest.approx((plain[3] * plain[4]) ** 0.5, rel=1e-3)
+    with pytest.raises(SampleError, match="not among"):
+        liberty_sample.load_index(100e-15, added=(6,))

@@ -34,9 +34,15 @@ KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 LOAD_POINTS = 7
 FIRST_LOAD = 0.5e-15
 
-# A slew point added to the kit's seven. Between 0.65 and 1.5 ns the delay of a fast cell at a small load passes
-# through zero, and signoff's point between them missed by 3.7 ps on inv_4 at tt.
-ADDED_SLEWS = (1.0e-9,)
+# Slew points added to the kit's seven. Between 0.65 and 1.5 ns the delay of a fast cell at a small load passes
+# through zero, and signoff's point between them missed by 3.7 ps on inv_4 at tt. Between 0.28 and 0.65 ns the
+# fall delay of inv_4 at its least loads turns over, and an unseen point there missed by 2.1 ps at tt.
+ADDED_SLEWS = (0.43e-9, 1.0e-9)
+
+# Load points added at the geometric middle of an interval of the kit's style, by the position of the interval.
+# At slews of 1 ns and more the fall delay of inv_4 bends between its fourth and fifth loads, and the unseen points
+# there missed by 7.6 % at tt and 20.8 % at ff.
+ADDED_LOADS = {f"{sample.PREFIX}inv_4": (3,)}
 
 # loads of the probe run whose output transitions set each cell's largest load, and the settling it allows
 PROBE_LOADS = (0.02e-12, 0.08e-12)
@@ -92,12 +98,17 @@ class Plan:
         return max(INTERVAL, 2 * self.ramp(slew))
 
 
-def load_index(largest: float, count: int = LOAD_POINTS, first: float = FIRST_LOAD) -> tuple[float, ...]:
-    """Geometric loads from the first to the largest, to four significant digits"""
+def load_index(largest: float, count: int = LOAD_POINTS, first: float = FIRST_LOAD,
+               added: tuple[int, ...] = ()) -> tuple[float, ...]:
+    """Geometric loads from the first to the largest, with a point in the middle of each added interval, to four
+    significant digits"""
     if not largest > first:
         raise SampleError(f"a largest load of {largest:.4g} F is not above the first, {first:.4g} F")
+    if any(not 0 <= interval < count - 1 for interval in added):
+        raise SampleError(f"added intervals {added} are not among the {count - 1} of the index")
     ratio = (largest / first) ** (1 / (count - 1))
-    return tuple(float(f"{first * ratio ** step:.4g}") for step in range(count))
+    steps = sorted({float(step) for step in range(count)} | {interval + 0.5 for interval in added})
+    return tuple(float(f"{first * ratio ** step:.4g}") for step in steps)
 
 
 # netlists
@@ -200,7 +211,7 @@ def plan(cells: list[Cell], header: liberty_writer.Header, probes: dict[str, Pro
     loads = {}
     for cell in cells:
         largest = float(f"{probes[cell.name].largest_load(largest_transition):.3g}")
-        loads[cell.name] = load_index(largest)
+        loads[cell.name] = load_index(largest, added=ADDED_LOADS.get(cell.name, ()))
     slews = tuple(sorted({value * 1e-9 for value in header.slew_index} | set(ADDED_SLEWS)))
     return Plan(slews, loads, probes, header)
 
@@ -220,7 +231,7 @@ def slot_runs(cells: list[Cell], slot: int, i: int, j: int, grid: Plan, vdd: flo
     ramp = grid.ramp(grid.slews[i])
     runs = {}
     for cell in cells:
-        if slot < len(cell.arcs):
+        if slot < len(cell.arcs) and j < len(grid.loads[cell.name]):
             load = grid.loads[cell.name][j]
             runs[cell.name] = Timed(cell.arcs[slot], ramp, load, grid.probes[cell.name].transition(load))
         else:
@@ -239,10 +250,12 @@ def timing_points(cells: list[Cell], corner: Corner, grid: Plan) -> dict[str, di
         # a held output takes no load, so a disable is run at the first load only
         disable = all(cell.arcs[slot].kind == "disable" for cell in cells if slot < len(cell.arcs))
         for i in range(len(grid.slews)):
-            for j in range(1 if disable else LOAD_POINTS):
+            for j in range(1 if disable else max(len(loads) for loads in grid.loads.values())):
                 runs = slot_runs(cells, slot, i, j, grid, vdd)
-                stop = max(run.stop for run in runs.values() if isinstance(run, Timed))
-                parts[part][f"t{slot}.{i}.{j}"] = sample.timing_point(cells, runs, corner, stop)
+                timed = [run for run in runs.values() if isinstance(run, Timed)]
+                if timed:
+                    parts[part][f"t{slot}.{i}.{j}"] = sample.timing_point(cells, runs, corner,
+                                                                          max(run.stop for run in timed))
 
     # enable edges with no load and no pull, and the hidden burst of A with the output three-stated
     for i, slew in enumerate(grid.slews if any(cell.kind.enable for cell in cells) else ()):
@@ -615,7 +628,10 @@ def bench_cell(cell: str, corner: str, workers: int = 1) -> BenchResult:
 # parts left out by signoff/pending
 
 MEASURED = ROOT / "build" / "lib" / "measured"
-_LEFT_OUT = re.compile(rf"^{LIBRARY}:liberty:(?:(?P<cell>[A-Za-z0-9_]+)/)?(?P<corner>[A-Za-z0-9_]+)/present$")
+# A row keyed LIBRARY__CORNER:library leaves a corner out, and LIBRARY__CORNER:CELL a cell at a corner. These are
+# the project's own keys, because signoff takes a corner with no lib as judged once any [[spec]] row exists, and
+# then refuses its own row NAME:liberty:CORNER/present as one under which nothing fails.
+_LEFT_OUT = re.compile(rf"^{LIBRARY}__(?P<corner>[A-Za-z0-9_]+?):(?:library|(?P<cell>{re.escape(sample.PREFIX)}\w+))$")
 
 
 def left_out(rows) -> tuple[set[str], set[tuple[str, str]]]:

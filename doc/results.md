@@ -239,30 +239,44 @@ A run of the esso_driver_3v3 bench in a patched copy, outside signoff, showed th
 
 ## Kit sample
 
-From `essotables build -j 4` and `signoff run signoff/esso_hd_sample.toml` on the work tree of this change (build/signoff/esso_hd_sample/report.json). signoff's reference check gives the median error of the written delay and slew tables against the kit's own tables of the same corner, with the extracted bound of 10 %. The ss and ff rows are from `signoff run --only reference` on a configuration that names build/lib/measured.
+From `essotables build -j 4` and `signoff run signoff/esso_hd_sample.toml` on the work tree of this change (build/signoff/esso_hd_sample/report.json and spec/values.csv), which ended in SIGNOFF OPEN. signoff's reference check gives the median error of the written delay and slew tables against the kit's own tables of the same corner, with the extracted bound of 10 %. The ss and ff rows are from `signoff run --only reference` on a configuration that names the libraries in build/lib/measured.
 
 | corner | kit median (%) | entries | cell furthest from the kit | written |
 |---|---|---|---|---|
-| tt_025C_1v80 | 7.53 | 2400 | ebufn_4, 16.2 % | yes |
-| ss_100C_1v60 | 15.65 | 2464 | ebufn_4, 29.5 % | left out |
-| ff_n40C_1v95 | 15.77 | 2400 | nor2_1, 24.5 % | left out |
+| tt_025C_1v80 | 7.49 | 2736 | ebufn_4, 16.2 % | yes |
+| ss_100C_1v60 | 15.27 | 2808 | ebufn_4, 29.4 % | left out |
+| ff_n40C_1v95 | 15.86 | 2736 | inv_1, 25.2 % | left out |
 
-At ss the falling edges, which the nfets drive, are about 12 to 31 % faster than the kit's, and at ff the rising edges, which the pfets drive, are about 13 to 47 % slower, while the other edge of each corner stays near the kit's. The shift follows the device type and not the cell, so the ss and ff corners of the kit's device models here (libs.tech/combined) differ from those that the kit's tables came from. Both corners are left out of build/lib and stand in signoff/pending.
+A comparison of each table's median with the kit's, made by reading both libraries outside the project at an earlier grid of this change, showed the pattern behind these figures. At ss the falling edges, which the nfets drive, are 12 to 31 % faster than the kit's. At ff the rising edges, which the pfets drive, are 13 to 47 % slower. At tt the rising edges of inv_1, nand2_1 and nor2_1 are 17 to 29 % slower, while the falling edges stay within 8 %. The shift follows the device type and the corner, not the cell or the arc, so the device models here (libs.tech/combined) differ from those that the kit's tables came from, as signoff's own note on the models warns. Both corners are left out of build/lib and stand in signoff/pending.
 
-At tt, signoff's liberty (25 items), logic (7 cells) and reference checks pass, and its arcs check passes 113 of 137 items. The 24 that miss are all on ebufn_1 and ebufn_4. signoff times a load index as an external capacitor, so Z's own capacitance (2.78 fF on ebufn_1, 8.27 fF on ebufn_4) enters twice. Looked up at the load plus Z's capacitance, as OpenSTA does, the written tables are within -0.60 to +1.87 % of signoff's own ngspice values at all 22 delay and slew items. The energy items differ by about Z's C Vcc^2. The stand-ins, `essotables bench arcs` on each ebufn cell at unseen points with the load less Z's capacitance, give 3.41 % (ebufn_1) and 3.91 % (ebufn_4) against the bound of 5 % or 2 ps.
+At tt, signoff's liberty (25 items), logic (7 cells), reference and spec (7 rows) checks pass, and its arcs check passes 110 of 137 items. The 27 that miss are all on ebufn_1 and ebufn_4. signoff times a load index as an external capacitor, so Z's own capacitance (2.78 fF on ebufn_1, 8.27 fF on ebufn_4) enters twice. Looked up at the load plus Z's capacitance, as OpenSTA does, the written tables are within -3.60 to +2.69 % of signoff's own ngspice values at all 25 delay and slew items. The two energy items differ by about Z's C Vcc^2 (14.23 fJ written against 24.05 fJ seen on ebufn_1, 30.3 against 59.91 fJ on ebufn_4). Every miss stands as a 'tool:' row.
+
+| [[spec]] row | figure at tt (%) | bound (%) |
+|---|---|---|
+| arcs_ebufn_1 | 3.559 | 5 |
+| arcs_ebufn_4 | 3.906 | 5 |
+| power_nand2_1 | 0.047 | 5 |
+| power_ebufn_1 | 0.053 | 5 |
+| hidden_power_ebufn_1 | 1.921 | 5 |
+| power_ebufn_4 | 0.174 | 5 |
+| hidden_power_ebufn_4 | 1.625 | 5 |
+
+The hidden energy of ebufn_1's A with TE_B high, rise_power plus fall_power at a 10 ps slew, is 11.26 fJ as written, the burst mean at the 1.25 ns bit. signoff's energy item sees 13.31 fJ from single edges from the settled state and passes it within its factor of 1.35. For ebufn_4 the figures are 24.42 and 31.31 fJ. Run by hand on the libraries in build/lib/measured, the power check gives 0.048 % (nand2_1), 0.159 % (ebufn_1) and 2.089 % (ebufn_1 hidden) at ss, and 0.120, 0.036 and 0.962 % at ff.
+
+The check behind those two arcs rows (essotables.proof.sample_arcs.check) was also run by a script outside the project on every cell at every corner of build/lib/measured, with 20 points for each one-input cell and 40 for the others, off the grid in both axes and in the last interval of each. The worst was 4.42 % (inv_1 at ff, cell_fall at a 1.25 ns slew). On the kit's grid with 1.0 ns added, inv_4 missed by 7.58 % at tt and 20.8 % at ff. With its added load it missed by 5.3 % at tt, which the 0.43 ns slew mended. The run is not part of CI, because signoff's arcs check covers one point between grid points of every table.
 
 tests/test_sample_hand.py holds the two figures that signoff does not simulate against hand-written ngspice decks on ebufn_1 at tt. The disable delays at the kit's middle slew are 73.375 ps (0 to Z) and 15.526 ps (1 to Z) in the table against 73.228 and 15.365 ps from .meas, and Z's three-stated capacitance is 2.7812 fF against 2.7392 fF, the Simpson mean of AC runs at five biases from 0 to Vcc.
 
 ### Against CharLib
 
-From `.venv/bin/python scripts/charlib_bench.py` on the work tree of this change, on core 3 of the 8-core machine, characterising sky130_fd_sc_hd__nand2_1 at tt on the project's grid (8 slews by 7 loads) and its extracted netlist, with no cache. The median error is the benchmark's own comparison with the kit's nand2_1 tables, interpolated at the grid points.
+From `.venv/bin/python scripts/charlib_bench.py` on the work tree of this change, on one core of the 8-core machine, characterising sky130_fd_sc_hd__nand2_1 at tt on the project's grid (9 slews by 7 loads) and its extracted netlist, with no cache. The median error is the benchmark's own comparison with the kit's nand2_1 tables, interpolated at the grid points.
 
 | tool | wall time (s) | ngspice runs | model-library loads | median error of delays (%) | median error of slews (%) |
 |---|---|---|---|---|---|
-| essotables | 32.8 | 143 | 3 | 11.67 | 8.76 |
+| essotables | 35.3 | 133 | 2 | 11.67 | 8.32 |
 | CharLib 1.0.0 | did not run | | | | |
 
-CharLib 1.0.0 from PyPI stops on import: charlib/characterizer/TestManager.py imports PySpice, which the package does not declare. Its own instructions install a modified PySpice from a git repository, which the registry does not carry, and the PySpice releases on PyPI lack the calls that CharLib makes. So there is no ratio. The project's rising edges of nand2_1 are 17.6 to 19.4 % slower than the kit's at tt and its falling edges 3.3 to 7.3 % slower. The 143 runs include 24 enable runs that hold the cell idle; the benchmark's cell has no enable, and later builds skip them.
+CharLib 1.0.0 from PyPI stops on import: charlib/characterizer/TestManager.py imports PySpice, which the package does not declare. Its own instructions install a modified PySpice from a git repository, which the registry does not carry, and the PySpice releases on PyPI lack the calls that CharLib makes (CharLib's issues 24, 47 and 118, read through the search tool). So there is no ratio. charlib 1.0.0 also pins numpy below 2 and liberty-parser below 0.0.17, against this project's numpy 2 and liberty-parser 0.0.29, so it is installed by hand with `pip install --no-deps charlib==1.0.0` and is not in pyproject.toml. The project's rising edges of nand2_1 are 16.3 to 17.7 % slower than the kit's at tt and its falling edges 3.4 to 7.3 % slower, the device-type shift described above. The 133 runs are the two probe loads, two data arcs at 63 grid points, the three-stated ramp and four leakage states, in one deck load for the probe and one for the grid.
 
 ## Benchmark
 
