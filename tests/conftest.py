@@ -4,7 +4,9 @@ import os
 
 import pytest
 
-from essotables.engine.kit import ROOT
+from essotables.engine.cache import Cache
+from essotables.engine.kit import ROOT, find_kit
+from essotables.engine.pool import Job, job_keys, ngspice_version
 
 
 @pytest.fixture(scope="session", autouse=True)
@@ -17,3 +19,25 @@ def run_folder():
     os.chdir(folder)
     yield folder
     os.chdir(before)
+
+
+@pytest.fixture(scope="session")
+def built_runs():
+    """Every point of a job as the build ran it, from build/cache
+
+    A point that the cache lacks fails the test, so a test that reads the build never simulates in its place.
+    """
+    cache = Cache()
+    versions = (ngspice_version(), find_kit().version)
+
+    def read(job: Job) -> dict:
+        found = {}
+        for name, digest in job_keys(job, *versions).items():
+            vectors = cache.load(digest)
+            if vectors is None:
+                pytest.fail(f"build/cache holds no {name} run of {job.name}; run 'essotables build' first")
+            found[name] = vectors
+        print(f"read {len(found)} runs of {job.name} from build/cache")
+        return found
+
+    return read

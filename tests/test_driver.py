@@ -3,27 +3,28 @@
 import numpy
 import pytest
 
-from essotables.characterise import SHAPE
+from essotables.characterise import LIBRARIES, SHAPE
 from essotables.engine.decks import group_deck, project_header, project_netlist
 from essotables.engine.kit import find_kit, read_corners
-from essotables.engine.pool import Job, batch_run, run_jobs
+from essotables.engine.pool import Job, batch_run
 from essotables.measure import edge, iv, isso
 from essotables.measure.dc import current_into_pad, index_of
 
 CELL = "esso_driver_1v8"
+CELLS = LIBRARIES["esso_io_1v8"]
 
 
 @pytest.fixture(scope="module")
-def typical():
+def typical(built_runs):
     kit = find_kit()
     corners = read_corners()
     span = max(corner.vdd for corner in corners)
     corner = corners[0]
-    deck = group_deck("esso_io_1v8", corner, [CELL], project_header(kit, corner), project_netlist([CELL]), SHAPE)
-    points = {"iv": iv.points([CELL], corner, span)["iv.low"], "isso": isso.points([CELL], corner, span)["isso_pd.on"]}
-    results, stats = run_jobs([Job("second_path", deck, points)], workers=1, cache=None)
-    print("binding:", stats)
-    return corner, span, deck, points, results["second_path"]
+
+    # read the build's runs of both 1.8 V drivers, which went through the binding
+    deck = group_deck("esso_io_1v8", corner, CELLS, project_header(kit, corner), project_netlist(CELLS), SHAPE)
+    points = {"iv": iv.points(CELLS, corner, span)["iv.low"], "isso": isso.points(CELLS, corner, span)["isso_pd.on"]}
+    return corner, span, deck, points, built_runs(Job("second_path", deck, points))
 
 
 @pytest.mark.parametrize("kind", ["iv", "isso"])
@@ -47,13 +48,15 @@ def test_pulldown_resistance_by_hand(typical):
     assert 0.9 / current == pytest.approx(34.0, rel=0.06)
 
 
-def test_batch_ngspice_gives_the_binding_edge(tmp_path):
+def test_batch_ngspice_gives_the_binding_edge(tmp_path, built_runs):
     kit = find_kit()
     corner = read_corners()[0]
-    deck = group_deck("esso_io_1v8", corner, [CELL], project_header(kit, corner), project_netlist([CELL]), SHAPE)
-    point = edge.points([CELL], corner, SHAPE)["edge.pulldown_ref.rising"]
-    results, _ = run_jobs([Job("second_path_edge", deck, {"edge": point})], workers=1, cache=None)
-    mine = edge.reduce(CELL, corner, "pulldown_ref", "rising", results["second_path_edge"]["edge"])
+
+    # read the build's run of the edge, and run its deck and point through ngspice -b
+    deck = group_deck("esso_io_1v8", corner, CELLS, project_header(kit, corner), project_netlist(CELLS), SHAPE)
+    point = edge.points(CELLS, corner, SHAPE)["edge.pulldown_ref.rising"]
+    mine = edge.reduce(CELL, corner, "pulldown_ref", "rising", built_runs(Job("second_path_edge", deck,
+                                                                              {"edge": point}))["edge"])
     theirs = edge.reduce(CELL, corner, "pulldown_ref", "rising", batch_run(deck, point, tmp_path))
 
     # PAD voltage, VDD current and the 20 % to 80 % time of the same edge by both paths

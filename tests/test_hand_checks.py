@@ -11,7 +11,7 @@ from liberty.types import select_cell, select_pin
 from essotables.characterise import LIBRARIES, SHAPE
 from essotables.engine.decks import CELLS, group_deck, project_header, project_netlist
 from essotables.engine.kit import ROOT, corner_by_name, find_kit, read_corners
-from essotables.engine.pool import Job, run_jobs
+from essotables.engine.pool import Job
 from essotables.bench import MEASURED_FILE
 from essotables.ibis.model import Model
 from essotables.ibis.reader import read_ibs
@@ -59,7 +59,7 @@ def test_rising_end_into_50_ohm_to_ground_from_the_pullup_rows():
     assert abs(written - hand) <= 0.002 * swing
 
 
-def test_open_load_rising_vdd_charge_from_c_comp_and_gate_charge():
+def test_open_load_rising_vdd_charge_from_c_comp_and_gate_charge(built_runs):
     cell = "esso_driver_1v8_lvt"
     corner = read_corners("esso_io_1v8")[0]
     driver = model(cell)
@@ -78,12 +78,12 @@ def test_open_load_rising_vdd_charge_from_c_comp_and_gate_charge():
     gates = OXIDE * 0.15e-6 * 1e-6 * sum(width(name) for name in ("xpi2p", "xpi2n", "xdi2p", "xdi2n")) * corner.vdd
     estimate = pad + channel + gates
 
-    # the edge itself, simulated alone
-    deck = group_deck("esso_io_1v8", corner, [cell], project_header(find_kit(), corner), project_netlist([cell]),
-                      SHAPE)
-    points = {name: point for name, point in edge.points([cell], corner, SHAPE).items() if name == "edge.open.rising"}
-    results, _ = run_jobs([Job("hand_charge", deck, points)], workers=1, cache=None)
-    measured = edge.reduce(cell, corner, "open", "rising", results["hand_charge"]["edge.open.rising"]).charge("vdd")
+    # read the edge as the build ran it
+    cells = LIBRARIES["esso_io_1v8"]
+    deck = group_deck("esso_io_1v8", corner, cells, project_header(find_kit(), corner), project_netlist(cells), SHAPE)
+    point = edge.points(cells, corner, SHAPE)["edge.open.rising"]
+    vectors = built_runs(Job("hand_charge", deck, {"edge.open.rising": point}))["edge.open.rising"]
+    measured = edge.reduce(cell, corner, "open", "rising", vectors).charge("vdd")
     print(f"C_comp_pulldown x swing {pad * 1e15:.1f} fC, output pfet channel {channel * 1e15:.1f} fC, "
           f"pu1 and pd1 gates {gates * 1e15:.1f} fC: {estimate * 1e15:.1f} fC by hand, {measured * 1e15:.1f} fC "
           f"simulated ({100 * (measured / estimate - 1):+.1f} %)")
@@ -122,15 +122,14 @@ def written_leakage(cell_group) -> dict[str, float]:
     return {named(group, "when"): float(group["value"]) * 1e-9 for group in cell_group.get_groups("leakage_power")}
 
 
-def library_run(library: str, corner, name: str, point) -> dict:
-    """One point on the build's deck of a library, run afresh"""
+def library_run(built_runs, library: str, corner, name: str, point) -> dict:
+    """One point on the build's deck of a library, as the build ran it"""
     cells = LIBRARIES[library]
     deck = group_deck(library, corner, cells, project_header(find_kit(), corner), project_netlist(cells), SHAPE)
-    results, _ = run_jobs([Job(name, deck, {name: point})], workers=1, cache=None)
-    return results[name][name]
+    return built_runs(Job(name, deck, {name: point}))[name]
 
 
-def test_rise_plus_fall_internal_energy_from_the_vdd_charge():
+def test_rise_plus_fall_internal_energy_from_the_vdd_charge(built_runs):
     cell, library = "esso_driver_1v8", "esso_io_1v8"
     corner = corner_by_name("tt", library)
     vcc = corner.vdd
@@ -158,9 +157,9 @@ def test_rise_plus_fall_internal_energy_from_the_vdd_charge():
     driver = next(item for item in read_ibs(BUILT_MODELS).models if item.name == cell)
     pullup, pulldown = driver.c_comp_pullup[0], driver.c_comp_pulldown[0]
 
-    # a fresh data run: A rises at the first edge and falls at the second
+    # read the build's data run: A rises at the first edge and falls at the second
     data = timing.DataRun(slew, load, grid.ramp(slew))
-    vectors = library_run(library, corner, "hand_energy", data.point(LIBRARIES[library], corner))
+    vectors = library_run(built_runs, library, corner, "hand_energy", data.point(LIBRARIES[library], corner))
     time = numpy.real(vectors["time"])
     current = numpy.real(vectors[f"v{cell}_vdd#branch"])
 
@@ -214,14 +213,15 @@ def test_rise_plus_fall_internal_energy_from_the_vdd_charge():
         assert abs(value / slipped - 1) > ENERGY_BOUND
 
 
-def test_leakage_with_a_and_en_high_from_an_operating_point():
+def test_leakage_with_a_and_en_high_from_an_operating_point(built_runs):
     cell, library = "esso_driver_1v8", "esso_io_1v8"
     corner = corner_by_name("tt", library)
     vcc = corner.vdd
     written = written_leakage(written_cell(cell))["A&EN"]
 
-    # a fresh operating point with A and EN high
-    vectors = library_run(library, corner, "hand_leakage", timing.leakage_point(LIBRARIES[library], corner, 1, 1))
+    # read the build's operating point with A and EN high
+    vectors = library_run(built_runs, library, corner, "hand_leakage",
+                          timing.leakage_point(LIBRARIES[library], corner, 1, 1))
     currents = {terminal: float(numpy.real(vectors[f"v{cell}_{terminal}#branch"][0]))
                 for terminal in ("vdd", "a", "en")}
     hand = vcc * currents["vdd"] + vcc * (currents["a"] + currents["en"])

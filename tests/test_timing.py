@@ -8,7 +8,7 @@ from liberty.types import select_cell, select_pin
 from essotables.characterise import LIBRARIES, SHAPE
 from essotables.engine.decks import group_deck, project_header, project_netlist
 from essotables.engine.kit import ROOT, Corner, corner_by_name, find_kit
-from essotables.engine.pool import Job, alter_command, run_jobs
+from essotables.engine.pool import Job, alter_command
 from essotables.liberty import tables as liberty_tables
 from essotables.liberty import writer as liberty_writer
 from essotables.measure import timing
@@ -554,7 +554,7 @@ def entry(group, table: str, i: int, j: int) -> float:
     return float(group.get_group(table).get_array("values")[i, j])
 
 
-def test_data_and_enable_runs_against_the_written_tables():
+def test_data_and_enable_runs_against_the_written_tables(built_runs):
     i, j = 3, 4
     library = "esso_io_1v8"
     cells = LIBRARIES[library]
@@ -573,15 +573,13 @@ def test_data_and_enable_runs_against_the_written_tables():
           f"index {index * 1e12:.8g} pF")
     assert index == pytest.approx(load + pad, rel=1e-7)
 
-    # the build's deck, run afresh
+    # read the build's own runs of its deck
     data = timing.DataRun(slew, load, ramp)
     enables = {a: timing.EnableRun(slew, load, ramp, a) for a in (0, 1)}
     points = {"data": data.point(cells, corner), **{f"enable{a}": run.point(cells, corner)
                                                     for a, run in enables.items()}}
     deck = group_deck(library, corner, cells, project_header(find_kit(), corner), project_netlist(cells), SHAPE)
-    results, stats = run_jobs([Job("timing_point", deck, points)], workers=1, cache=None)
-    found = results["timing_point"]
-    print(stats)
+    found = built_runs(Job("timing_point", deck, points))
 
     # A follows the pulse: it crosses 0.9 V half a ramp after each edge starts
     run = timing.Run.of(CELL, corner, found["data"])

@@ -1,7 +1,5 @@
 """Liberty library of the kit sample"""
 
-import math
-import os
 import re
 import subprocess
 import time
@@ -16,7 +14,6 @@ from essotables.engine.kit import ROOT, Corner, Kit, find_kit, read_corners
 from essotables.engine.pool import Job, Point, Stats, run_jobs
 from essotables.liberty import writer as liberty_writer
 from essotables.measure import sample
-from essotables.measure.dc import MeasureError
 from essotables.measure.edge import integrate
 from essotables.measure.offcap import Capacitance
 from essotables.measure.sample import Cell, SampleError, Setting, Timed
@@ -241,32 +238,43 @@ def slot_runs(cells: list[Cell], slot: int, i: int, j: int, grid: Plan, vdd: flo
     return {name: replace(run, second=second) if isinstance(run, Timed) else run for name, run in runs.items()}
 
 
+def part_cells(cells: list[Cell], part: str) -> list[Cell]:
+    """The cells of a corner's job: every cell for the data arcs, those with an enable for the enable's"""
+    return cells if part == "data" else [cell for cell in cells if cell.kind.enable]
+
+
+def part_of(slot: int) -> str:
+    return "data" if slot < DATA_SLOTS else "enable"
+
+
 def timing_points(cells: list[Cell], corner: Corner, grid: Plan) -> dict[str, dict[str, Point]]:
     """Every run of a corner, in two parts of about equal length"""
     parts = {"data": {}, "enable": {}}
     vdd = corner.vdd
     for slot in range(_slot_count(cells)):
-        part = "data" if slot < DATA_SLOTS else "enable"
+        part = part_of(slot)
+        group = part_cells(cells, part)
+
         # a held output takes no load, so a disable is run at the first load only
-        disable = all(cell.arcs[slot].kind == "disable" for cell in cells if slot < len(cell.arcs))
+        disable = all(cell.arcs[slot].kind == "disable" for cell in group if slot < len(cell.arcs))
         for i in range(len(grid.slews)):
             for j in range(1 if disable else max(len(loads) for loads in grid.loads.values())):
-                runs = slot_runs(cells, slot, i, j, grid, vdd)
+                runs = slot_runs(group, slot, i, j, grid, vdd)
                 timed = [run for run in runs.values() if isinstance(run, Timed)]
                 if timed:
-                    parts[part][f"t{slot}.{i}.{j}"] = sample.timing_point(cells, runs, corner,
+                    parts[part][f"t{slot}.{i}.{j}"] = sample.timing_point(group, runs, corner,
                                                                           max(run.stop for run in timed))
 
     # enable edges with no load and no pull, and the hidden burst of A with the output three-stated
-    for i, slew in enumerate(grid.slews if any(cell.kind.enable for cell in cells) else ()):
+    enabled = part_cells(cells, "enable")
+    for i, slew in enumerate(grid.slews if enabled else ()):
         ramp = grid.ramp(slew)
         for a in (0, 1):
-            runs = {cell.name: _quiet(cell, a, ramp, vdd) if cell.kind.enable else _idle(cell, vdd) for cell in cells}
-            parts["enable"][f"quiet{a}.{i}"] = sample.timing_point(cells, runs, corner, _quiet_stop(ramp))
+            runs = {cell.name: _quiet(cell, a, ramp, vdd) for cell in enabled}
+            parts["enable"][f"quiet{a}.{i}"] = sample.timing_point(enabled, runs, corner, _quiet_stop(ramp))
         interval = grid.hidden_interval(slew)
-        runs = {cell.name: _hidden(cell, ramp, interval, vdd) if cell.kind.enable else _idle(cell, vdd)
-                for cell in cells}
-        parts["enable"][f"hidden.{i}"] = sample.timing_point(cells, runs, corner, _hidden_stop(interval, ramp))
+        runs = {cell.name: _hidden(cell, ramp, interval, vdd) for cell in enabled}
+        parts["enable"][f"hidden.{i}"] = sample.timing_point(enabled, runs, corner, _hidden_stop(interval, ramp))
 
     # three-stated output ramp, and every input state held
     parts["data"]["offcap"] = _offcap_point(cells, corner)
@@ -343,8 +351,8 @@ def offcap(cell: Cell, corner: Corner, found: dict) -> Capacitance:
 
 
 def jobs(cells: list[Cell], corner: Corner, grid: Plan, header: str, netlist: str) -> list[Job]:
-    text = deck(cells, corner, header, netlist)
-    return [Job(f"{LIBRARY}.{corner.name}.{part}", text, points)
+    """A corner's two jobs; the enable's deck holds only the cells that have an enable, so no idle cell slows it"""
+    return [Job(f"{LIBRARY}.{corner.name}.{part}", deck(part_cells(cells, part), corner, header, netlist), points)
             for part, points in timing_points(cells, corner, grid).items() if points]
 
 
@@ -398,7 +406,7 @@ def reduce(cell: Cell, cells: list[Cell], corner: Corner, grid: Plan, found: dic
     for slot, stimulus in enumerate(cell.arcs):
         for i in range(len(grid.slews)):
             for j in range(1 if stimulus.kind == "disable" else len(loads)):
-                timed = slot_runs(cells, slot, i, j, grid, vdd)[cell.name]
+                timed = slot_runs(part_cells(cells, part_of(slot)), slot, i, j, grid, vdd)[cell.name]
                 run = sample.Run.of(cell, corner, _run(found, f"t{slot}.{i}.{j}"))
                 _reduce_point(tables, stimulus, timed, run, (i, j), shape, grid, leaking, pullup, pulldown)
 

@@ -411,8 +411,3 @@ def disable_delay(run: Run, pin: str, start: float, end: float, threshold: float
     except MeasureError as error:
         raise SampleError(f"{run.cell.name} at {run.corner.name}: the output's current never falls to "
                           f"{DISABLE_SHARE:g} of {driven:.4g} A: {error}") from None
-
-
-def input_energy(run: Run, start: float, end: float, leak: float) -> float:
-    """Supply energy of a window that moves no output, less leakage, in J"""
-    return run.corner.vdd * run.charge("vpwr", start, end) - leak * (end - start)

@@ -102,7 +102,7 @@ Each Verilog model in build/verilog is cells/CELL.v with a specify block whose d
 
 `make models` also characterises seven cells of the kit's sky130_fd_sc_hd library, inv_1, inv_4, buf_2, nand2_1, nor2_1, ebufn_1 and ebufn_4, and writes build/lib/esso_hd_sample__CORNER.lib under the kit's own cell names. The netlists are the C-only extraction of the kit's layout that `signoff extract signoff/esso_hd_sample.toml` writes into build/extracted, which is the netlist that signoff simulates for `parasitics = "c"`. Nothing is taken from the kit's Liberty but its header (units, thresholds, slew index and operating-condition style), and the area comes from the kit's LEF.
 
-All seven cells sit in one fixture deck per corner (decks/sample.spice), each with a pwl source and a meter on every input, meters on VPWR and VGND (VPB and VNB are tied to them), a load capacitor, and a conductance from the output to a reference for the fixtures that hold the output. The cells are swept in lockstep: a run gives every cell the same slew and the same position on its own load index, and the data edges of all cells share their times. A corner is two jobs, the data arcs and the enable's arcs, each loading the model library once.
+All seven cells sit in one fixture deck per corner (decks/sample.spice), each with a pwl source and a meter on every input, meters on VPWR and VGND (VPB and VNB are tied to them), a load capacitor, and a conductance from the output to a reference for the fixtures that hold the output. The cells are swept in lockstep: a run gives every cell the same slew and the same position on its own load index, and the data edges of all cells share their times. A corner is two jobs, each loading the model library once: the data arcs of every cell, and the enable's arcs, in a deck that holds only the ebufn cells so that no idle cell slows its runs.
 
 | group | related pin | when | content |
 |---|---|---|---|

@@ -60,14 +60,14 @@ From `make models` (build/reports/edges.md). The sum of the VDD, VSS, fixture, A
 
 ## Hand checks and second paths
 
-From tests/test_hand_checks.py, tests/test_driver.py and tests/test_c_comp.py, at tt.
+From tests/test_hand_checks.py, tests/test_driver.py and tests/test_c_comp.py, at tt. The simulated side of the hand checks and the binding's side of the second paths are the build's own runs, read from build/cache, and `ngspice -b` runs the same deck afresh.
 
 | figure | by hand or second path | written or simulated |
 |---|---|---|
 | end of the rising waveform of esso_driver_1v8 into 50 ohm to the pulldown reference, from the [Pullup] rows at 0.615 V and 0.62 V | 1.18300 V | 1.18299 V |
 | VDD charge of the open-load rising edge of esso_driver_1v8_lvt: C_comp_pulldown times the swing (59.4 fC), the output pfet's inversion charge at an assumed 0.6 V threshold (340.9 fC) and the gate charge of the two pre-driver nodes that rise (47.4 fC) | 447.7 fC, a lower bound, with the omitted overlap, junction and crowbar charge allowed up to half of it | 578.6 fC |
-| 20 % to 80 % time of esso_driver_1v8 rising into 50 ohm to the pulldown reference, binding against `ngspice -b` | 43.9242 ps | 43.9242 ps |
-| pulldown current at 0.9 V, binding against `ngspice -b` | 2.718526409e-02 A | equal to ten digits |
+| 20 % to 80 % time of esso_driver_1v8 rising into 50 ohm to the pulldown reference, binding against `ngspice -b` | 43.9243 ps | 43.9243 ps |
+| pulldown current at 0.9 V, binding against `ngspice -b` | 2.718526396e-02 A | equal to ten digits |
 
 ## Liberty
 
