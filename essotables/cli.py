@@ -311,16 +311,24 @@ def run_arcs_bench(cell: str) -> int:
     return 0
 
 
-def run_sample_arcs_bench(cell: str) -> int:
-    """A kit sample cell's timed arcs at unseen points, on signoff's header and its extracted netlist"""
+def sample_library(measured: bool) -> tuple[Corner, Path]:
+    """The corner that signoff sets and the kit sample's library there, as measured where the corner is left out"""
     name = os.environ.get("SIGNOFF_CORNER")
     if not name:
         raise DeckError("SIGNOFF_CORNER is not set; a bench runs under 'signoff run'")
     corner = corner_by_name(name, liberty_sample.LIBRARY)
-    path = LIBERTY_DIR / f"{liberty_sample.LIBRARY}__{corner.name}.lib"
+    left_corners, _ = liberty_sample.left_out(pending.read(pending.PENDING))
+    folder = liberty_sample.MEASURED if measured and corner.name in left_corners else LIBERTY_DIR
+    path = folder / f"{liberty_sample.LIBRARY}__{corner.name}.lib"
     if not path.is_file():
         raise proof_ibis.ProofError(f"{path} is missing; run '{COMMAND}' first, or signoff/pending leaves the "
                                     "corner out")
+    return corner, path
+
+
+def run_sample_arcs_bench(cell: str) -> int:
+    """A kit sample cell's timed arcs at unseen points, on signoff's header and its extracted netlist"""
+    corner, path = sample_library(measured=False)
     header, _ = signoff_sources()
     sample_arcs.bench(cell, corner, path, header, Path(os.environ["SIGNOFF_NETLIST"]), find_kit().version,
                       liberty_writer.kit_header(), Path(os.environ.get("SIGNOFF_DIR", ".")))
@@ -349,6 +357,11 @@ def run_power_bench(cell: str) -> int:
     }
     print(f"# {cell} at {corner.name}: load {load:.4g} pF, slew {slew:.4g} ns; the EN-low runs set PAD's "
           "activity to zero, because OpenSTA ignores three_state", flush=True)
+    return print_power_checks(checks)
+
+
+def print_power_checks(checks: dict) -> int:
+    """Each figure of a power bench with the ngspice and OpenSTA powers behind it"""
     for figure, (ngspice_power, report) in checks.items():
         check = liberty_tables.PowerCheck(ngspice_power, report.total)
         print(f"# {figure}: ngspice {ngspice_power:.6e} W, OpenSTA {report.total:.6e} W (internal "
@@ -359,17 +372,7 @@ def run_power_bench(cell: str) -> int:
 
 def run_sample_power_bench(cell: str) -> int:
     """A kit sample cell's supply power in ngspice against OpenSTA's report_power, on signoff's header and netlist"""
-    name = os.environ.get("SIGNOFF_CORNER")
-    if not name:
-        raise DeckError("SIGNOFF_CORNER is not set; a bench runs under 'signoff run'")
-    corner = corner_by_name(name, liberty_sample.LIBRARY)
-
-    # a corner that signoff/pending leaves out is checked on its library as measured
-    left_corners, _ = liberty_sample.left_out(pending.read(pending.PENDING))
-    folder = liberty_sample.MEASURED if corner.name in left_corners else LIBERTY_DIR
-    path = folder / f"{liberty_sample.LIBRARY}__{corner.name}.lib"
-    if not path.is_file():
-        raise proof_ibis.ProofError(f"{path} is missing; run '{COMMAND}' first")
+    corner, path = sample_library(measured=True)
     print(f"# {cell} at {corner.name} on {path.relative_to(ROOT)}", flush=True)
 
     # read the cell through signoff's includes, since signoff wraps the extracted netlist
@@ -397,12 +400,7 @@ def run_sample_power_bench(cell: str) -> int:
     held = ", ".join(f"{pin}={level}" for pin, level in enabled.held) or "no other input"
     print(f"# {cell} at {corner.name}: load {load:.4g} pF, slew {slew:.4g} ns, A toggling every {interval:.4g} ns "
           f"with {held}{note}", flush=True)
-    for figure, (ngspice_power, report) in checks.items():
-        check = liberty_tables.PowerCheck(ngspice_power, report.total)
-        print(f"# {figure}: ngspice {ngspice_power:.6e} W, OpenSTA {report.total:.6e} W (internal "
-              f"{report.internal:.4e}, switching {report.switching:.4e}, leakage {report.leakage:.4e})", flush=True)
-        print(f"{figure} = {check.percent:.4g}", flush=True)
-    return 0
+    return print_power_checks(checks)
 
 
 def run_playback(workers: int | None, use_cache: bool) -> int:

@@ -12,6 +12,7 @@ from essotables.engine.cache import Cache
 from essotables.engine.decks import project_header, render
 from essotables.engine.kit import ROOT, Corner, Kit, find_kit, read_corners
 from essotables.engine.pool import Job, Point, Stats, run_jobs
+from essotables.liberty import tables as liberty_tables
 from essotables.liberty import writer as liberty_writer
 from essotables.measure import sample
 from essotables.measure.edge import integrate
@@ -55,7 +56,7 @@ CAPACITANCE_POINT = (3, 0)
 DATA_SLOTS = 2
 
 # toggle interval of a hidden-power burst, and of the power check
-INTERVAL = 1.25e-9
+INTERVAL = liberty_tables.INTERVAL
 
 # three-stated output ramp for its capacitance: start, top, fall, end and stop
 RAMP = (0.1e-9, 1.1e-9, 3.1e-9, 4.1e-9, 6.1e-9)
@@ -76,23 +77,9 @@ class Probe:
 
 
 @dataclass(frozen=True)
-class Plan:
-    """Slews (s) of every cell, each cell's external loads (F), and the kit's thresholds"""
-    slews: tuple[float, ...]
-    loads: dict[str, tuple[float, ...]]
-    probes: dict[str, Probe]
-    header: liberty_writer.Header
-
-    def ramp(self, slew: float) -> float:
-        return ramp_time(slew, self.header.slew_low, self.header.slew_high, self.header.slew_derate)
-
-    @property
-    def thresholds(self) -> tuple[float, float, float, float]:
-        header = self.header
-        return header.input_threshold, header.output_threshold, header.slew_low, header.slew_high
-
-    def hidden_interval(self, slew: float) -> float:
-        return max(INTERVAL, 2 * self.ramp(slew))
+class Plan(liberty_tables.Plan):
+    """The drivers' plan with each cell's own external loads (F), and the probes that set them"""
+    probes: dict[str, Probe] = field(default_factory=dict)
 
 
 def load_index(largest: float, count: int = LOAD_POINTS, first: float = FIRST_LOAD,
@@ -210,7 +197,7 @@ def plan(cells: list[Cell], header: liberty_writer.Header, probes: dict[str, Pro
         largest = float(f"{probes[cell.name].largest_load(largest_transition):.3g}")
         loads[cell.name] = load_index(largest, added=ADDED_LOADS.get(cell.name, ()))
     slews = tuple(sorted({value * 1e-9 for value in header.slew_index} | set(ADDED_SLEWS)))
-    return Plan(slews, loads, probes, header)
+    return Plan(slews, loads, header, probes)
 
 
 # timing, power, capacitance and leakage runs

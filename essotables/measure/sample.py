@@ -14,7 +14,7 @@ from essotables.engine.kit import Corner
 from essotables.engine.pool import Point
 from essotables.measure.dc import MeasureError
 from essotables.measure.edge import crossing, integrate
-from essotables.measure.timing import Arc
+from essotables.measure.timing import Arc, edge_times
 
 PREFIX = "sky130_fd_sc_hd__"
 
@@ -361,20 +361,16 @@ class Run:
 def output_edge(run: Run, pin: str, start: float, end: float, rising_input: bool, rising_output: bool,
                 thresholds: tuple[float, float, float, float]) -> Arc:
     """An edge from the input's crossing to the output's, its slew, and the charges of its window"""
-    input_threshold, output_threshold, low, high = thresholds
     vdd = run.corner.vdd
     where = (f"{run.cell.name} at {run.corner.name}, {pin} {'rising' if rising_input else 'falling'} "
              f"at {start * 1e9:.4g} ns")
     inside = (run.time >= start) & (run.time <= end)
     if inside.sum() < 3:
         raise SampleError(f"{where}: the window holds no time points")
-    time, out = run.time[inside], run.out[inside]
+    out = run.out[inside]
     try:
-        at_input = crossing(time, run.inputs[pin][inside], input_threshold * vdd)
-        at_output = crossing(time, out, output_threshold * vdd, at_input - 1e-9)
-        first, second = (low, high) if rising_output else (high, low)
-        at_first = crossing(time, out, first * vdd)
-        at_second = crossing(time, out, second * vdd, at_first)
+        at_input, at_output, at_first, at_second = edge_times(run.time[inside], run.inputs[pin][inside], out, vdd,
+                                                              rising_output, thresholds)
     except MeasureError as error:
         raise SampleError(f"{where}: {error}") from None
     if numpy.sign(out[-1] - out[0]) != (1 if rising_output else -1):

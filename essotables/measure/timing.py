@@ -279,23 +279,29 @@ class Arc:
     end: float
 
 
+def edge_times(time: numpy.ndarray, wave: numpy.ndarray, output: numpy.ndarray, vdd: float, rising_output: bool,
+               thresholds: tuple[float, float, float, float]) -> tuple[float, float, float, float]:
+    """The input's crossing, the output's, and the output's first and second slew crossings in one window"""
+    input_threshold, output_threshold, low, high = thresholds
+    at_input = crossing(time, wave, input_threshold * vdd)
+    at_output = crossing(time, output, output_threshold * vdd, at_input - 1e-9)
+    first, second = (low, high) if rising_output else (high, low)
+    at_first = crossing(time, output, first * vdd)
+    return at_input, at_output, at_first, crossing(time, output, second * vdd, at_first)
+
+
 def output_edge(run: Run, pin: str, start: float, end: float, rising_input: bool, rising_output: bool,
                 thresholds: tuple[float, float, float, float]) -> Arc:
     """An edge from the input's crossing to the output's, its slew, and the charges of its window"""
-    input_threshold, output_threshold, low, high = thresholds
     vdd = run.corner.vdd
     wave = run.a if pin == "a" else run.en
     where = f"{run.cell} at {run.corner.name}, {pin} {'rising' if rising_input else 'falling'} at {start * 1e9:.4g} ns"
     inside = (run.time >= start) & (run.time <= end)
     if inside.sum() < 3:
         raise MeasureError(f"{where}: the window holds no time points")
-    time = run.time[inside]
     try:
-        at_input = crossing(time, wave[inside], input_threshold * vdd)
-        at_output = crossing(time, run.pad[inside], output_threshold * vdd, at_input - 1e-9)
-        first, second = (low, high) if rising_output else (high, low)
-        at_first = crossing(time, run.pad[inside], first * vdd)
-        at_second = crossing(time, run.pad[inside], second * vdd, at_first)
+        at_input, at_output, at_first, at_second = edge_times(run.time[inside], wave[inside], run.pad[inside], vdd,
+                                                              rising_output, thresholds)
     except MeasureError as error:
         raise MeasureError(f"{where}: {error}") from None
     sense = numpy.sign(run.pad[inside][-1] - run.pad[inside][0])
