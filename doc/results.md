@@ -291,16 +291,18 @@ Each deck loaded the model library once and ran its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit 6b2c83a, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`). Other runs of this change used cores 4 to 7 of the machine while it ran. The run passed (exit 0) in 2944 s, 49.1 minutes, which leaves 11 of the 60 minutes. Both configurations ended in SIGNOFF OPEN, with lock, rebuilt, liberty, spec (36 and 30 rows) and faults (3 of 3 and 4 of 4) passed, and logic and arcs open under 'tool:' rows only. The tests step ran 911 tests, of which 8 are expected failures. `python -m essotables.parts` listed the 5 parts left out, and `python -m essotables.pending` accepted the list.
+From `bash .ci/run` in a fresh clone of main at commit c2ebb38, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 2,3`). Other runs of this change used cores 0, 1 and 4 to 7 of the machine while it ran. The run passed (exit 0) in 3445 s, 57.4 minutes. All three configurations ended in SIGNOFF OPEN: esso_io_1v8 and esso_io_3v3 with lock, rebuilt, liberty, spec (36 and 30 rows) and faults (3 of 3 and 4 of 4) passed and logic and arcs open under 'tool:' rows only, and esso_hd_sample with lock, rebuilt, liberty, reference, logic and spec (7 rows) passed and arcs open under 'tool:' rows only. The tests step ran 976 tests, of which 8 are expected failures.
 
 | step | time (s) | budget line (s) |
 |---|---|---|
-| install | 54 | 120 |
-| main job (all cores): IBIS, gate-driven models, then Liberty | 790 | 900 |
-| main job from cache | 20 | |
-| tests | 344 | 480 |
-| signoff and pending list: both configurations, the IBIS and gate-driven playback as their benches, and seven faults | 1736 | 1920 |
+| install | 76 | 120 |
+| main job (all cores): IBIS, gate-driven models, Liberty, then the kit sample | 995 | 900 |
+| main job from cache | 32 | |
+| tests | 415 | 480 |
+| signoff and pending list: the three configurations, the sample's beside the drivers' first | 1927 | 1920 |
 
-The gate-driven models' device and pre-driver runs took about 173 s of the main job. signoff's report gives 791 s to the spec check of esso_io_1v8, whose benches hold the 24 gate-driven decks of its two drivers beside their IBIS decks, and 188 s to its faults; 367 s and 383 s for esso_io_3v3, whose faults include pullup_length_gate, which runs the transistor decks of the patched netlist again.
+The kit sample took 212 s of the main job (750 runs in 9 deck loads), and its configuration 73 s beside esso_io_1v8. The main job outgrew its line, because the gate-driven device tables and pre-drivers take about 240 s where 125 s was planned and the sample 212 s where 120 s was planned. It stands in signoff/pending as essotables:ci_main_job_line. Since that run, `make test` starts beside the signoff step, whose checks keep both cores busy while pytest keeps one, and the tests that repeated a run of the build read it from build/cache. On a clone of b310fc8, tests and both driver configurations took 2133 s that way against 2311 s in turn, and the three test files went from 99.6 to 36.1 s (`taskset -c 0,1`). The sample's enable job now holds only the ebufn cells.
+
+The run before the kit sample, at commit b310fc8, took 3106 s (install 53 s, main job 732 s, from cache 29 s, tests 459 s, signoff 1833 s).
 
 An earlier run in the same way at commit c4abe8d, before the gate-driven model, took 2280 s (install 54 s, main job 554 s, from cache 12 s, tests 381 s, signoff 1279 s); one at a905332 took 2801 s. The runs before the playback landed, with the playback in a step of its own and the extended variant, are in the history of this file (its version at commit c3d20ee): at commit 61cfdd9 the same measurement took 3180 s and failed on the playback rows.
