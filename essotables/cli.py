@@ -55,6 +55,8 @@ def main(argv: list[str] | None = None) -> int:
     build = commands.add_parser("build", help="characterise the drivers at every corner and write the models")
     build.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
     build.add_argument("--no-cache", action="store_true", help="simulate every point again")
+    build.add_argument("--left-out-corners", action="store_true",
+                       help="also characterise the kit sample at the corners that signoff/pending leaves out")
 
     playback = commands.add_parser("playback", help="play the written models back against the transistor netlists")
     playback.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
@@ -72,7 +74,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
-            return build_models(arguments.jobs, not arguments.no_cache)
+            return build_models(arguments.jobs, not arguments.no_cache, arguments.left_out_corners)
         if arguments.command == "playback":
             return run_playback(arguments.jobs, not arguments.no_cache)
         if arguments.command == "bench" and arguments.name == "power":
@@ -91,7 +93,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
 
-def build_models(workers: int | None, use_cache: bool) -> int:
+def build_models(workers: int | None, use_cache: bool, left_out_corners: bool = False) -> int:
     start = time.monotonic()
     # read the parts left out first, so that a row the build cannot read stops it before any run
     left = bench.left_out()
@@ -220,23 +222,32 @@ def build_models(workers: int | None, use_cache: bool) -> int:
                  reports.charge_split_report(split.measured_splits(measured), hidden, late))
     print(f"  wrote build/reports/charge_split.md; {time.monotonic() - start:.1f} s")
 
-    # kit sample on the C-only extraction that signoff simulates
-    print(f"characterising {', '.join(liberty_sample.CELLS)} at every corner of {liberty_sample.LIBRARY}", flush=True)
+    # kit sample on the C-only extraction that signoff simulates, at the corners that signoff/pending keeps
     kit = find_kit()
+    rows = pending.read(pending.PENDING)
+    left_corners, _ = liberty_sample.left_out(rows)
+    sample_corners = [corner for corner in read_corners(liberty_sample.LIBRARY)
+                      if left_out_corners or corner.name not in left_corners]
+    print(f"characterising {', '.join(liberty_sample.CELLS)} at {', '.join(corner.name for corner in sample_corners)}",
+          flush=True)
     paths = liberty_sample.extract(list(liberty_sample.CELLS))
-    sample_corners = read_corners(liberty_sample.LIBRARY)
     tables, plans, stats = liberty_sample.characterise(kit, sample_corners, header, paths, workers=workers,
                                                        cache=Cache() if use_cache else None,
                                                        progress=lambda name: print(f"  simulated {name}", flush=True))
     print(f"  {stats}", flush=True)
-    written = liberty_sample.write_all(tables, sample_corners, header, kit, pending.read(pending.PENDING), COMMAND,
-                                       write_atomic)
+    written = liberty_sample.write_all(tables, sample_corners, header, kit, rows, COMMAND, write_atomic)
+    for name in sorted(left_corners - {corner.name for corner in sample_corners}):
+        for folder in (LIBERTY_DIR, liberty_sample.MEASURED):
+            (folder / f"{liberty_sample.LIBRARY}__{name}.lib").unlink(missing_ok=True)
+        print(f"  {name} is left out by signoff/pending and was not characterised; '--left-out-corners' "
+              "measures it into build/lib/measured", flush=True)
     for corner in sample_corners:
         loads = ", ".join(f"{name.removeprefix('sky130_fd_sc_hd__')} {plans[corner.name].loads[name][-1] * 1e12:.4g}"
                           for name in liberty_sample.CELLS)
         print(f"  {corner.name} largest external loads (pF): {loads}", flush=True)
-    print(f"  wrote {', '.join(path.name for path in written['written']) or 'no library'} in build/lib, and every "
-          f"corner in build/lib/measured; {time.monotonic() - start:.1f} s", flush=True)
+    print(f"  wrote {', '.join(path.name for path in written['written']) or 'no library'} in build/lib, and "
+          f"{', '.join(path.name for path in written['measured'])} in build/lib/measured; "
+          f"{time.monotonic() - start:.1f} s", flush=True)
     return 0
 
 

@@ -123,7 +123,7 @@ An enable run ties the floating output to the other rail and releases it 0.1 ns 
 
 The largest step of a run is a round 5, 10 or 20 ps, at most a tenth of the fastest ramp or output transition in it, and the stop time lies off the grid of steps. ngspice 45 can fail with a step of 1e-24 s where a step that is not a round figure meets a pwl breakpoint, or where the stop time lies a whole number of steps after one.
 
-A corner or a cell that misses signoff's reference median is left out of build/lib and listed in signoff/pending as esso_hd_sample__CORNER:library or esso_hd_sample__CORNER:CELL, with its figure. build/lib/measured holds every corner as measured. These are the project's own keys. signoff's manual lists a left-out corner as esso_hd_sample:liberty:CORNER/present, but once the configuration has a [[spec]] row, signoff takes a corner with no lib as judged and refuses that row as one under which nothing fails. signoff's arcs check times a load index as an external capacitor, which counts Z's capacitance twice, and its energy item subtracts only the index's CV2, so the missed items of the ebufn cells stand as 'tool:' rows whose stand-ins are `essotables bench arcs --cell sky130_fd_sc_hd__ebufn_1` (and ebufn_4) and the power check.
+A corner or a cell that misses signoff's reference median is left out of build/lib and listed in signoff/pending as esso_hd_sample__CORNER:library or esso_hd_sample__CORNER:CELL, with its figure. `make models` characterises the corners that signoff/pending keeps, and `essotables build --left-out-corners` also measures the left-out ones into build/lib/measured. These are the project's own keys. signoff's manual lists a left-out corner as esso_hd_sample:liberty:CORNER/present, but once the configuration has a [[spec]] row, signoff takes a corner with no lib as judged and refuses that row as one under which nothing fails. signoff's arcs check times a load index as an external capacitor, which counts Z's capacitance twice, and its energy item subtracts only the index's CV2, so the missed items of the ebufn cells stand as 'tool:' rows whose stand-ins are `essotables bench arcs --cell sky130_fd_sc_hd__ebufn_1` (and ebufn_4) and the power check.
 
 `essotables bench power --cell CELL` runs the power check of the drivers on a sample cell: A toggles once every 1.25 ns into 10 fF at a 0.1 ns slew, with the other inputs in the state that lets A through, and for the ebufn cells again with TE_B high and Z's activity set to zero. signoff runs it on nand2_1, ebufn_1 and ebufn_4 where the library is written. Run by hand at a corner that signoff/pending leaves out, it reads the library in build/lib/measured.
 

@@ -239,7 +239,7 @@ A run of the esso_driver_3v3 bench in a patched copy, outside signoff, showed th
 
 ## Kit sample
 
-From `essotables build -j 4` and `signoff run signoff/esso_hd_sample.toml` on the work tree of this change (build/signoff/esso_hd_sample/report.json and spec/values.csv), which ended in SIGNOFF OPEN. signoff's reference check gives the median error of the written delay and slew tables against the kit's own tables of the same corner, with the extracted bound of 10 %. The ss and ff rows are from `signoff run --only reference` on a configuration that names the libraries in build/lib/measured.
+From `essotables build -j 4` and `signoff run signoff/esso_hd_sample.toml` on the work tree of this change (build/signoff/esso_hd_sample/report.json and spec/values.csv), which ended in SIGNOFF OPEN. signoff's reference check gives the median error of the written delay and slew tables against the kit's own tables of the same corner, with the extracted bound of 10 %. The ss and ff rows are from `signoff run --only reference` on a configuration that names the libraries in build/lib/measured, which `essotables build --left-out-corners` writes.
 
 | corner | kit median (%) | entries | cell furthest from the kit | written |
 |---|---|---|---|---|
@@ -301,7 +301,7 @@ From `bash .ci/run` in a fresh clone of main at commit c2ebb38, cloned beside ma
 | tests | 415 | 480 |
 | signoff and pending list: the three configurations, the sample's beside the drivers' first | 1927 | 1920 |
 
-The kit sample took 212 s of the main job (750 runs in 9 deck loads), and its configuration 73 s beside esso_io_1v8. The main job outgrew its line, because the gate-driven device tables and pre-drivers take about 240 s where 125 s was planned and the sample 212 s where 120 s was planned. It stands in signoff/pending as essotables:ci_main_job_line. Since that run, `make test` starts beside the signoff step, whose checks keep both cores busy while pytest keeps one, and the tests that repeated a run of the build read it from build/cache. On a clone of b310fc8, tests and both driver configurations took 2133 s that way against 2311 s in turn, and the three test files went from 99.6 to 36.1 s (`taskset -c 0,1`). The sample's enable job now holds only the ebufn cells.
+The kit sample took 212 s of the main job (750 runs in 9 deck loads) at its three corners, and its configuration 73 s beside esso_io_1v8. The main job now characterises it only at tt, the corner that signoff/pending keeps. The main job outgrew its line, because the gate-driven device tables and pre-drivers take about 240 s where 125 s was planned and the sample 212 s where 120 s was planned. It stands in signoff/pending as essotables:ci_main_job_line. Since that run, `make test` starts beside the signoff step, whose checks keep both cores busy while pytest keeps one, and the tests that repeated a run of the build read it from build/cache. On a clone of b310fc8, tests and both driver configurations took 2133 s that way against 2311 s in turn, and the three test files went from 99.6 to 36.1 s (`taskset -c 0,1`). The sample's enable job now holds only the ebufn cells.
 
 The run before the kit sample, at commit b310fc8, took 3106 s (install 53 s, main job 732 s, from cache 29 s, tests 459 s, signoff 1833 s).
 
