@@ -291,17 +291,19 @@ Each deck loaded the model library once and ran its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit c2ebb38, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 2,3`). Other runs of this change used cores 0, 1 and 4 to 7 of the machine while it ran. The run passed (exit 0) in 3445 s, 57.4 minutes. All three configurations ended in SIGNOFF OPEN: esso_io_1v8 and esso_io_3v3 with lock, rebuilt, liberty, spec (36 and 30 rows) and faults (3 of 3 and 4 of 4) passed and logic and arcs open under 'tool:' rows only, and esso_hd_sample with lock, rebuilt, liberty, reference, logic and spec (7 rows) passed and arcs open under 'tool:' rows only. The tests step ran 976 tests, of which 8 are expected failures.
+From `bash .ci/run` in a fresh clone of main at commit 56e3b16, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`) of an 8-core machine. Other runs used cores 2 to 7 while it ran. The run passed (exit 0) in 2400 s, 40.0 minutes. All three configurations ended in SIGNOFF OPEN: esso_io_1v8 and esso_io_3v3 with lock, rebuilt, liberty, spec (36 and 30 rows) and faults (3 of 3 and 4 of 4) passed and logic and arcs open under 'tool:' rows only, and esso_hd_sample with lock, rebuilt, liberty, reference, logic and spec (7 rows) passed and arcs open under 'tool:' rows only. The tests ran 976 tests beside signoff, of which 8 are expected failures.
 
 | step | time (s) | budget line (s) |
 |---|---|---|
-| install | 76 | 120 |
-| main job (all cores): IBIS, gate-driven models, Liberty, then the kit sample | 995 | 900 |
-| main job from cache | 32 | |
-| tests | 415 | 480 |
-| signoff and pending list: the three configurations, the sample's beside the drivers' first | 1927 | 1920 |
+| install | 53 | 120 |
+| main job (all cores): IBIS, gate-driven models, Liberty, then the kit sample at tt | 641 | 900 |
+| main job from cache | 30 | |
+| signoff and pending list: the three configurations, the sample's beside the drivers' first, with the tests beside them | 1676 | 2400 (signoff 1920 and pytest 480) |
+| tests, within the step above | 845 | |
 
-The kit sample took 212 s of the main job (750 runs in 9 deck loads) at its three corners, and its configuration 73 s beside esso_io_1v8. The main job now characterises it only at tt, the corner that signoff/pending keeps. The main job outgrew its line, because the gate-driven device tables and pre-drivers take about 240 s where 125 s was planned and the sample 212 s where 120 s was planned. It stands in signoff/pending as essotables:ci_main_job_line. Since that run, `make test` starts beside the signoff step, whose checks keep both cores busy while pytest keeps one, and the tests that repeated a run of the build read it from build/cache. On a clone of b310fc8, tests and both driver configurations took 2133 s that way against 2311 s in turn, and the three test files went from 99.6 to 36.1 s (`taskset -c 0,1`). The sample's enable job now holds only the ebufn cells.
+The kit sample took 100 s of the main job (250 runs in 3 deck loads, tt only). The same commit took 3568 s on the machine of the session before, also on cores 0 and 1 of a clean clone (install 71 s, main job 938 s, from cache 37 s, signoff with the tests beside it 2522 s, tests 1147 s); that run's log was lost with its machine, and its figures are from that session's record. Two runs of one commit thus differ by half on two machines of the same kind, so the main job stays on the list (essotables:ci_main_job_line) at its slower figure. The pytest line was drawn for a step of its own; the tests now run beside signoff, whose checks keep both cores busy while pytest keeps one, so the two lines are held together.
+
+The run at commit c2ebb38, with the tests in a step of their own and the sample at three corners, took 3445 s on cores 2 and 3 (install 76 s, main job 995 s, from cache 32 s, tests 415 s, signoff 1927 s). In it the kit sample took 212 s of the main job (750 runs in 9 deck loads) and its configuration 73 s beside esso_io_1v8. The gate-driven device tables and pre-drivers take about 240 s of the main job where 125 s was planned. On a clone of b310fc8, tests and both driver configurations took 2133 s side by side against 2311 s in turn, and the three test files that now read the build's runs from build/cache went from 99.6 to 36.1 s (`taskset -c 0,1`).
 
 The run before the kit sample, at commit b310fc8, took 3106 s (install 53 s, main job 732 s, from cache 29 s, tests 459 s, signoff 1833 s).
 
