@@ -13,13 +13,17 @@ $(VENV)/installed: pyproject.toml
 
 models: build playback
 
+# build/built marks a build that ran to its end; the tests read what it wrote and ran
 build: $(VENV)/installed
+	rm -f build/built
 	$(VENV)/bin/essotables build $(if $(JOBS),-j $(JOBS))
+	touch build/built
 
 playback: build
 	$(VENV)/bin/essotables playback $(if $(JOBS),-j $(JOBS))
 
 test: $(VENV)/installed
+	[ -f build/built ] || $(MAKE) build
 	$(VENV)/bin/pytest
 
 signoff: models

@@ -95,8 +95,11 @@ def main(argv: list[str] | None = None) -> int:
 
 def build_models(workers: int | None, use_cache: bool, left_out_corners: bool = False) -> int:
     start = time.monotonic()
-    # read the parts left out first, so that a row the build cannot read stops it before any run
+    # read the parts left out first, the drivers' and the kit sample's, so that a row the build cannot read
+    # stops it before any run
     left = bench.left_out()
+    rows = pending.read(pending.PENDING)
+    left_corners, _ = liberty_sample.left_out(rows)
     libraries = list(LIBRARIES)
     for library in libraries:
         print(f"characterising {', '.join(LIBRARIES[library])} at every corner of {library}", flush=True)
@@ -224,8 +227,6 @@ def build_models(workers: int | None, use_cache: bool, left_out_corners: bool = 
 
     # kit sample on the C-only extraction that signoff simulates, at the corners that signoff/pending keeps
     kit = find_kit()
-    rows = pending.read(pending.PENDING)
-    left_corners, _ = liberty_sample.left_out(rows)
     sample_corners = [corner for corner in read_corners(liberty_sample.LIBRARY)
                       if left_out_corners or corner.name not in left_corners]
     print(f"characterising {', '.join(liberty_sample.CELLS)} at {', '.join(corner.name for corner in sample_corners)}",

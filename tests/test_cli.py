@@ -75,3 +75,22 @@ def test_build_with_a_garbled_row_stops_before_any_run(tmp_path, monkeypatch, ca
     message = capsys.readouterr().err
     print(message)
     assert "line 1 (esso_driver_3v3:ibis_power)" in message and "must read 'left out" in message
+
+
+@pytest.mark.parametrize("row, said", [
+    ("esso_hd_sample__tt_025C_1v80:library  about 12 %", "its reason must begin with 'left out'"),
+    ("esso_hd_sample__nokit:library  left out: 12 %", "nokit is no corner of esso_hd_sample"),
+])
+def test_build_with_a_garbled_sample_row_stops_before_any_run(row, said, tmp_path, monkeypatch, capsys):
+    listed = tmp_path / "pending"
+    listed.write_text(row + "\n")
+    monkeypatch.setattr(pending, "PENDING", listed)
+
+    def fail(*arguments, **options):
+        raise AssertionError("the build simulated before it read the list")
+
+    monkeypatch.setattr(cli, "characterise", fail)
+    assert cli.main(["build", "-j", "1"]) == 1
+    message = capsys.readouterr().err
+    print(message)
+    assert "signoff/pending line 1" in message and said in message

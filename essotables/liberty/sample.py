@@ -79,6 +79,7 @@ class Probe:
 @dataclass(frozen=True)
 class Plan(liberty_tables.Plan):
     """The drivers' plan with each cell's own external loads (F), and the probes that set them"""
+    loads: dict[str, tuple[float, ...]]
     probes: dict[str, Probe] = field(default_factory=dict)
 
 

@@ -18,7 +18,7 @@ On a fresh machine, run the main job from the repository's root:
 
 This creates a Python 3.11 venv in .venv, installs the package, characterises every driver at every corner, and writes build/ibis/esso_drivers.ibs, build/ibis/measured/ with every part as measured, the gate-driven models in build/spice (every one in build/spice/measured), the Liberty libraries in build/lib, the Verilog models in build/verilog and the reports in build/reports (among them charge_split.md and gate.md). It then runs the IBIS bench of every driver and corner by hand (`make playback`), as signoff runs it, and writes build/reports/playback.md with the rows of signoff/pending that the figures call for, and its histograms. Results are cached in build/cache, so a second run simulates nothing. Pass `JOBS=2` to limit the worker processes.
 
-To run the tests, which also set up the venv if it is missing:
+To run the tests, which also set up the venv and run the build of the main job (`make build`) where no build has run to its end, since many tests read the build's files and its cached runs:
 
     make test
 
