@@ -367,8 +367,11 @@ def run_power_bench(cell: str) -> int:
         "hidden_power_5ns_pct": (found["hidden_second"],
                                  sta.report_power(path, cell, load, liberty_tables.SECOND_INTERVAL * 1e9, slew, False)),
     }
-    print(f"# {cell} at {corner.name}: load {load:.4g} pF, slew {slew:.4g} ns; the EN-low runs set PAD's "
-          "activity to zero, because OpenSTA ignores three_state", flush=True)
+    light = (liberty_tables.LIGHT_LOAD * 1e12, liberty_tables.LIGHT_INTERVAL * 1e9, liberty_tables.LIGHT_SLEW * 1e9)
+    checks["power_light_pct"] = (found["light"], sta.report_power(path, cell, *light, True))
+    print(f"# {cell} at {corner.name}: load {load:.4g} pF, slew {slew:.4g} ns; power_light_pct at {light[0]:.4g} pF, "
+          f"{light[2]:.4g} ns and a toggle every {light[1]:.4g} ns; the EN-low runs set PAD's activity to zero, "
+          "because OpenSTA ignores three_state", flush=True)
     return print_power_checks(checks)
 
 

@@ -28,6 +28,12 @@ SECOND_INTERVAL = 5e-9
 POWER_SLEW = 0.1e-9
 POWER_LOAD = 0.5e-12
 
+# light point of the power check: a small load and a fast edge once every 5 ns, where the tail of each edge is the
+# largest share of its energy
+LIGHT_SLEW = 0.03e-9
+LIGHT_LOAD = 0.05e-12
+LIGHT_INTERVAL = 5e-9
+
 # grid point at which the input pins' capacitance is taken: the kit's middle slew, the least load
 CAPACITANCE_POINT = (3, 0)
 
@@ -311,15 +317,17 @@ def power_runs(cell: str, library: str, corner: Corner, kit: Kit, header: libert
     grid = plan(header)
     ramp = grid.ramp(POWER_SLEW)
     toggle = timing.ToggleRun(POWER_SLEW, POWER_LOAD, ramp, INTERVAL)
+    light = timing.ToggleRun(LIGHT_SLEW, LIGHT_LOAD, grid.ramp(LIGHT_SLEW), LIGHT_INTERVAL)
     hidden = {"check": timing.HiddenRun(POWER_SLEW, ramp, INTERVAL),
               "second": timing.HiddenRun(POWER_SLEW, ramp, SECOND_INTERVAL)}
     deck = group_deck(library, corner, [cell], deck_header, deck_netlist, shape)
     job = Job(f"{library}.{corner.name}.power", deck,
-              {"toggle.check": toggle.point([cell], corner),
+              {"toggle.check": toggle.point([cell], corner), "toggle.light": light.point([cell], corner),
                **{f"hidden.{name}": run.point([cell], corner) for name, run in hidden.items()}})
     results, _ = run_jobs([job], workers=1, cache=None, kit_version=kit.version)
     found = results[job.name]
-    powers = {"enabled": timing.toggle_power(timing.Run.of(cell, corner, _run(found, "toggle.check")), toggle)}
+    powers = {"enabled": timing.toggle_power(timing.Run.of(cell, corner, _run(found, "toggle.check")), toggle),
+              "light": timing.toggle_power(timing.Run.of(cell, corner, _run(found, "toggle.light")), light)}
     for name, run in hidden.items():
         charge = timing.burst_charge(timing.Run.of(cell, corner, _run(found, f"hidden.{name}")), run)
         powers[f"hidden_{name}"] = corner.vdd * charge / (len(run.edges) * run.interval)

@@ -96,7 +96,7 @@ Each Verilog model in build/verilog is cells/CELL.v with a specify block whose d
 
 ## Power check
 
-`essotables bench power --cell CELL` runs one instance in OpenSTA (sta/power.tcl) and in ngspice at the same load (0.5 pF on PAD), input slew (0.1 ns) and activity (one transition of A every 1.25 ns), both off the table grid. With no clock, OpenSTA refuses `-activity`, so A is given `-density` in transitions per ns. EN is held by `set_power_activity -density 0` with duty 1 or 0, because OpenSTA ignores case analysis in power. The EN-low run also sets PAD's activity to zero, because OpenSTA ignores three_state when it propagates activity (DR4). The ngspice side runs the same toggles on signoff's own header and netlist and takes the mean VDD power of the last period (EN high) or of the whole burst (EN low). The figure is |P_sta - P_ngspice| / P_ngspice, with a bound of 5 %.
+`essotables bench power --cell CELL` runs one instance in OpenSTA (sta/power.tcl) and in ngspice at the same load (0.5 pF on PAD), input slew (0.1 ns) and activity (one transition of A every 1.25 ns), both off the table grid. A light point with EN high repeats it at 0.05 pF, 0.03 ns and one transition every 5 ns (power_light_pct), where the tail of each edge is the largest share of its energy. With no clock, OpenSTA refuses `-activity`, so A is given `-density` in transitions per ns. EN is held by `set_power_activity -density 0` with duty 1 or 0, because OpenSTA ignores case analysis in power. The EN-low run also sets PAD's activity to zero, because OpenSTA ignores three_state when it propagates activity (DR4). The ngspice side runs the same toggles on signoff's own header and netlist and takes the mean VDD power of the last period (EN high) or of the whole burst (EN low). The figure is |P_sta - P_ngspice| / P_ngspice, with a bound of 5 %.
 
 ## Kit sample
 
