@@ -515,6 +515,12 @@ Findings of the work on Liberty
      - tests/test_cache.py (a missing table file), tests/test_table_files.py
        (the reader's refusals, and ngspice at an off-grid point and outside
        the table).
+   * - F20
+     - Energy windows ended 1 ns after the ramp, so report_power of
+       esso_driver_3v3 at ss, 0.05 pF, read 7.99 % low.
+     - high
+     - Windows end when the currents settle.
+     - Spec rows power_light and power_light_lvt; tests/test_timing.py.
 
 Review of the playback change
 -----------------------------

@@ -204,6 +204,10 @@ def build_models(workers: int | None, use_cache: bool, left_out_corners: bool = 
                                          cache=Cache() if use_cache else None,
                                          progress=lambda name: print(f"  simulated {name}", flush=True))
     print(f"  {stats}", flush=True)
+    share, where = max((value.settling[0], f"{cell} at {corner_name}, {value.settling[1]}")
+                       for (cell, corner_name), value in tables.items())
+    print(f"  the slowest energy window settled {100 * share:.1f} % of the way through the stretch after its "
+          f"input's ramp ({where})", flush=True)
     for name, cells in LIBRARIES.items():
         paths = {}
         for corner in corners[name]:

@@ -425,6 +425,84 @@ def test_quiet_energy_with_no_en_crossing_fails():
         timing.quiet_energy(hand_run(HIGH, HIGH, HIGH), 0.9 * NS, 2.9 * NS, 1.8, 0.0, 0.0, 0.5)
 
 
+# energy window: A ramps from 0.05 to 0.15 ns, and the stretch runs to 3 ns, so the currents must settle by 1.575 ns
+
+RAMP_START, HAND_RAMP = 0.05 * NS, 0.1 * NS
+RAMPING_A = wave((0, 0), (0.05, 0), (0.15, 1.8), (3, 1.8))
+
+
+def tail(end: float, peak: float = 2e-3) -> numpy.ndarray:
+    """A current that peaks at 0.2 ns and falls straight to zero at end (ns)"""
+    return wave((0, 0), (0.15, 0), (0.2, peak), (end, 0), (3, 0))
+
+
+def window_of(**currents) -> timing.Window:
+    return timing.energy_window(hand_run(RAMPING_A, HIGH, HIGH, **currents), "a", RAMP_START, 3 * NS, HAND_RAMP)
+
+
+@pytest.mark.parametrize("vdd_end, vss_end", [(1.0, 1.2), (1.2, 1.0)])
+def test_energy_window_ends_where_the_last_current_settles(vdd_end, vss_end):
+    window = window_of(vdd=tail(vdd_end), vss=-tail(vss_end), a=INPUT_PULSE)
+    print(window)
+    assert window.end == pytest.approx(1.2 * NS, abs=10 * PS)
+    assert window.share == pytest.approx((window.end - 0.15 * NS) / (2.85 * NS), rel=1e-12)
+
+
+@pytest.mark.parametrize("settled, fails", [(1.55, False), (1.60, True)])
+def test_energy_window_must_settle_in_the_first_half_after_the_ramp(settled, fails):
+    if fails:
+        with pytest.raises(MeasureError, match="past half"):
+            window_of(vdd=tail(settled))
+    else:
+        assert window_of(vdd=tail(settled)).share == pytest.approx(0.491, abs=0.005)
+
+
+def test_energy_window_takes_the_whole_tail_of_vdd():
+    current = tail(1.4)
+    run = hand_run(RAMPING_A, HIGH, RISING_PAD, vdd=current)
+    window = timing.energy_window(run, "a", RAMP_START, 3 * NS, HAND_RAMP)
+    arc = timing.output_edge(run, "a", RAMP_START, window.end, True, True, THRESHOLDS)
+    whole = 0.5 * 2e-3 * (1.4 - 0.15) * NS
+    print(f"VDD charge {arc.vdd_charge * 1e15:.4f} fC in a window to {window.end / NS:.3f} ns, {whole * 1e15:.4f} fC "
+          "in all")
+    assert arc.vdd_charge == pytest.approx(whole, rel=1e-6)
+
+
+def test_energy_window_is_not_held_open_by_a_current_that_barely_moves():
+    noise = 1e-9 * numpy.sin(numpy.arange(TIME.size))
+    window = window_of(vdd=tail(1.0), fixture=noise)
+    assert window.end == pytest.approx(1.0 * NS, abs=10 * PS)
+
+
+def test_energy_window_of_a_current_still_moving_at_the_end_fails():
+    with pytest.raises(MeasureError, match="still moving"):
+        window_of(vdd=wave((0, 0), (0.2, 2e-3), (3, 1e-3)))
+
+
+def test_energy_window_with_no_current_or_no_room_fails():
+    with pytest.raises(MeasureError, match="no current"):
+        window_of()
+    run = hand_run(RAMPING_A, HIGH, HIGH, vdd=tail(1.0))
+    with pytest.raises(MeasureError, match="no time points"):
+        timing.energy_window(run, "a", 3.5 * NS, 4 * NS, HAND_RAMP)
+    with pytest.raises(MeasureError, match="before the input's ramp"):
+        timing.energy_window(run, "a", RAMP_START, 0.1 * NS, HAND_RAMP)
+
+
+def test_energy_window_of_en_waits_for_the_en_current():
+    window = timing.energy_window(hand_run(LOW, RAMPING_A, HIGH, vdd=tail(0.5), en=tail(0.9, 1e-4)), "en",
+                                  RAMP_START, 3 * NS, HAND_RAMP)
+    assert window.end == pytest.approx(0.9 * NS, abs=10 * PS)
+
+
+@pytest.mark.parametrize("shares", [(0.2, 0.4), (0.4, 0.2)])
+def test_tables_keep_the_largest_settling_share(shares):
+    tables = liberty_tables.Tables(CELL, CORNER, None, (), ())
+    for number, share in enumerate(shares):
+        assert tables.settled(timing.Window(float(number), share), f"edge {number}") == float(number)
+    assert tables.settling == (0.4, f"edge {shares.index(0.4)}")
+
+
 # charge of a burst and of a period: 0 to 11 ns in 10 ps steps
 
 LONG = numpy.arange(1101) * 10 * PS

@@ -117,6 +117,13 @@ class Tables:
     arrays: dict[str, numpy.ndarray] = field(default_factory=dict)
     scalars: dict[str, float] = field(default_factory=dict)
     leakage: dict[tuple[int, int], float] = field(default_factory=dict)
+    settling: tuple[float, str] = (0.0, "")
+
+    def settled(self, window: timing.Window, where: str) -> float:
+        """The end of an energy window, keeping the largest share of its stretch that settling took"""
+        if window.share > self.settling[0]:
+            self.settling = (window.share, where)
+        return window.end
 
     @property
     def index(self) -> tuple[float, ...]:
@@ -142,13 +149,17 @@ def reduce(cell: str, corner: Corner, grid: Plan, pad: Capacitance, found: dict)
     leak = tables.leakage
 
     for i, slew in enumerate(grid.slews):
+        ramp = grid.ramp(slew)
         for j, load in enumerate(grid.loads):
             # A to PAD with EN high
-            data = timing.DataRun(slew, load, grid.ramp(slew))
+            data = timing.DataRun(slew, load, ramp)
             run = timing.Run.of(cell, corner, _run(found, f"data.{i}.{j}"))
             first, second = data.edges
-            rise = timing.output_edge(run, "a", first, second, True, True, grid.thresholds)
-            fall = timing.output_edge(run, "a", second, data.stop, False, False, grid.thresholds)
+            where = f"A edges at {slew * 1e9:.4g} ns and {load * 1e12:.4g} pF"
+            rise_end = tables.settled(timing.energy_window(run, "a", first, second, ramp), f"{where}, rising")
+            fall_end = tables.settled(timing.energy_window(run, "a", second, data.stop, ramp), f"{where}, falling")
+            rise = timing.output_edge(run, "a", first, rise_end, True, True, grid.thresholds)
+            fall = timing.output_edge(run, "a", second, fall_end, False, False, grid.thresholds)
             arrays["delay_rise"][i, j], arrays["slew_rise"][i, j] = rise.delay, rise.slew / grid.header.slew_derate
             arrays["delay_fall"][i, j], arrays["slew_fall"][i, j] = fall.delay, fall.slew / grid.header.slew_derate
             arrays["energy_rise"][i, j] = timing.internal_energy(rise, True, vdd, pad.pullup, pad.pulldown,
@@ -161,16 +172,18 @@ def reduce(cell: str, corner: Corner, grid: Plan, pad: Capacitance, found: dict)
 
             # EN enables into PAD held at the other rail, and disables into a pull to it
             for a in (0, 1):
-                enable = timing.EnableRun(slew, load, grid.ramp(slew), a)
+                enable = timing.EnableRun(slew, load, ramp, a)
                 run = timing.Run.of(cell, corner, _run(found, f"enable{a}.{i}.{j}"))
-                edge = timing.output_edge(run, "en", enable.edges[0], enable.stop, True, bool(a), grid.thresholds)
+                end = tables.settled(timing.energy_window(run, "en", enable.edges[0], enable.stop, ramp),
+                                     f"enable with A={a} at {slew * 1e9:.4g} ns and {load * 1e12:.4g} pF")
+                edge = timing.output_edge(run, "en", enable.edges[0], end, True, bool(a), grid.thresholds)
                 sense = "rise" if a else "fall"
                 arrays[f"enable_{sense}"][i, j] = edge.delay
                 arrays[f"enable_slew_{sense}"][i, j] = edge.slew / grid.header.slew_derate
                 arrays[f"enable_energy_{sense}"][i, j] = timing.internal_energy(
                     edge, bool(a), vdd, pad.pullup, pad.pulldown, leak[(a, 0)], leak[(a, 1)])
                 # a high PAD that is let go falls towards the pull, so its disable is cell_fall
-                disable = timing.DisableRun(slew, load, grid.ramp(slew), a)
+                disable = timing.DisableRun(slew, load, ramp, a)
                 run = timing.Run.of(cell, corner, _run(found, f"disable{a}.{i}.{j}"))
                 arrays["disable_fall" if a else "disable_rise"][i, j] = timing.disable_delay(
                     run, disable.edges[1], disable.stop, a, grid.header.input_threshold)
@@ -179,14 +192,16 @@ def reduce(cell: str, corner: Corner, grid: Plan, pad: Capacitance, found: dict)
 
         # EN disables with no pull, so PAD holds and only the cell's own charge is drawn
         for a in (0, 1):
-            quiet = timing.QuietRun(slew, grid.ramp(slew), a)
+            quiet = timing.QuietRun(slew, ramp, a)
             run = timing.Run.of(cell, corner, _run(found, f"quiet{a}.{i}"))
             on, off = quiet.edges
-            energy = timing.quiet_energy(run, off, quiet.stop, vdd, leak[(a, 1)], leak[(a, 0)],
-                                         grid.header.input_threshold)
+            where = f"quiet EN edges with A={a} at {slew * 1e9:.4g} ns"
+            tables.settled(timing.energy_window(run, "en", on, off, ramp), f"{where}, rising")
+            end = tables.settled(timing.energy_window(run, "en", off, quiet.stop, ramp), f"{where}, falling")
+            energy = timing.quiet_energy(run, off, end, vdd, leak[(a, 1)], leak[(a, 0)], grid.header.input_threshold)
             arrays["quiet_energy_fall" if a else "quiet_energy_rise"][i] = energy
             if a and i == CAPACITANCE_POINT[0]:
-                tables.scalars["en_fall"] = -run.charge("en", off, quiet.stop) / vdd
+                tables.scalars["en_fall"] = -run.charge("en", off, end) / vdd
 
         # A toggles with EN low; every edge takes an equal share of the burst, because OpenSTA reads only the
         # mean of rise and fall

@@ -130,9 +130,10 @@ def crossing(time: numpy.ndarray, values: numpy.ndarray, level: float, after: fl
     raise MeasureError(f"the waveform never crosses {level} V after {after} s")
 
 
-def settling_end(time: numpy.ndarray, values: numpy.ndarray, tolerance: float = WINDOW_TOLERANCE) -> float:
-    """Time after which a current stays within tolerance of its own peak of its final value"""
-    peak = float(numpy.max(numpy.abs(values)))
+def settling_end(time: numpy.ndarray, values: numpy.ndarray, tolerance: float = WINDOW_TOLERANCE,
+                 peak: float | None = None) -> float:
+    """Time after which a current stays within tolerance of its own peak, or of a given peak, of its final value"""
+    peak = float(numpy.max(numpy.abs(values))) if peak is None else peak
     if peak == 0.0:
         return float(time[0])
     outside = numpy.flatnonzero(numpy.abs(values - values[-1]) > tolerance * peak)

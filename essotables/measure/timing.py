@@ -8,7 +8,7 @@ import numpy
 from essotables.engine.kit import Corner
 from essotables.engine.pool import Point
 from essotables.measure.dc import Fixture, MeasureError
-from essotables.measure.edge import crossing, integrate, meters
+from essotables.measure.edge import WINDOW_TOLERANCE, crossing, integrate, meters, settling_end
 
 # resistance that holds PAD when the driver is meant to leave it alone
 OPEN = 1e15
@@ -26,6 +26,13 @@ WEAK = 1e5
 # settling after an edge: a fixed part and a multiple of an output resistance times the load
 SETTLE = 1.0e-9
 SETTLE_OHMS = 8 * 60.0
+
+# fixed part of the stretch after an edge whose energy is taken. The slowest edge, an EN edge of esso_driver_3v3 at
+# ss, settles 2.6 ns after its ramp, and its window must then be seen to stay settled as long again.
+ENERGY_SETTLE = 6.0e-9
+
+# currents whose settling ends an energy window, besides that of the switching input
+WINDOW_CURRENTS = ("vdd", "vss", "fixture")
 
 # first edge of every run
 START = 0.1e-9
@@ -57,6 +64,10 @@ def ramp_time(slew: float, low: float, high: float, derate: float = 1.0) -> floa
 
 def settle(load: float, ramp: float) -> float:
     return ramp + SETTLE + SETTLE_OHMS * load
+
+
+def energy_settle(load: float, ramp: float) -> float:
+    return ramp + ENERGY_SETTLE + SETTLE_OHMS * load
 
 
 def vectors(cells: list[str]) -> tuple[str, ...]:
@@ -101,11 +112,11 @@ class DataRun:
 
     @property
     def edges(self) -> tuple[float, float]:
-        return START, START + settle(self.load, self.ramp)
+        return START, START + energy_settle(self.load, self.ramp)
 
     @property
     def stop(self) -> float:
-        return self.edges[1] + settle(self.load, self.ramp)
+        return self.edges[1] + energy_settle(self.load, self.ramp)
 
     def point(self, cells: list[str], corner: Corner) -> Point:
         fixture = Fixture(corner.vdd, 0.0, 0.0, OPEN, 0, 0, 1, load=self.load,
@@ -127,7 +138,7 @@ class EnableRun:
 
     @property
     def stop(self) -> float:
-        return START + settle(self.load, self.ramp)
+        return START + energy_settle(self.load, self.ramp)
 
     def point(self, cells: list[str], corner: Corner) -> Point:
         return _en_point(self, cells, corner, WEAK)
@@ -170,11 +181,11 @@ class QuietRun:
 
     @property
     def edges(self) -> tuple[float, float]:
-        return START, START + settle(0.0, self.ramp)
+        return START, START + energy_settle(0.0, self.ramp)
 
     @property
     def stop(self) -> float:
-        return self.edges[1] + settle(0.0, self.ramp)
+        return self.edges[1] + energy_settle(0.0, self.ramp)
 
     def point(self, cells: list[str], corner: Corner) -> Point:
         fixture = Fixture(corner.vdd, 0.0, 0.0, OPEN, self.a, self.a, 0, pulse=_pulse(list(self.edges), self.ramp),
@@ -318,6 +329,43 @@ def output_edge(run: Run, pin: str, start: float, end: float, rising_input: bool
         crossing=at_input,
         end=end,
     )
+
+
+@dataclass(frozen=True)
+class Window:
+    """End of an edge's energy window, and the share of the stretch after the input's ramp that settling took"""
+    end: float
+    share: float
+
+
+def energy_window(run: Run, pin: str, start: float, end: float, ramp: float) -> Window:
+    """The time after which the supply, fixture and input currents of an edge each stay within the window tolerance
+    of the largest of their peaks of their value at the end of the stretch
+
+    A common peak keeps a current that barely moves, such as that of an open PAD, from holding the window open on
+    its own noise. The currents must settle within the first half of the stretch after the input's ramp, so that
+    they are seen to stay settled at least as long as they took.
+    """
+    where = f"{run.cell} at {run.corner.name}, {pin} edge at {start * 1e9:.4g} ns"
+    quiet = start + ramp
+    if end <= quiet:
+        raise MeasureError(f"{where}: the stretch ends before the input's ramp")
+    inside = (run.time >= start) & (run.time <= end)
+    if inside.sum() < 3:
+        raise MeasureError(f"{where}: the stretch holds no time points")
+    currents = [run.currents[terminal][inside] for terminal in (*WINDOW_CURRENTS, pin)]
+    peak = max(float(numpy.max(numpy.abs(values))) for values in currents)
+    if peak == 0.0:
+        raise MeasureError(f"{where}: no current flows")
+    try:
+        settled = max(settling_end(run.time[inside], values, WINDOW_TOLERANCE, peak) for values in currents)
+    except MeasureError as error:
+        raise MeasureError(f"{where}: {error}") from None
+    share = max(0.0, settled - quiet) / (end - quiet)
+    if share > 0.5:
+        raise MeasureError(f"{where}: the currents settle {(settled - quiet) * 1e9:.3f} ns after the input's ramp, "
+                           f"past half of the {(end - quiet) * 1e9:.3f} ns that the stretch leaves")
+    return Window(max(settled, quiet), share)
 
 
 def disable_delay(run: Run, start: float, end: float, a: int, threshold: float) -> float:

@@ -71,18 +71,19 @@ From tests/test_hand_checks.py, tests/test_driver.py and tests/test_c_comp.py, a
 
 ## Liberty
 
-From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` in the CI run below at commit bbcc76b (build/signoff/NAME/spec/values.csv; the same figures as in the work tree at 46db124), the worst of the three corners and the corner that gave it. Both runs ended in SIGNOFF OPEN, with lock, rebuilt, liberty (32 and 22 items) and spec passed, and logic and arcs open under 'tool:' rows only.
+From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` on the work tree of the commit whose energy windows end where the currents settle (build/signoff/NAME/spec/values.csv), the worst of the three corners and the corner that gave it. Both runs ended in SIGNOFF OPEN once the rows of signoff/pending and models/esso_io_1v8__tt_025C_1v80.lib were brought up to that build, with lock, rebuilt, liberty (32 and 22 items) and spec passed, and logic and arcs open under 'tool:' rows only.
 
 | check | bound | esso_driver_1v8 | esso_driver_1v8_lvt | esso_driver_3v3 |
 |---|---|---|---|---|
-| delay and slew tables at unseen points (%, 5 % or 2 ps) | 5 | 2.043 (ff) | 2.23 (ff) | 1.372 (ff) |
-| report_power with EN high against ngspice (%) | 5 | 1.107 (ff) | 0.1402 (ff) | 0.8361 (ss) |
+| delay and slew tables at unseen points (%, 5 % or 2 ps) | 5 | 2.025 (ff) | 2.23 (ff) | 1.373 (ff) |
+| report_power with EN high against ngspice (%) | 5 | 0.6148 (ff) | 0.1587 (ss) | 1.394 (ss) |
+| the same at 0.05 pF, 0.03 ns and a toggle every 5 ns (%) | 5 | 0.3347 (ff) | 0.04565 (ss) | 0.04601 (ff) |
 | report_power with EN low against ngspice, 1.25 ns (%) | 5 | 0.4907 (ff) | 0.4658 (ff) | 2.811 (ss) |
 | the same at a 5 ns interval, reported (%) | none | 6.835 (ss) | 7.715 (ss) | 10.39 (ss) |
 
 The unseen points are drawn with a fixed seed, six for each of the five runs (the A edges, and the enable and disable of each level of A), and include the centre of the last interval of each axis. The disable tables were within 0.7 % at every point of a run of essotables.proof.arcs.check on the project's own netlist over all cells and corners.
 
-signoff's arcs check times a load index as an external capacitor, so PAD's own capacitance enters twice. 38 of its delay and slew items on esso_io_1v8 and 21 on esso_io_3v3 missed by 5.1 to 25.2 %. Looked up at the load plus PAD's capacitance, as OpenSTA does, the same tables were within -1.94 to +4.26 % of signoff's own ngspice values at every one of those items (signoff/pending).
+signoff's arcs check times a load index as an external capacitor, so PAD's own capacitance enters twice. 39 of its delay and slew items on esso_io_1v8 and 21 on esso_io_3v3 missed by 5.1 to 25.2 %. Looked up at the load plus PAD's capacitance, as OpenSTA does, the same tables were within -1.94 to +3.73 % of signoff's own ngspice values at every one of those items (signoff/pending).
 
 ## Charge split
 
@@ -98,7 +99,7 @@ Q_VDD holds the static current into the 50 ohm load over the whole window, so it
 
 The hidden charge per input edge, the mean of a burst of eight edges with EN low, is 0.162 fC for esso_driver_1v8 at tt at 1.25 ns and 0.171 fC at 5 ns (+5.6 %). Over the three drivers and corners the change runs from +4.4 to +8.6 %. Nearly all of it is drawn in the first period of the burst: the last of its four periods draws 6.7 aC at tt for esso_driver_1v8, against 324 aC per period over the whole burst, and it is still falling. A pattern that toggles for long with EN low therefore draws far less hidden energy than the table holds: the burst's mean per period is 15 to over 500 times the last period across the drivers and corners (the last period of esso_driver_3v3 at ff is -7.7 aC, at the resolution of the runs), and OpenSTA reports 0.2 to 2 uW where such a pattern draws nanowatts.
 
-From tests/test_hand_checks.py at tt, for esso_driver_1v8 at the grid point of 0.0531 ns and 0.1 pF: the internal energy of a rising plus a falling edge is 3.205172 pJ by hand from the VDD charge (0.86996 pC and 1.38390 pC), the index of 0.262898 pF and Vcc, and 3.205172 pJ in the tables. The leakage with A and EN high is 0.203207 nW from a fresh operating point and in the table.
+From tests/test_hand_checks.py at tt, for esso_driver_1v8 at the grid point of 0.0531 ns and 0.1 pF: the internal energy of a rising plus a falling edge is 3.170547 pJ by hand from the VDD charge over the whole stretch of each edge (0.87012 pC and 1.36451 pC), the index of 0.262898 pF and Vcc, and 3.169309 pJ in the tables, whose windows end where the currents settle (-0.039 %). The leakage with A and EN high is 0.203207 nW from a fresh operating point and in the table.
 
 ## Playback
 
