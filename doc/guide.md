@@ -84,7 +84,7 @@ The slew index is the kit's seven points from 0.01 to 1.5 ns. The load index is 
 
 Every run is a transient of the fixture deck with the input driven by a straight ramp whose 20 % to 80 % time is the slew. One run carries a rising and a falling edge of A with EN high. An enable run holds PAD at the other rail through 100 kohm, which loads the driver by under 0.1 %. A disable cannot be timed on a capacitor, because a three-stated PAD holds its voltage (DR5), so a disable run pulls PAD to the other rail through 1 kohm and times EN's 50 % crossing to the point where PAD has left its rail by 10 % of Vcc. The sign-off command does not simulate three_state_disable, so this fixture is the project's own.
 
-Each edge whose energy is taken (A's edges, the enable and the quiet disable) is followed by a stretch of the ramp, 6 ns and 480 ohm times the load. Its energy window starts with the input's ramp and ends when the VDD, VSS, fixture and input currents each stay within 0.05 % of the largest of their peaks of their value at the end of the stretch, as an IBIS edge window does. The window must end in the first half of the stretch after the ramp, so that the currents are seen to stay settled at least as long as they took, and the build stops where one does not. In `essotables build` the slowest edge, an EN edge of esso_driver_3v3 at ss, took 2.6 ns after its ramp, 43.9 % of its stretch. Internal energy is the VDD energy of an edge less the part that VDD supplied to the load, less leakage over the window. The load's part is the charge that left PAD into the load on a rising edge, and C_comp_pulldown (rising) or C_comp_pullup (falling) times the swing. Over a rising and a falling edge the two internal energies add up to the cycle's supply energy less (C_load + C_PAD) Vcc^2, which OpenSTA books as switching power.
+Each edge whose energy is taken (A's edges, the enable and the quiet disable) is followed by a stretch of the ramp, 6 ns and 480 ohm times the load. Its energy window starts with the input's ramp and ends when the VDD, VSS, fixture and input currents each stay within 0.05 % of the largest of their peaks of their value at the end of the stretch, as an IBIS edge window does. The window must end in the first half of the stretch after the ramp, so that the currents are seen to stay settled at least as long as they took, and the build stops where one does not. In the build of the CI run at commit c704ced (doc/results.md, CI) the slowest edge, an EN edge of esso_driver_3v3 at ss, took 2.6 ns after its ramp, 43.9 % of its stretch. Internal energy is the VDD energy of an edge less the part that VDD supplied to the load, less leakage over the window. The load's part is the charge that left PAD into the load on a rising edge, and C_comp_pulldown (rising) or C_comp_pullup (falling) times the swing. Over a rising and a falling edge the two internal energies add up to the cycle's supply energy less (C_load + C_PAD) Vcc^2, which OpenSTA books as switching power.
 
 Hidden energy is measured with EN low while A toggles eight times at the power check's interval of 1.25 ns (twice the ramp for ramps longer than 0.625 ns), starting from the settled state. The first period draws nearly all of it, because the stack nodes that sat at their DC levels are charged by the first edges. Later periods move about 1e-3 of the charge that each edge moves and returns, which is below the resolution of the runs. The written rise_power and fall_power are each the burst's VDD energy, less leakage, over the number of edges, because OpenSTA reads only their mean (design review DR14). The figure at a 5 ns interval is reported beside it. build/reports/charge_split.md also gives the charge of the burst's last period, which is what a pattern that toggles for long draws. It is tens of times smaller than the burst's mean and near the resolution of the runs, so the table overstates the hidden power of a long toggling pattern, at a level of 0.2 to 2 uW.
 

@@ -71,7 +71,7 @@ From tests/test_hand_checks.py, tests/test_driver.py and tests/test_c_comp.py, a
 
 ## Liberty
 
-From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` on the work tree of the commit whose energy windows end where the currents settle (build/signoff/NAME/spec/values.csv), the worst of the three corners and the corner that gave it. Both runs ended in SIGNOFF OPEN once the rows of signoff/pending and models/esso_io_1v8__tt_025C_1v80.lib were brought up to that build, with lock, rebuilt, liberty (32 and 22 items) and spec passed, and logic and arcs open under 'tool:' rows only.
+From `signoff run signoff/esso_io_1v8.toml` and `signoff run signoff/esso_io_3v3.toml` in the CI run below at commit c704ced (build/signoff/NAME/spec/values.csv; the same figures as in its work tree before it was committed), the worst of the three corners and the corner that gave it. Both runs ended in SIGNOFF OPEN, with lock, rebuilt, liberty (32 and 22 items), spec (38 and 31 rows) and faults passed, and logic and arcs open under 'tool:' rows only.
 
 | check | bound | esso_driver_1v8 | esso_driver_1v8_lvt | esso_driver_3v3 |
 |---|---|---|---|---|
@@ -292,17 +292,19 @@ Each deck loaded the model library once and ran its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit 56e3b16, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`) of an 8-core machine. Other runs used cores 2 to 7 while it ran. The run passed (exit 0) in 2400 s, 40.0 minutes. All three configurations ended in SIGNOFF OPEN: esso_io_1v8 and esso_io_3v3 with lock, rebuilt, liberty, spec (36 and 30 rows) and faults (3 of 3 and 4 of 4) passed and logic and arcs open under 'tool:' rows only, and esso_hd_sample with lock, rebuilt, liberty, reference, logic and spec (7 rows) passed and arcs open under 'tool:' rows only. The tests ran 976 tests beside signoff, of which 8 are expected failures.
+From `bash .ci/run` in a fresh clone of main at commit c704ced, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`) of an 8-core machine. Other runs used cores 2 to 7 while it ran. The run passed (exit 0) in 2615 s, 43.6 minutes. All three configurations ended in SIGNOFF OPEN: esso_io_1v8 and esso_io_3v3 with lock, rebuilt, liberty, spec (38 and 31 rows) and faults (3 of 3 and 4 of 4) passed and logic and arcs open under 'tool:' rows only, and esso_hd_sample with lock, rebuilt, liberty, reference, logic and spec (7 rows) passed and arcs open under 'tool:' rows only. The tests ran 997 tests beside signoff, of which 8 are expected failures.
 
 | step | time (s) | budget line (s) |
 |---|---|---|
-| install | 53 | 120 |
-| main job (all cores): IBIS, gate-driven models, Liberty, then the kit sample at tt | 641 | 900 |
+| install | 42 | 120 |
+| main job (all cores): IBIS, gate-driven models, Liberty, then the kit sample at tt | 818 | 900 |
 | main job from cache | 30 | |
-| signoff and pending list: the three configurations, the sample's beside the drivers' first, with the tests beside them | 1676 | 2400 (signoff 1920 and pytest 480) |
-| tests, within the step above | 845 | |
+| signoff and pending list: the three configurations, the sample's beside the drivers' first, with the tests beside them | 1725 | 2400 (signoff 1920 and pytest 480) |
+| tests, within the step above | 888 | |
 
-The kit sample took 100 s of the main job (250 runs in 3 deck loads, tt only). The same commit took 3568 s on the machine of the session before, also on cores 0 and 1 of a clean clone (install 71 s, main job 938 s, from cache 37 s, signoff with the tests beside it 2522 s, tests 1147 s); that run's log was lost with its machine, and its figures are from that session's record. Two runs of one commit thus differ by half on two machines of the same kind, so the main job stays on the list (essotables:ci_main_job_line) at its slower figure. The pytest line was drawn for a step of its own; the tests now run beside signoff, whose checks keep both cores busy while pytest keeps one, so the two lines are held together.
+The drivers' Liberty runs took 538 s of the main job. The stretches after the edges whose energy is taken (doc/guide.md, Liberty) give them 2810 ns of simulated time per library and corner, against 1530 ns before commit c704ced, when an energy window ended 1 ns after the ramp. At commit 56e3b16, before that change, the same run on this machine passed in 2400 s (install 53 s, main job 641 s, from cache 30 s, signoff with the tests beside it 1676 s, tests 845 s).
+
+At 56e3b16 the kit sample took 100 s of the main job (250 runs in 3 deck loads, tt only). That commit took 3568 s on the machine of the session before, also on cores 0 and 1 of a clean clone (install 71 s, main job 938 s, from cache 37 s, signoff with the tests beside it 2522 s, tests 1147 s); that run's log was lost with its machine, and its figures are from that session's record. Two runs of one commit thus differ by half on two machines of the same kind, so the main job stays on the list (essotables:ci_main_job_line) at its slower figure. The pytest line was drawn for a step of its own; the tests now run beside signoff, whose checks keep both cores busy while pytest keeps one, so the two lines are held together.
 
 The run at commit c2ebb38, with the tests in a step of their own and the sample at three corners, took 3445 s on cores 2 and 3 (install 76 s, main job 995 s, from cache 32 s, tests 415 s, signoff 1927 s). In it the kit sample took 212 s of the main job (750 runs in 9 deck loads) and its configuration 73 s beside esso_io_1v8. The gate-driven device tables and pre-drivers take about 240 s of the main job where 125 s was planned. On a clone of b310fc8, tests and both driver configurations took 2133 s side by side against 2311 s in turn, and the three test files that now read the build's runs from build/cache went from 99.6 to 36.1 s (`taskset -c 0,1`).
 
