@@ -99,7 +99,7 @@ Q_VDD holds the static current into the 50 ohm load over the whole window, so it
 
 The hidden charge per input edge, the mean of a burst of eight edges with EN low, is 0.162 fC for esso_driver_1v8 at tt at 1.25 ns and 0.171 fC at 5 ns (+5.6 %). Over the three drivers and corners the change runs from +4.4 to +8.6 %. Nearly all of it is drawn in the first period of the burst: the last of its four periods draws 6.7 aC at tt for esso_driver_1v8, against 324 aC per period over the whole burst, and it is still falling. A pattern that toggles for long with EN low therefore draws far less hidden energy than the table holds: the burst's mean per period is 15 to over 500 times the last period across the drivers and corners (the last period of esso_driver_3v3 at ff is -7.7 aC, at the resolution of the runs), and OpenSTA reports 0.2 to 2 uW where such a pattern draws nanowatts.
 
-From tests/test_hand_checks.py at tt, for esso_driver_1v8 at the grid point of 0.0531 ns and 0.1 pF: the internal energy of a rising plus a falling edge is 3.170547 pJ by hand from the VDD charge over the whole stretch of each edge (0.87012 pC and 1.36451 pC), the index of 0.262898 pF and Vcc, and 3.169309 pJ in the tables, whose windows end where the currents settle (-0.039 %). The leakage with A and EN high is 0.203207 nW from a fresh operating point and in the table.
+From tests/test_hand_checks.py at tt (`pytest -s` on the build of commit c704ced's work tree), for esso_driver_1v8 at the grid point of 0.0531 ns and 0.1 pF: the internal energy of a rising plus a falling edge is 3.170547 pJ by hand from the VDD charge over the whole stretch of each edge (0.87012 pC and 1.36451 pC), the index of 0.262898 pF and Vcc, and 3.169309 pJ in the tables, whose windows end where the currents settle (-0.039 %). The leakage with A and EN high is 0.203207 nW from a fresh operating point and in the table.
 
 ## Playback
 
