@@ -521,6 +521,12 @@ Findings of the work on Liberty
      - high
      - Windows end when the currents settle.
      - Spec rows power_light and power_light_lvt; tests/test_timing.py.
+   * - F21
+     - Seven loads left inv_4 cell_fall 10.5 % short at 1.127 ns, 8.7 fF,
+       and the grid's step left an entry 2.95 % off a 1 ps run.
+     - high
+     - Thirteen loads, two more slews, 5 ps steps.
+     - Spec rows points_inv_4, points_inv_1; `essotables survey`.
 
 Review of the playback change
 -----------------------------

@@ -65,6 +65,13 @@ def main(argv: list[str] | None = None) -> int:
     benches = commands.add_parser("bench", help="print the figures of a signoff bench")
     benches.add_argument("name", choices=["ibis", "power", "arcs"])
     benches.add_argument("--cell", required=True)
+    benches.add_argument("--at", action="append", metavar="SLEW:LOAD",
+                         help="arcs of a kit sample cell: time these points (input slew in ns, external load in fF) "
+                              "in place of the drawn ones")
+
+    survey = commands.add_parser("survey", help="time every kit sample cell at every middle between its grid points")
+    survey.add_argument("--corner", default="tt_025C_1v80", help="a corner of the kit sample (default: %(default)s)")
+    survey.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
 
     deck = commands.add_parser("deck", help="print a measurement deck, to run by hand with ngspice -b")
     deck.add_argument("template", choices=TEMPLATES)
@@ -79,10 +86,15 @@ def main(argv: list[str] | None = None) -> int:
             return run_playback(arguments.jobs, not arguments.no_cache)
         if arguments.command == "bench" and arguments.name == "power":
             return run_power_bench(arguments.cell)
+        if arguments.command == "bench" and arguments.at and (arguments.name != "arcs"
+                                                              or arguments.cell not in liberty_sample.CELLS):
+            raise arcs.ArcError("--at times the arcs of a kit sample cell only")
         if arguments.command == "bench" and arguments.name == "arcs":
-            return run_arcs_bench(arguments.cell)
+            return run_arcs_bench(arguments.cell, [sample_arcs.parse_at(text) for text in arguments.at or ()] or None)
         if arguments.command == "bench":
             return run_ibis_bench(arguments.cell)
+        if arguments.command == "survey":
+            return run_survey(arguments.corner, arguments.jobs or cores())
         return print_deck(arguments.template, arguments.cell, arguments.corner)
     except (KitError, DeckError, SimulationError, MeasureError, IbisError, proof_ibis.ProofError,
             TableError, RowError, CompanionError, liberty_writer.LibertyError, verilog.VerilogError, sta.StaError,
@@ -316,10 +328,10 @@ def written_library(cell: str) -> tuple[str, object, Path]:
     return name, corner, path
 
 
-def run_arcs_bench(cell: str) -> int:
+def run_arcs_bench(cell: str, at: list[tuple[float, float]] | None = None) -> int:
     """Delay and slew tables against direct ngspice runs at unseen points, on signoff's header and netlist"""
     if cell in liberty_sample.CELLS:
-        return run_sample_arcs_bench(cell)
+        return run_sample_arcs_bench(cell, at)
     name, corner, path = written_library(cell)
     header, netlist = signoff_sources()
     arcs.bench(cell, name, corner, path, liberty_tables.plan(liberty_writer.kit_header()), header, netlist,
@@ -342,13 +354,41 @@ def sample_library(measured: bool) -> tuple[Corner, Path]:
     return corner, path
 
 
-def run_sample_arcs_bench(cell: str) -> int:
-    """A kit sample cell's timed arcs at unseen points, on signoff's header and its extracted netlist"""
+def run_sample_arcs_bench(cell: str, at: list[tuple[float, float]] | None = None) -> int:
+    """A kit sample cell's timed arcs at unseen points, or at the given ones, on signoff's header and its extracted
+    netlist"""
     corner, path = sample_library(measured=False)
     header, _ = signoff_sources()
     sample_arcs.bench(cell, corner, path, header, Path(os.environ["SIGNOFF_NETLIST"]), find_kit().version,
-                      liberty_writer.kit_header(), Path(os.environ.get("SIGNOFF_DIR", ".")))
+                      liberty_writer.kit_header(), Path(os.environ.get("SIGNOFF_DIR", ".")), at)
     return 0
+
+
+def run_survey(corner_name: str, workers: int) -> int:
+    """Every kit sample cell's timed tables at every middle between grid points, against ngspice on the project's
+    header and the extracted netlists that the build characterised"""
+    kit = find_kit()
+    corner = corner_by_name(corner_name, liberty_sample.LIBRARY)
+    path = liberty_sample.MEASURED / f"{liberty_sample.LIBRARY}__{corner.name}.lib"
+    if not path.is_file():
+        raise proof_ibis.ProofError(f"{path} is missing; run '{COMMAND}' first, with '--left-out-corners' for a "
+                                    "corner that signoff/pending leaves out")
+    start = time.monotonic()
+    records = []
+    for cell in liberty_sample.CELLS:
+        netlist = liberty_sample.EXTRACTED / f"{cell}.spice"
+        if not netlist.is_file():
+            raise proof_ibis.ProofError(f"{netlist} is missing; run '{COMMAND}' first")
+        found = sample_arcs.check(cell, corner, path, project_header(kit, corner), netlist, kit.version,
+                                  liberty_writer.kit_header(), every_middle=True, workers=workers)
+        print(f"  {sample_arcs.summary_line(found)}", flush=True)
+        records += found
+    write_atomic(reports.REPORTS / f"sample_between__{corner.name}.md", sample_arcs.survey_report(records, path))
+    misses = [record for record in records if not record.passed]
+    print(f"{len(records)} table lookups of {path.name} at every middle between grid points, {len(misses)} beyond "
+          f"5 % or 2 ps; worst {arcs.worst(records).percent:.3g} %; build/reports/sample_between__{corner.name}.md; "
+          f"{time.monotonic() - start:.1f} s", flush=True)
+    return 1 if misses else 0
 
 
 def run_power_bench(cell: str) -> int:

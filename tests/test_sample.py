@@ -81,14 +81,14 @@ def test_leakage_states_and_their_conditions():
 
 # stimulus
 
-def test_step_is_a_round_figure_just_inside_its_limit():
-    print("choosing the largest round step that is at most a tenth of the fastest edge")
-    assert sample.step_for(50e-12) == 5e-12
-    assert sample.step_for(99.9e-12) == 5e-12
-    assert sample.step_for(100e-12) == 10e-12
-    assert sample.step_for(200e-12) == 20e-12
-    assert sample.step_for(1e-9) == 20e-12
-    assert sample.step_for(10e-12) == 5e-12
+def test_every_run_takes_the_same_largest_step():
+    print("a slow run at a large load and a fast one at the least take the same 5 ps step")
+    cell = nand2()
+    for ramp, load, transition in ((2.5e-9, 0.14e-12, 1.5e-9), (16.7e-12, 0.5e-15, 20e-12)):
+        timed = sample.Timed(cell.arcs[0], ramp, load, transition)
+        point = sample.timing_point([cell], {cell.name: timed}, TT, timed.stop)
+        words = point.analysis.split()
+        assert float(words[1]) == float(words[4]) == 5e-12
 
 
 def test_stop_lies_off_the_grid_of_steps():
@@ -196,9 +196,9 @@ def test_leakage_adds_the_inputs_that_are_high():
 # grid and files
 
 def test_load_index_runs_from_the_first_load_to_the_largest():
-    print("spacing seven loads geometrically")
+    print("spacing thirteen loads geometrically")
     loads = liberty_sample.load_index(70e-15)
-    assert len(loads) == 7 and loads[0] == pytest.approx(0.5e-15) and loads[-1] == pytest.approx(70e-15)
+    assert len(loads) == 13 and loads[0] == pytest.approx(0.5e-15) and loads[-1] == pytest.approx(70e-15)
     ratios = numpy.diff(numpy.log(loads))
     assert numpy.allclose(ratios, ratios[0], rtol=1e-3)
     with pytest.raises(SampleError, match="not above"):
@@ -281,7 +281,7 @@ def test_points_of_a_corner_in_lockstep():
                                                                             "Z"))
     cells = [nand2(), ebufn]
     grid = made_plan(cells)
-    assert grid.slews == pytest.approx((0.01e-9, 0.1e-9, 0.43e-9, 1.0e-9, 1.5e-9))
+    assert grid.slews == pytest.approx((0.01e-9, 0.1e-9, 0.2e-9, 0.43e-9, 1.0e-9, 1.25e-9, 1.5e-9))
     parts = liberty_sample.timing_points(cells, TT, grid)
     slews, loads = len(grid.slews), liberty_sample.LOAD_POINTS
     data = [name for name in parts["data"] if name.startswith("t")]
@@ -321,13 +321,3 @@ def test_probe_refuses_a_transition_that_does_not_grow():
                                    **{name: numpy.zeros_like(time) for name in names.values()}}
     with pytest.raises(SampleError, match="does not grow"):
         liberty_sample.reduce_probe(cell, TT, header, found)
-
-
-def test_added_load_point_sits_in_the_middle_of_its_interval():
-    print("adding a load point at the geometric middle of the fourth interval")
-    plain = liberty_sample.load_index(100e-15)
-    added = liberty_sample.load_index(100e-15, added=(3,))
-    assert len(added) == 8 and set(plain) < set(added)
-    assert added[4] == pytest.approx((plain[3] * plain[4]) ** 0.5, rel=1e-3)
-    with pytest.raises(SampleError, match="not among"):
-        liberty_sample.load_index(100e-15, added=(6,))

@@ -28,19 +28,18 @@ EXTRACTED = ROOT / "build" / "extracted"
 LIBERTY = ROOT / "build" / "lib"
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
-# load index in the kit's style: seven points, geometric from the first external load to the cell's largest
-LOAD_POINTS = 7
+# Load index: eleven points, geometric from the first external load to the cell's largest. The kit's seven are
+# too far apart for linear interpolation where the fall delay of inv_1 and inv_4 bends with load at slews of 1 ns
+# and more. Every lookup between grid points stays within 5 % or 2 ps only with more points, and in the lockstep
+# runs every cell's index costs as much as the longest, so all cells take the same count.
+LOAD_POINTS = 13
 FIRST_LOAD = 0.5e-15
 
-# Slew points added to the kit's seven. Between 0.65 and 1.5 ns the delay of a fast cell at a small load passes
-# through zero, and signoff's point between them missed by 3.7 ps on inv_4 at tt. Between 0.28 and 0.65 ns the
-# fall delay of inv_4 at its least loads turns over, and an unseen point there missed by 2.1 ps at tt.
-ADDED_SLEWS = (0.43e-9, 1.0e-9)
-
-# Load points added at the geometric middle of an interval of the kit's style, by the position of the interval.
-# At slews of 1 ns and more the fall delay of inv_4 bends between its fourth and fifth loads, and the unseen points
-# there missed by 7.6 % at tt and 20.8 % at ff.
-ADDED_LOADS = {f"{sample.PREFIX}inv_4": (3,)}
+# Slew points added to the kit's seven, each in an interval where a lookup between grid points missed or came
+# within 1 % of the bound: 0.2 ns between 0.12 and 0.28 ns, 0.43 ns between 0.28 and 0.65 ns, where the fall delay
+# of inv_4 at its least loads turns over, and 1.0 and 1.25 ns between 0.65 and 1.5 ns, where the delay of a fast
+# cell at a small load passes through zero.
+ADDED_SLEWS = (0.2e-9, 0.43e-9, 1.0e-9, 1.25e-9)
 
 # loads of the probe run whose output transitions set each cell's largest load, and the settling it allows
 PROBE_LOADS = (0.02e-12, 0.08e-12)
@@ -83,17 +82,12 @@ class Plan(liberty_tables.Plan):
     probes: dict[str, Probe] = field(default_factory=dict)
 
 
-def load_index(largest: float, count: int = LOAD_POINTS, first: float = FIRST_LOAD,
-               added: tuple[int, ...] = ()) -> tuple[float, ...]:
-    """Geometric loads from the first to the largest, with a point in the middle of each added interval, to four
-    significant digits"""
+def load_index(largest: float, count: int = LOAD_POINTS, first: float = FIRST_LOAD) -> tuple[float, ...]:
+    """Geometric loads from the first to the largest, to four significant digits"""
     if not largest > first:
         raise SampleError(f"a largest load of {largest:.4g} F is not above the first, {first:.4g} F")
-    if any(not 0 <= interval < count - 1 for interval in added):
-        raise SampleError(f"added intervals {added} are not among the {count - 1} of the index")
     ratio = (largest / first) ** (1 / (count - 1))
-    steps = sorted({float(step) for step in range(count)} | {interval + 0.5 for interval in added})
-    return tuple(float(f"{first * ratio ** step:.4g}") for step in steps)
+    return tuple(float(f"{first * ratio ** step:.4g}") for step in range(count))
 
 
 # netlists
@@ -196,7 +190,7 @@ def plan(cells: list[Cell], header: liberty_writer.Header, probes: dict[str, Pro
     loads = {}
     for cell in cells:
         largest = float(f"{probes[cell.name].largest_load(largest_transition):.3g}")
-        loads[cell.name] = load_index(largest, added=ADDED_LOADS.get(cell.name, ()))
+        loads[cell.name] = load_index(largest)
     slews = tuple(sorted({value * 1e-9 for value in header.slew_index} | set(ADDED_SLEWS)))
     return Plan(slews, loads, header, probes)
 
@@ -708,11 +702,10 @@ def power_runs(cell: Cell, corner: Corner, kit: Kit, header: liberty_writer.Head
     edges = _hidden_edges(INTERVAL)
     stop = _hidden_stop(INTERVAL, ramp)
 
-    # run both at the kit's finest step, as neither run names an output transition to set it
     settings = {"toggle": _toggle(cell, ramp, vdd)}
     if cell.kind.enable:
         settings["hidden"] = _hidden(cell, ramp, INTERVAL, vdd)
-    points = {name: sample.timing_point([cell], {cell.name: setting}, corner, stop, LEAST_TRANSITION)
+    points = {name: sample.timing_point([cell], {cell.name: setting}, corner, stop)
               for name, setting in settings.items()}
     job = Job(f"{LIBRARY}.{corner.name}.power", deck([cell], corner, deck_header, netlist), points)
     results, _ = run_jobs([job], workers=1, cache=None, kit_version=kit.version)

@@ -34,13 +34,11 @@ SETTLE_TRANSITIONS = 4
 # the output's tie before an enable: on from the start until this long before the edge
 PRECHARGE_GAP = 0.1e-9
 
-# Accepted time points of one run, and its largest step: the largest of these round steps that is at most a tenth
-# of the fastest ramp or output transition in the run. ngspice 45 can fail on a step of 1e-24 s where a source's
-# breakpoint meets a step that is not a round figure.
+# Accepted time points of one run, and its largest step. ngspice takes the largest step through an edge: against
+# 1 ps steps, 5 ps moved delays and 20-80 % times by at most 0.71 ps and 20 ps by up to 5.4 ps. ngspice 45 can fail
+# on a step of 1e-24 s where a source's breakpoint meets a step that is not a round figure.
 MAX_POINTS = 60000
-STEPS = (5e-12, 10e-12, 20e-12)
-MAX_STEP = STEPS[-1]
-STEPS_PER_EDGE = 10
+MAX_STEP = 5e-12
 STOP_GRID = 10e-12
 STOP_OFFSET = 1.234e-12
 
@@ -216,12 +214,6 @@ def pulse(start_level: int, edges: list[float], ramp: float, vdd: float) -> tupl
     return _rounded(points)
 
 
-def step_for(fastest: float) -> float:
-    """Largest step for a run whose fastest ramp or output transition is given"""
-    fitting = [step for step in STEPS if step <= fastest / STEPS_PER_EDGE]
-    return fitting[-1] if fitting else STEPS[0]
-
-
 def analysis(stop: float, step: float = MAX_STEP) -> str:
     # ngspice 45 can end a run on a step of 1e-24 s when its stop time lies a whole number of steps after a
     # breakpoint, so the stop sits off the grid of steps and of pwl times
@@ -294,16 +286,13 @@ class Timed:
         return Setting(inputs, self.load, level(TIE), level(held_at))
 
 
-def timing_point(cells: list[Cell], runs: dict[str, "Timed | Setting"], corner: Corner, stop: float,
-                 fastest: float = MAX_STEP * STEPS_PER_EDGE) -> Point:
+def timing_point(cells: list[Cell], runs: dict[str, "Timed | Setting"], corner: Corner, stop: float) -> Point:
     alters = []
     for cell in cells:
         run = runs[cell.name]
         setting = run.setting(cell, corner.vdd) if isinstance(run, Timed) else run
         alters += setting.alters(cell)
-        if isinstance(run, Timed):
-            fastest = min(fastest, run.ramp, run.transition)
-    return Point(tuple(alters), analysis(stop, step_for(fastest)), vectors(cells), MAX_POINTS)
+    return Point(tuple(alters), analysis(stop), vectors(cells), MAX_POINTS)
 
 
 def leakage_point(cells: list[Cell], states: dict[str, dict[str, int]], corner: Corner) -> Point:

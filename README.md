@@ -8,7 +8,7 @@ Every IBIS model is played back the way a signal-integrity engineer would use it
 
 The gate-driven behavioural model meets every one of those bounds, for every driver at every corner. It is an ngspice subcircuit that you include in a deck of your own, build/spice/DRIVER__CORNER.gate.sp with its device tables beside it, and it holds no kit device. It replaces the last pre-driver inverters and the output stage with XSPICE table2D tables of the same six devices, swept from the netlist's own instance lines, and replays the inputs of those inverters as recorded in the 50 ohm fixtures, at a rate that follows the die supply. It times each edge from its own A and EN, and is played back in the same four setups against the transistor netlist (doc/guide.md, Gate-driven model). The VSS current of every edge, for which IBIS 5.0 has no keyword, is written in build/ibis/measured/esso_drivers.vss.csv, and beside the .ibs for every driver whose power-aware part is written. The parts that are not built yet, and those left out, are listed in signoff/pending.
 
-A sample of seven cells of the kit's sky130_fd_sc_hd library (inv_1, inv_4, buf_2, nand2_1, nor2_1, ebufn_1 and ebufn_4) is characterised by the same engine on the C-only extraction of the kit's layout that `signoff extract` writes, and written under the kit's own names in build/lib/esso_hd_sample__CORNER.lib. signoff holds it to the kit's own tables. Its tt corner is within the median bound of 10 % (7.49 %), and its ss and ff corners, at 15.27 and 15.86 %, are left out and listed in signoff/pending (doc/results.md, Kit sample). scripts/charlib_bench.py characterises nand2_1 with the project and with CharLib side by side. CharLib 1.0.0 from PyPI does not run here, because it imports a PySpice that it does not declare.
+A sample of seven cells of the kit's sky130_fd_sc_hd library (inv_1, inv_4, buf_2, nand2_1, nor2_1, ebufn_1 and ebufn_4) is characterised by the same engine on the C-only extraction of the kit's layout that `signoff extract` writes, and written under the kit's own names in build/lib/esso_hd_sample__CORNER.lib. signoff holds it to the kit's own tables. Its tt corner is within the median bound of 10 % (7.71 %), and its ss and ff corners, at 14.86 and 15.89 %, are left out and listed in signoff/pending (doc/results.md, Kit sample). scripts/charlib_bench.py characterises nand2_1 with the project and with CharLib side by side. CharLib 1.0.0 from PyPI does not run here, because it imports a PySpice that it does not declare.
 
 ## Set-up and use
 

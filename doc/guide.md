@@ -117,13 +117,15 @@ All seven cells sit in one fixture deck per corner (decks/sample.spice), each wi
 | internal_power on A of ebufn | | TE_B | hidden energy, the mean of a burst of eight edges at 1.25 ns |
 | leakage_power | | every input state | power of every source into the cell |
 
-The slew index is the kit's seven points with 0.43 and 1.0 ns added. The delay of inv_4 at its least loads turns over between 0.28 and 0.65 ns and passes through zero between 0.65 and 1.5 ns, and points between them missed by 2.1 and 3.7 ps. The load index has the kit's form, seven points spaced geometrically from 0.5 fF, and inv_4 has an eighth in the middle of its fourth interval, where its fall delay bends at slews of 1 ns and more. Its last point is set at each corner by a probe run of two loads at the least slew, as the load at which the slower output transition reaches the library's default_max_transition of 1.5 ns. For the ebufn cells the index adds Z's own three-stated capacitance, as the kit's index does, because OpenSTA adds it to the load (DR3), and a grid point is simulated with the index less that capacitance.
+The slew index is the kit's seven points with 0.2, 0.43, 1.0 and 1.25 ns added, and the load index of every cell has thirteen points spaced geometrically from 0.5 fF. With the kit's seven loads, linear interpolation between them missed the fall delay of inv_1 and inv_4 by up to 11 % where it bends with load at slews of 1 ns and more, and the added slews split the intervals where a lookup between grid points came closest to the bound. In the lockstep runs every cell's index costs as much as the longest, so all cells take thirteen loads. The last load is set at each corner by a probe run of two loads at the least slew, as the load at which the slower output transition reaches the library's default_max_transition of 1.5 ns. For the ebufn cells the index adds Z's own three-stated capacitance, as the kit's index does, because OpenSTA adds it to the load (DR3), and a grid point is simulated with the index less that capacitance.
 
 An enable run ties the floating output to the other rail and releases it 0.1 ns before TE_B falls, so that the output starts at the other rail as signoff's deck has it. A disable is timed with the output held by a stiff source 10 % of Vcc inside its driven rail, from TE_B's 50 % crossing until the output's current has fallen to a tenth of its enabled value. The held output does not move, so the load does not enter the figure, and the table is flat in load as the kit's is. signoff does not simulate three_state_disable.
 
-The largest step of a run is a round 5, 10 or 20 ps, at most a tenth of the fastest ramp or output transition in it, and the stop time lies off the grid of steps. ngspice 45 can fail with a step of 1e-24 s where a step that is not a round figure meets a pwl breakpoint, or where the stop time lies a whole number of steps after one.
+The largest step of every run is 5 ps, and the stop time lies off the grid of steps. ngspice takes the largest step through an edge, and against 1 ps steps a 5 ps step moved delays and 20-80 % times by at most 0.71 ps, a 20 ps step by up to 5.4 ps. ngspice 45 can fail with a step of 1e-24 s where a step that is not a round figure meets a pwl breakpoint, or where the stop time lies a whole number of steps after one.
 
 A corner or a cell that misses signoff's reference median is left out of build/lib and listed in signoff/pending as esso_hd_sample__CORNER:library or esso_hd_sample__CORNER:CELL, with its figure. `make models` characterises the corners that signoff/pending keeps, and `essotables build --left-out-corners` also measures the left-out ones into build/lib/measured. These are the project's own keys. signoff's manual lists a left-out corner as esso_hd_sample:liberty:CORNER/present, but once the configuration has a [[spec]] row, signoff takes a corner with no lib as judged and refuses that row as one under which nothing fails. signoff's arcs check times a load index as an external capacitor, which counts Z's capacitance twice, and its energy item subtracts only the index's CV2, so the missed items of the ebufn cells stand as 'tool:' rows whose stand-ins are `essotables bench arcs --cell sky130_fd_sc_hd__ebufn_1` (and ebufn_4) and the power check.
+
+`essotables survey [--corner CORNER] [-j N]` looks every delay and slew table of every sample cell up at the middle of each interval of each index, on every grid line of the other, and at the centre of every grid cell, and compares it with a direct ngspice run of the cell alone on the project's header, with the figure and bound of the arcs check. It reads build/lib/measured, writes build/reports/sample_between__CORNER.md with the worst lookup of each table and every lookup beyond the bound, and exits 1 when one misses. It takes about 18 core-minutes at tt, so CI does not run it. `essotables bench arcs --cell CELL --at SLEW:LOAD` times given points of a sample cell (input slew in ns, external load in fF) in place of the drawn ones, and the [[spec]] rows points_inv_4 and points_inv_1 hold the points where the fall delay of the two inverters bends with load.
 
 `essotables bench power --cell CELL` runs the power check of the drivers on a sample cell: A toggles once every 1.25 ns into 10 fF at a 0.1 ns slew, with the other inputs in the state that lets A through, and for the ebufn cells again with TE_B high and Z's activity set to zero. signoff runs it on nand2_1, ebufn_1 and ebufn_4 where the library is written. Run by hand at a corner that signoff/pending leaves out, it reads the library in build/lib/measured.
 

@@ -240,44 +240,57 @@ A run of the esso_driver_3v3 bench in a patched copy, outside signoff, showed th
 
 ## Kit sample
 
-From `essotables build -j 4` and `signoff run signoff/esso_hd_sample.toml` on the work tree of this change (build/signoff/esso_hd_sample/report.json and spec/values.csv), which ended in SIGNOFF OPEN. signoff's reference check gives the median error of the written delay and slew tables against the kit's own tables of the same corner, with the extracted bound of 10 %. The ss and ff rows are from `signoff run --only reference` on a configuration that names the libraries in build/lib/measured, which `essotables build --left-out-corners` writes.
+From `essotables build -j 8` and `signoff run signoff/esso_hd_sample.toml` on the work tree of this change (build/signoff/esso_hd_sample/report.json and spec/values.csv), which ended in SIGNOFF OPEN. signoff's reference check gives the median error of the written delay and slew tables against the kit's own tables of the same corner, with the extracted bound of 10 %. The ss and ff rows are from `signoff run --only reference` on a configuration that names the libraries in build/lib/measured, which `essotables build --left-out-corners` writes.
 
 | corner | kit median (%) | entries | cell furthest from the kit | written |
 |---|---|---|---|---|
-| tt_025C_1v80 | 7.49 | 2736 | ebufn_4, 16.2 % | yes |
-| ss_100C_1v60 | 15.27 | 2808 | ebufn_4, 29.4 % | left out |
-| ff_n40C_1v95 | 15.86 | 2736 | inv_1, 25.2 % | left out |
+| tt_025C_1v80 | 7.71 | 6204 | ebufn_4, 16.4 % | yes |
+| ss_100C_1v60 | 14.86 | 6292 | ebufn_4, 29.1 % | left out |
+| ff_n40C_1v95 | 15.89 | 6204 | inv_1, 25.5 % | left out |
 
-A comparison of each table's median with the kit's, made by reading both libraries outside the project at an earlier grid of this change, showed the pattern behind these figures. At ss the falling edges, which the nfets drive, are 12 to 31 % faster than the kit's. At ff the rising edges, which the pfets drive, are 13 to 47 % slower. At tt the rising edges of inv_1, nand2_1 and nor2_1 are 17 to 29 % slower, while the falling edges stay within 8 %. The shift follows the device type and the corner, not the cell or the arc, so the device models here (libs.tech/combined) differ from those that the kit's tables came from, as signoff's own note on the models warns. Both corners are left out of build/lib and stand in signoff/pending.
+A comparison of each table's median with the kit's, made by reading both libraries outside the project at an earlier grid, showed the pattern behind these figures. At ss the falling edges, which the nfets drive, are 12 to 31 % faster than the kit's. At ff the rising edges, which the pfets drive, are 13 to 47 % slower. At tt the rising edges of inv_1, nand2_1 and nor2_1 are 17 to 29 % slower, while the falling edges stay within 8 %. The shift follows the device type and the corner, not the cell or the arc, so the device models here (libs.tech/combined) differ from those that the kit's tables came from, as signoff's own note on the models warns. Both corners are left out of build/lib and stand in signoff/pending.
 
-At tt, signoff's liberty (25 items), logic (7 cells), reference and spec (7 rows) checks pass, and its arcs check passes 110 of 137 items. The 27 that miss are all on ebufn_1 and ebufn_4. signoff times a load index as an external capacitor, so Z's own capacitance (2.78 fF on ebufn_1, 8.27 fF on ebufn_4) enters twice. Looked up at the load plus Z's capacitance, as OpenSTA does, the written tables are within -3.60 to +2.69 % of signoff's own ngspice values at all 25 delay and slew items. The two energy items differ by about Z's C Vcc^2 (14.23 fJ written against 24.05 fJ seen on ebufn_1, 30.3 against 59.91 fJ on ebufn_4). Every miss stands as a 'tool:' row.
+At tt, signoff's liberty (25 items), logic (7 cells), reference and spec (10 rows) checks pass, and its arcs check passes 105 of 131 items. The 26 that miss are all on ebufn_1 and ebufn_4. signoff times a load index as an external capacitor, so Z's own capacitance (2.78 fF on ebufn_1, 8.27 fF on ebufn_4) enters twice. Looked up at the load plus Z, as OpenSTA does, 23 of the 24 delay and slew items are within -2.48 to +3.29 % of signoff's own ngspice values. The rise_transition of ebufn_4's enable at 1.375 ns and an external 8.947 fF is 219.80 ps in the table against signoff's 233 ps (-5.66 %), while the project's own run of that point gives 220.42 ps (the row points_ebufn_4). The two runs differ by 5.4 % on this edge, and on the enable's rise of ebufn_1 at 0.54 ns the table lies 2.48 % below signoff's run the same way; the cause is not found. The two energy items differ by about Z's C Vcc^2 (14.23 fJ written against 24.05 fJ seen on ebufn_1, 30.3 against 59.91 fJ on ebufn_4). Every miss stands as a 'tool:' row.
 
 | [[spec]] row | figure at tt (%) | bound (%) |
 |---|---|---|
-| arcs_ebufn_1 | 3.559 | 5 |
-| arcs_ebufn_4 | 3.906 | 5 |
-| power_nand2_1 | 0.047 | 5 |
-| power_ebufn_1 | 0.053 | 5 |
-| hidden_power_ebufn_1 | 1.921 | 5 |
-| power_ebufn_4 | 0.174 | 5 |
-| hidden_power_ebufn_4 | 1.625 | 5 |
+| arcs_ebufn_1 | 0.4945 | 5 |
+| arcs_ebufn_4 | 0.3535 | 5 |
+| points_inv_4 | 1.921 | 5 |
+| points_inv_1 | 0.5073 | 5 |
+| points_ebufn_4 | 0.4603 | 5 |
+| power_nand2_1 | 0.1036 | 5 |
+| power_ebufn_1 | 0.1323 | 5 |
+| hidden_power_ebufn_1 | 0.1929 | 5 |
+| power_ebufn_4 | 0.2083 | 5 |
+| hidden_power_ebufn_4 | 0.2081 | 5 |
 
-The hidden energy of ebufn_1's A with TE_B high, rise_power plus fall_power at a 10 ps slew, is 11.26 fJ as written, the burst mean at the 1.25 ns bit. signoff's energy item sees 13.31 fJ from single edges from the settled state and passes it within its factor of 1.35. For ebufn_4 the figures are 24.42 and 31.31 fJ. Run by hand on the libraries in build/lib/measured, the power check gives 0.048 % (nand2_1), 0.159 % (ebufn_1) and 2.089 % (ebufn_1 hidden) at ss, and 0.120, 0.036 and 0.962 % at ff.
+The hidden energy of ebufn_1's A with TE_B high, rise_power plus fall_power at a 10 ps slew, is 11.54 fJ as written, the burst mean at the 1.25 ns bit. signoff's energy item sees 13.31 fJ from single edges from the settled state and passes it within its factor of 1.35. For ebufn_4 the figures are 24.76 and 31.31 fJ. Run by hand with `signoff sim signoff/esso_hd_sample.toml BENCH --corner CORNER` on the libraries in build/lib/measured, the power check gives 0.058 % (nand2_1), 0.245 % (ebufn_1) and 0.253 % (ebufn_1 hidden) at ss, and 0.154, 0.152 and 0.427 % at ff.
 
-The check behind those two arcs rows (essotables.proof.sample_arcs.check) was also run by a script outside the project on every cell at every corner of build/lib/measured, with 20 points for each one-input cell and 40 for the others, off the grid in both axes and in the last interval of each. The worst was 4.42 % (inv_1 at ff, cell_fall at a 1.25 ns slew). On the kit's grid with 1.0 ns added, inv_4 missed by 7.58 % at tt and 20.8 % at ff. With its added load it missed by 5.3 % at tt, which the 0.43 ns slew mended. The run is not part of CI, because signoff's arcs check covers one point between grid points of every table.
+### Between grid points
 
-tests/test_sample_hand.py holds the two figures that signoff does not simulate against hand-written ngspice decks on ebufn_1 at tt. The disable delays at the kit's middle slew are 73.375 ps (0 to Z) and 15.526 ps (1 to Z) in the table against 73.228 and 15.365 ps from .meas, and Z's three-stated capacitance is 2.7812 fF against 2.7392 fF, the Simpson mean of AC runs at five biases from 0 to Vcc.
+`essotables survey -j 8` looks every delay and slew table of every cell up at the middle of each interval of each index, on every grid line of the other, and at the centre of every grid cell, and compares it with a direct run of the cell alone (build/reports/sample_between__CORNER.md). On the work tree of this change:
+
+| corner | lookups | beyond 5 % or 2 ps | worst | where |
+|---|---|---|---|---|
+| tt_025C_1v80 | 16808 | 0 | 3.33 % | inv_4 cell_fall, 0.8254 ns, 7.297 fF |
+| ss_100C_1v60 | 16808 | 0 | 3.6 % | nand2_1 A rise_transition, 0.0878 ns, 0.7795 fF |
+| ff_n40C_1v95 | 16808 | 1 | 5.32 % | inv_4 cell_fall, 0.8254 ns, 24.65 fF |
+
+The ff miss stands in signoff/pending as esso_hd_sample__ff_n40C_1v95:sky130_fd_sc_hd__inv_4, in a corner that is left out whole. Run on the library of the previous grid (the kit's seven loads, inv_4's added eighth, nine slews and a step of 5, 10 or 20 ps), the survey at tt found 12 lookups beyond the bound in 7052, all cell_fall of inv_1 (to 6.1 %) and inv_4 (to 11.1 %, at 1.5 ns and 11.03 fF). The middle of an interval is not always its worst point: a script outside the project, run on the final library at tt, found 3.41 % at 0.8254 ns and 6.5 fF against 3.33 % at the middle, and on the 11-load grid tried before it, 4.49 % at 1.45 ns and 11.5 fF against 3.94 % at the middle. The same script compared steps of 1, 5, 10 and 20 ps at six points of inv_4, nand2_1, nor2_1, ebufn_1 and ebufn_4: against the 1 ps runs, the 5 ps runs moved delays and 20-80 % times by at most 0.71 ps (1.8 % on the arcs figure, a 4.9 ps fall of inv_4), the 10 ps runs by up to 1.36 ps and the 20 ps runs by up to 5.4 ps (the enable's fall of ebufn_1 at 0.65 ns, 68.76 ps at 1 ps). The survey takes about 18 core-minutes at tt, so CI does not run it; the rows points_inv_4 and points_inv_1 hold the points where the inverters' fall delay bends, points_ebufn_4 the point of signoff's enable rise above, and arcs_ebufn_1 and arcs_ebufn_4 the drawn points.
+
+tests/test_sample_hand.py holds the two figures that signoff does not simulate against hand-written ngspice decks on ebufn_1 at tt. The disable delays at the kit's middle slew are 73.375 ps (0 to Z) and 15.526 ps (1 to Z) in the table against 73.228 and 15.365 ps from .meas, and Z's three-stated capacitance is 2.7812 fF against 2.7392 fF, the Simpson mean of AC runs at five biases from 0 to Vcc (`pytest -s tests/test_sample_hand.py` on this change).
 
 ### Against CharLib
 
-From `.venv/bin/python scripts/charlib_bench.py` on the work tree of this change, on one core of the 8-core machine, characterising sky130_fd_sc_hd__nand2_1 at tt on the project's grid (9 slews by 7 loads) and its extracted netlist, with no cache. The median error is the benchmark's own comparison with the kit's nand2_1 tables, interpolated at the grid points.
+From `.venv/bin/python scripts/charlib_bench.py` on the work tree of this change, on one core of the 8-core machine, characterising sky130_fd_sc_hd__nand2_1 at tt on the project's grid (11 slews by 13 loads) and its extracted netlist, with no cache. The median error is the benchmark's own comparison with the kit's nand2_1 tables, interpolated at the grid points. charlib was not installed in this run, so its row and the paragraph below it come from the run of the earlier grid.
 
 | tool | wall time (s) | ngspice runs | model-library loads | median error of delays (%) | median error of slews (%) |
 |---|---|---|---|---|---|
-| essotables | 35.3 | 133 | 2 | 11.67 | 8.32 |
+| essotables | 40.5 | 293 | 2 | 11.80 | 8.30 |
 | CharLib 1.0.0 | did not run | | | | |
 
-CharLib 1.0.0 from PyPI stops on import: charlib/characterizer/TestManager.py imports PySpice, which the package does not declare. Its own instructions install a modified PySpice from a git repository, which the registry does not carry, and the PySpice releases on PyPI lack the calls that CharLib makes (CharLib's issues 24, 47 and 118, read through the search tool). So there is no ratio. charlib 1.0.0 also pins numpy below 2 and liberty-parser below 0.0.17, against this project's numpy 2 and liberty-parser 0.0.29, so it is installed by hand with `pip install --no-deps charlib==1.0.0` and is not in pyproject.toml. The project's rising edges of nand2_1 are 16.3 to 17.7 % slower than the kit's at tt and its falling edges 3.4 to 7.3 % slower, the device-type shift described above. The 133 runs are the two probe loads, two data arcs at 63 grid points, the three-stated ramp and four leakage states, in one deck load for the probe and one for the grid.
+CharLib 1.0.0 from PyPI stops on import: charlib/characterizer/TestManager.py imports PySpice, which the package does not declare. Its own instructions install a modified PySpice from a git repository, which the registry does not carry, and the PySpice releases on PyPI lack the calls that CharLib makes (CharLib's issues 24, 47 and 118, read through the search tool). So there is no ratio. charlib 1.0.0 also pins numpy below 2 and liberty-parser below 0.0.17, against this project's numpy 2 and liberty-parser 0.0.29, so it is installed by hand with `pip install --no-deps charlib==1.0.0` and is not in pyproject.toml. The median error of the project's cell_rise of nand2_1 against the kit's at tt is 17.5 to 17.8 % and that of its cell_fall 3.5 to 6.0 %, the device-type shift described above. The 293 runs are the two probe loads, two data arcs at 143 grid points, the three-stated ramp and four leakage states, in one deck load for the probe and one for the grid.
 
 ## Benchmark
 
