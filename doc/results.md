@@ -305,15 +305,17 @@ Each deck loaded the model library once and ran its 14 points: three I-V sweeps,
 
 ## CI
 
-From `bash .ci/run` in a fresh clone of main at commit c704ced, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`) of an 8-core machine. Other runs used cores 2 to 7 while it ran. The run passed (exit 0) in 2615 s, 43.6 minutes. All three configurations ended in SIGNOFF OPEN: esso_io_1v8 and esso_io_3v3 with lock, rebuilt, liberty, spec (38 and 31 rows) and faults (3 of 3 and 4 of 4) passed and logic and arcs open under 'tool:' rows only, and esso_hd_sample with lock, rebuilt, liberty, reference, logic and spec (7 rows) passed and arcs open under 'tool:' rows only. The tests ran 997 tests beside signoff, of which 8 are expected failures.
+From `bash .ci/run` in a fresh clone of main at commit d6f3443, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`) of an 8-core machine. Other runs used cores 2 to 7 while it ran. The run passed (exit 0) in 2704 s, 45.1 minutes. All three configurations ended in SIGNOFF OPEN: esso_io_1v8 and esso_io_3v3 with lock, rebuilt, liberty, spec (38 and 31 rows) and faults (3 of 3 and 4 of 4) passed and logic and arcs open under 'tool:' rows only, and esso_hd_sample with lock, rebuilt, liberty, reference, logic and spec (10 rows) passed and arcs open under 'tool:' rows only. The tests ran 1001 tests beside signoff, of which 8 are expected failures.
 
 | step | time (s) | budget line (s) |
 |---|---|---|
-| install | 42 | 120 |
-| main job (all cores): IBIS, gate-driven models, Liberty, then the kit sample at tt | 818 | 900 |
-| main job from cache | 30 | |
-| signoff and pending list: the three configurations, the sample's beside the drivers' first, with the tests beside them | 1725 | 2400 (signoff 1920 and pytest 480) |
-| tests, within the step above | 888 | |
+| install | 38 | 120 |
+| main job (all cores): IBIS, gate-driven models, Liberty, then the kit sample at tt | 836 | 900 |
+| main job from cache | 27 | |
+| signoff and pending list: the three configurations, the sample's beside the drivers' first, with the tests beside them | 1803 | 2400 (signoff 1920 and pytest 480) |
+| tests, within the step above | 860 | |
+
+In that run the kit sample took 201 s of the main job (491 runs in 3 deck loads, tt only), where its grid of 9 slews by 7 or 8 loads took about 91 s at c0d69b0, and the drivers' part took 633 s. At commit c704ced the same run passed in 2615 s (install 42 s, main job 818 s, from cache 30 s, signoff with the tests beside it 1725 s, tests 888 s).
 
 The drivers' Liberty runs took 538 s of the main job. The stretches after the edges whose energy is taken (doc/guide.md, Liberty) give them 2810 ns of simulated time per library and corner, against 1530 ns before commit c704ced, when an energy window ended 1 ns after the ramp. At commit 56e3b16, before that change, the same run on this machine passed in 2400 s (install 53 s, main job 641 s, from cache 30 s, signoff with the tests beside it 1676 s, tests 845 s).
 
