@@ -84,11 +84,11 @@ def main(argv: list[str] | None = None) -> int:
             return build_models(arguments.jobs, not arguments.no_cache, arguments.left_out_corners)
         if arguments.command == "playback":
             return run_playback(arguments.jobs, not arguments.no_cache)
-        if arguments.command == "bench" and arguments.name == "power":
-            return run_power_bench(arguments.cell)
         if arguments.command == "bench" and arguments.at and (arguments.name != "arcs"
                                                               or arguments.cell not in liberty_sample.CELLS):
             raise arcs.ArcError("--at times the arcs of a kit sample cell only")
+        if arguments.command == "bench" and arguments.name == "power":
+            return run_power_bench(arguments.cell)
         if arguments.command == "bench" and arguments.name == "arcs":
             return run_arcs_bench(arguments.cell, [sample_arcs.parse_at(text) for text in arguments.at or ()] or None)
         if arguments.command == "bench":

@@ -120,8 +120,10 @@ def test_survey_and_given_points_refuse_what_they_cannot_run(tmp_path, monkeypat
     assert "is missing" in capsys.readouterr().err
     assert cli.main(["survey", "--corner", "nokit_025C_1v80", "-j", "1"]) == 1
     assert "nokit_025C_1v80" in capsys.readouterr().err
-    assert cli.main(["bench", "ibis", "--cell", "esso_driver_1v8", "--at", "1.0:8.7"]) == 1
-    assert "kit sample cell only" in capsys.readouterr().err
+    for bench, cell in (("ibis", "esso_driver_1v8"), ("arcs", "esso_driver_1v8"),
+                        ("power", "sky130_fd_sc_hd__nand2_1")):
+        assert cli.main(["bench", bench, "--cell", cell, "--at", "1.0:8.7"]) == 1
+        assert "kit sample cell only" in capsys.readouterr().err
     with pytest.raises(ArcError, match="two checks"):
         sample_arcs.check("sky130_fd_sc_hd__ebufn_1", None, LIBRARY, "", tmp_path / "none.spice", "", None,
                           at=[(1e-9, 1e-15)], every_middle=True)
