@@ -28,7 +28,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 LIBERTY = ROOT / "build" / "lib"
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
-# Load index: eleven points, geometric from the first external load to the cell's largest. The kit's seven are
+# Load index: thirteen points, geometric from the first external load to the cell's largest. The kit's seven are
 # too far apart for linear interpolation where the fall delay of inv_1 and inv_4 bends with load at slews of 1 ns
 # and more. Every lookup between grid points stays within 5 % or 2 ps only with more points, and in the lockstep
 # runs every cell's index costs as much as the longest, so all cells take the same count.

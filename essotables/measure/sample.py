@@ -35,8 +35,9 @@ SETTLE_TRANSITIONS = 4
 PRECHARGE_GAP = 0.1e-9
 
 # Accepted time points of one run, and its largest step. ngspice takes the largest step through an edge: against
-# 1 ps steps, 5 ps moved delays and 20-80 % times by at most 0.71 ps and 20 ps by up to 5.4 ps. ngspice 45 can fail
-# on a step of 1e-24 s where a source's breakpoint meets a step that is not a round figure.
+# 1 ps steps, 5 ps moved delays and 20-80 % times by at most 0.71 ps and 20 ps by up to 5.4 ps (doc/results.md,
+# Between grid points). ngspice 45 can fail on a step of 1e-24 s where a source's breakpoint meets a step that is
+# not a round figure.
 MAX_POINTS = 60000
 MAX_STEP = 5e-12
 STOP_GRID = 10e-12
