@@ -527,6 +527,12 @@ Findings of the work on Liberty
      - high
      - Thirteen loads, two more slews, 5 ps steps.
      - Spec rows points_inv_4, points_inv_1; `essotables survey`.
+   * - F22
+     - The documents named no ngspice mode, no load on Z in the hidden
+       check, and no input range of the gate-driven model.
+     - medium
+     - The README, guide and results state all three.
+     - One-off runs named in doc/results.md.
 
 Review of the playback change
 -----------------------------

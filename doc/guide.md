@@ -33,6 +33,8 @@ The three-stated current at the same bias is subtracted from the enabled current
 
 Transients use gear integration. With trapezoidal integration the current through a meter flips sign from one time point to the next long after an edge, which would keep every edge window open.
 
+ngspice runs in its default compatibility mode, not the hsa mode that the kit's start-up file for libs.tech/combined sets and that signoff writes for its own runs. The 5 um nfet_01v8 and 7 um pfet_01v8_hvt fingers of esso_driver_1v8 lie exactly on bin edges of the kit's models, where the two modes choose different bins. The default mode takes the 3 to 5 um bin of nfet_01v8 and the 5 to 7 um bin of pfet_01v8_hvt, and hsa the bins above. At tt the two bins give the same currents. Under hsa the ss and ff delays and slews of esso_driver_1v8 move by up to 3.3 %, and those of the other two drivers by less than 0.4 % (doc/results.md, Output resistance). The tables hold for the default mode. Note that `ngspice -b` reads a .spiceinit from the working folder or your home folder, so a deck of `essotables deck`, and the second-path runs of the tests, follow one that sets ngbehavior. The build and the benches load libngspice in run folders of their own, and a .spiceinit in the home folder did not change their figures when this was tried.
+
 ## I-V and ISSO rows
 
 Each DC sweep runs on a 5 mV grid. Rows are chosen from the grid, starting with the ends of the range, 0 V, each corner's -Vcc, Vcc and 2Vcc, which the ISSO rules need exactly on the grid, and the two grid points around the operating point of each corner into 50 ohm to the opposite rail, where the waveform and [Ramp] checks read the tables. The point that linear interpolation misses most is then added until every point of every column is within 0.1 % or the table holds 100 rows. The error of a point is |I_table - I_direct| / max(|I_direct|, 0.001 Imax), where Imax is the column's largest magnitude.
@@ -127,7 +129,7 @@ A corner or a cell that misses signoff's reference median is left out of build/l
 
 `essotables survey [--corner CORNER] [-j N]` looks every delay and slew table of every sample cell up at the middle of each interval of each index, on every grid line of the other, and at the centre of every grid cell, and compares it with a direct ngspice run of the cell alone on the project's header, with the figure and bound of the arcs check. It reads build/lib/measured, writes build/reports/sample_between__CORNER.md with the worst lookup of each table and every lookup beyond the bound, and exits 1 when one misses. It takes about 18 core-minutes at tt, so CI does not run it. `essotables bench arcs --cell CELL --at SLEW:LOAD` times given points of a sample cell (input slew in ns, external load in fF) in place of the drawn ones, and the [[spec]] rows points_inv_4 and points_inv_1 hold the points where the fall delay of the two inverters bends with load.
 
-`essotables bench power --cell CELL` runs the power check of the drivers on a sample cell: A toggles once every 1.25 ns into 10 fF at a 0.1 ns slew, with the other inputs in the state that lets A through, and for the ebufn cells again with TE_B high and Z's activity set to zero. signoff runs it on nand2_1, ebufn_1 and ebufn_4 where the library is written. Run by hand at a corner that signoff/pending leaves out, it reads the library in build/lib/measured.
+`essotables bench power --cell CELL` runs the power check of the drivers on a sample cell: A toggles once every 1.25 ns into 10 fF at a 0.1 ns slew, with the other inputs in the state that lets A through, and for the ebufn cells again with TE_B high and Z's activity set to zero. The TE_B-high run leaves Z open with no load, as the hidden table's own burst does, so the check holds the hidden table for an unloaded Z only. With a load on Z, floating or held at VGND, ngspice draws more hidden power than the table gives (doc/results.md, Kit sample). signoff runs it on nand2_1, ebufn_1 and ebufn_4 where the library is written. Run by hand at a corner that signoff/pending leaves out, it reads the library in build/lib/measured.
 
 ## Parts
 
@@ -192,6 +194,8 @@ The gate-driven model is the behavioural driver that you include in a deck of yo
 
     .include build/spice/esso_driver_3v3__tt_025C_3v30.gate.sp
     x1 a en pad vdd vss esso_driver_3v3__tt_025C_3v30
+
+The model holds for input ramps of about 100 ps between the rails from an ideal source, the edges that it replays and is played back with. It times each edge from the input's 50 % crossing, so the slope of the input does not reach it. With slower edges its crossings miss the playback's 5 % bound on every driver, and with 12 ps slews (20 to 80 %) or the kit's buf_2 driving A they miss it at most corners of the 1.8 V drivers (doc/results.md, Input edges). Start it from a DC operating point, not with uic, because under uic some of the 1.8 V models stop at the first time point with "timestep too small".
 
 It holds no kit device and loads no model library. The model replaces the last pre-driver inverters and the output stage, six devices, with tables of the same devices, and drives them with the inputs of the last inverters (pu1 and pd1 in the netlists) as recorded one stage earlier, where Miller feedback from PAD does not reach. The output gates (pug and pdg) are nodes of the model with the names that the netlist gives them, so you can probe them. The rest of the pre-driver is a current per input edge between each rail and ground. Each .gate.sp names its device tables in the folder of the same name beside it by absolute path, so keep the two together, or build again after a move.
 

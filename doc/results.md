@@ -14,6 +14,10 @@ From `make models` (build/reports/output_resistance.md), at Vcc/2 with the three
 
 The 1.8 V pullups are weaker than their pulldowns at ff because the kit's pfet_01v8_hvt gains little from the ff corner at -40 C. tests/test_device_bins.py measures every bin that the drivers use at the three corners of its domain. Only pfet_01v8_hvt at 5 um and 0.15 um gives less current at ff than at tt (0.2947 mA against 0.5663 mA at Vcc/2), and no driver uses it.
 
+These figures, like every table, come from ngspice's default compatibility mode. A one-off deck outside the repository, run with `ngspice -b` in both modes at Vgs = Vcc and Vds = Vcc/2, puts the output nfet of esso_driver_1v8 (w=5, l=0.15, m=12) in bin 24 (3 to 5 um) in the default mode and in bin 16 (5 to 7 um) under hsa, and its output pfet_01v8_hvt (w=7, m=34) in bin 16 (5 to 7 um) and in bin 8 (7 um and wider). The two bins give the same currents at tt and currents within 0.03 % at ss. At ff the nfet draws 39.94 mA in the default mode and 40.31 mA under hsa (24.41 against 24.19 ohm), and the pfet 31.64 against 31.54 mA.
+
+The own arc check, `signoff sim CONFIG arcs_CELL --corner CORNER`, was run again for every driver and corner with `set ngbehavior=hsa` sent to libngspice as it starts in each worker, through a sitecustomize module outside the repository. At 1.25 ns and 0.196 pF on esso_driver_1v8 at ss, the patched check and a deck of `essotables deck timing` moved to that point and run by `ngspice -b` with a .spiceinit that sets hsa both give a rise_transition of 71.01 ps, against 73.41 ps in the default mode and 74.48 ps in the table (4.88 %). Over the check's drawn points, esso_driver_1v8's ngspice values moved by up to 3.26 % at ss (the A to PAD rise_transition at 1.25 ns and 0.0224 pF external, 73.57 against 71.17 ps) and 2.75 % at ff, and did not move at tt. Its worst figure rose from 1.457 to 4.84 % at ss and from 2.025 to 2.771 % at ff, against the bound of 5 %. The values of esso_driver_1v8_lvt moved by up to 0.36 % and those of esso_driver_3v3 by up to 0.13 %. Run without the patch but with such a .spiceinit in the home folder, the check gave the default mode's 73.41 ps, so libngspice did not read that file, while `ngspice -b` did.
+
 ## Three-state capacitance
 
 From `make models` (build/reports/c_comp.md), in fF. The split adds up to C_comp within 5e-6 % in every case.
@@ -210,6 +214,22 @@ From the tests at commit 9f4aebb: tests/test_devices.py compares, at one point i
 
 From tests/test_gate_model.py at commit 9f4aebb: it runs the model against the netlist of esso_driver_1v8 at its three corners and of esso_driver_3v3 at tt on edges that the playback does not hold. With EN held low while A toggles, the output gates stay on their rails within 0.1 uV and PAD within 1 uV of Vcc/2. With EN raised mid-pattern, the EN edge's crossing is within 2.35 ps of the netlist's (esso_driver_1v8 at ss, A high), every later A edge within 6.13 ps against bounds of 8.7 to 30.2 ps, and the EN edge's VDD and VSS charge within 4.02 % (the same, VSS). Two figures miss and stand on signoff/pending: a 150 ps pulse on A moves PAD 13.0 % of Vcc off the netlist's (essotables:gate_short_pulse), and with EN low the net VDD charge of eight toggles is 4.9 times the netlist's, 6.23 against 1.27 fC (essotables:gate_hidden_charge).
 
+A one-off script outside the repository played every gate-driven model of the build at commit 8605396 against its netlist in the alone load (50 ohm to Vcc/2 and 2 pF), with EN high and six A edges 4 ns apart. Each edge is a straight ramp between the rails, or a 100 ps ramp into the kit's sky130_fd_sc_hd__buf_2 whose output drives A. The figure is the playback's crossing figure, with the delay taken from the 50 % crossing of the ramp (the buf_2's input in the last column), and the table gives the worst of the six edges in percent, against the bound of 5.
+
+| driver | corner | 20 ps ramp (12 ps slew) | 100 ps | 0.5 ns (0.3 ns slew) | 1.67 ns (1 ns slew) | buf_2 driving A |
+|---|---|---|---|---|---|---|
+| esso_driver_1v8 | tt | 7.46 | 0.28 | 24.2 | 49.7 | 4.95 |
+| esso_driver_1v8 | ss | 6.78 | 1.03 | 19.5 | 45.9 | 6.54 |
+| esso_driver_1v8 | ff | 8.30 | 0.25 | 25.4 | 50.0 | 4.81 |
+| esso_driver_1v8_lvt | tt | 5.04 | 0.91 | 20.5 | 42.7 | 5.78 |
+| esso_driver_1v8_lvt | ss | 2.73 | 1.94 | 18.9 | 40.7 | 7.50 |
+| esso_driver_1v8_lvt | ff | 6.45 | 0.24 | 20.7 | 44.6 | 6.18 |
+| esso_driver_3v3 | tt | 1.93 | 0.39 | 9.04 | 25.9 | not run |
+| esso_driver_3v3 | ss | 1.05 | 1.21 | 8.78 | 22.0 | not run |
+| esso_driver_3v3 | ff | 2.41 | 0.12 | 10.7 | 30.2 | not run |
+
+The model times each edge from the input's 50 % crossing, so the netlist's own threshold and the slope of the input do not reach it. With the 1.67 ns ramps the crossings of the netlist and the model differ by up to 362 ps. buf_2 is a 1.8 V cell, so it was not run on esso_driver_3v3. A deck of one instance of each model in the alone load, with a 100 ps pulse on A and started with `tran ... uic`, stopped at the first time point with "timestep too small" on esso_driver_1v8 at ss and esso_driver_1v8_lvt at tt and ss, and ran through on the other three 1.8 V models and on every 3.3 V model. Started from the operating point, every one ran, and where both ran, the first PAD crossing agreed within 0.76 ps.
+
 ### Deck times
 
 From `.venv/bin/python scripts/gate_speed.py --repeats 2` at commit 125a2a1, held to four idle cores of the 8-core machine, each deck run afresh and alone and timed from its load to its last vector, for esso_driver_3v3 at tt:
@@ -264,6 +284,8 @@ At tt, signoff's liberty (25 items), logic (7 cells), reference and spec (10 row
 | hidden_power_ebufn_1 | 0.1929 | 5 |
 | power_ebufn_4 | 0.2083 | 5 |
 | hidden_power_ebufn_4 | 0.2081 | 5 |
+
+The two hidden_power rows come from the TE_B-high run, with Z open and no load, as in the hidden table's own burst. The same check was run at tt with 10 fF on Z, through a sitecustomize module outside the repository that adds the load to that run. With Z floating, ngspice drew 4.547 uW against OpenSTA's 4.320 uW on ebufn_1 (4.993 %) and 10.25 against 9.559 uW on ebufn_4 (6.733 %). With Z also held at VGND through 100 Mohm, it drew 4.730 uW (8.662 %) and 10.88 uW (12.1 %). With Z unloaded it draws 4.312 and 9.539 uW. The hidden energy thus depends on the load and the level of the three-stated output, which the table does not hold.
 
 The hidden energy of ebufn_1's A with TE_B high, rise_power plus fall_power at a 10 ps slew, is 11.54 fJ as written, the burst mean at the 1.25 ns bit. signoff's energy item sees 13.31 fJ from single edges from the settled state and passes it within its factor of 1.35. For ebufn_4 the figures are 24.76 and 31.31 fJ. Run by hand with `signoff sim signoff/esso_hd_sample.toml BENCH --corner CORNER` on the libraries in build/lib/measured, the power check gives 0.058 % (nand2_1), 0.245 % (ebufn_1) and 0.253 % (ebufn_1 hidden) at ss, and 0.154, 0.152 and 0.427 % at ff.
 
