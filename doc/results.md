@@ -1,6 +1,6 @@
 # Results
 
-These figures come from the runs named with each table, on 2026-12-19 and 2026-12-20, with ngspice 45 and the sky130A kit in $PDK_ROOT. You can make each of them again with the command given.
+These figures come from the runs named with each table, from 2026-12-19 to 2026-12-21, with ngspice 45 and the sky130A kit in $PDK_ROOT. You can make each of them again with the command given.
 
 ## Output resistance
 
@@ -16,7 +16,7 @@ The 1.8 V pullups are weaker than their pulldowns at ff because the kit's pfet_0
 
 These figures, like every table, come from ngspice's default compatibility mode. A one-off deck outside the repository, run with `ngspice -b` in both modes at Vgs = Vcc and Vds = Vcc/2, puts the output nfet of esso_driver_1v8 (w=5, l=0.15, m=12) in bin 24 (3 to 5 um) in the default mode and in bin 16 (5 to 7 um) under hsa, and its output pfet_01v8_hvt (w=7, m=34) in bin 16 (5 to 7 um) and in bin 8 (7 um and wider). The two bins give the same currents at tt and currents within 0.03 % at ss. At ff the nfet draws 39.94 mA in the default mode and 40.31 mA under hsa (24.41 against 24.19 ohm), and the pfet 31.64 against 31.54 mA.
 
-The own arc check, `signoff sim CONFIG arcs_CELL --corner CORNER`, was run again for every driver and corner with `set ngbehavior=hsa` sent to libngspice as it starts in each worker, through a sitecustomize module outside the repository. At 1.25 ns and 0.196 pF on esso_driver_1v8 at ss, the patched check and a deck of `essotables deck timing` moved to that point and run by `ngspice -b` with a .spiceinit that sets hsa both give a rise_transition of 71.01 ps, against 73.41 ps in the default mode and 74.48 ps in the table (4.88 %). Over the check's drawn points, esso_driver_1v8's ngspice values moved by up to 3.26 % at ss (the A to PAD rise_transition at 1.25 ns and 0.0224 pF external, 73.57 against 71.17 ps) and 2.75 % at ff, and did not move at tt. Its worst figure rose from 1.457 to 4.84 % at ss and from 2.025 to 2.771 % at ff, against the bound of 5 %. The values of esso_driver_1v8_lvt moved by up to 0.36 % and those of esso_driver_3v3 by up to 0.13 %. Run without the patch but with such a .spiceinit in the home folder, the check gave the default mode's 73.41 ps, so libngspice did not read that file, while `ngspice -b` did.
+The own arc check, `signoff sim CONFIG BENCH --corner CORNER` with the benches arcs_1v8, arcs_1v8_lvt and arcs_3v3, was run again for every driver and corner with `set ngbehavior=hsa` sent to libngspice as it starts in each worker, through a sitecustomize module outside the repository. At 1.25 ns and 0.196 pF on esso_driver_1v8 at ss, the patched check and a deck of `essotables deck timing` moved to that point and run by `ngspice -b` with a .spiceinit that sets hsa both give a rise_transition of 71.01 ps, against 73.41 ps in the default mode and 74.48 ps in the table (4.88 %). Over the check's drawn points, esso_driver_1v8's ngspice values moved by up to 3.26 % at ss (the A to PAD rise_transition at 1.25 ns and 0.0224 pF external, 73.57 against 71.17 ps) and 2.75 % at ff, and did not move at tt. Its worst figure rose from 1.457 to 4.84 % at ss and from 2.025 to 2.771 % at ff, against the bound of 5 %. The values of esso_driver_1v8_lvt moved by up to 0.36 % and those of esso_driver_3v3 by up to 0.13 %. Run without the patch but with such a .spiceinit in the home folder, the check gave the default mode's 73.41 ps, so libngspice did not read that file, while `ngspice -b` did.
 
 ## Three-state capacitance
 
@@ -326,6 +326,8 @@ From `.venv/bin/python scripts/benchmark.py`, characterising the three drivers a
 Each deck loaded the model library once and ran its 14 points: three I-V sweeps, four ISSO sweeps, six edges and the three-state ramp. A second `make build` loads nothing and simulates nothing.
 
 ## CI
+
+From `bash .ci/run` in a fresh clone of main at commit 9513b11, which changed documents only, cloned into a temporary folder with an empty HOME and CI=true and held to cores 0 and 1 while the other six cores stood idle. The run passed (exit 0) in 1729 s, 28.8 minutes (install 27 s, main job 540 s, from cache 17 s, signoff with the tests beside it 1145 s, tests 558 s). signoff's lock check was not applicable there, because that folder has no locked files beside it. All three configurations ended in SIGNOFF OPEN with the other checks as in the run below, and the tests gave 993 passed and 8 expected failures. The main job took 836 s in the run below with the same code while other runs used cores 2 to 7, so a step's time depends on the load on the other cores.
 
 From `bash .ci/run` in a fresh clone of main at commit d6f3443, cloned beside main so that signoff's lock check finds the locked files, with an empty HOME and CI=true, held to two cores (`taskset -c 0,1`) of an 8-core machine. Other runs used cores 2 to 7 while it ran. The run passed (exit 0) in 2704 s, 45.1 minutes. All three configurations ended in SIGNOFF OPEN: esso_io_1v8 and esso_io_3v3 with lock, rebuilt, liberty, spec (38 and 31 rows) and faults (3 of 3 and 4 of 4) passed and logic and arcs open under 'tool:' rows only, and esso_hd_sample with lock, rebuilt, liberty, reference, logic and spec (10 rows) passed and arcs open under 'tool:' rows only. The tests ran 1001 tests beside signoff, of which 8 are expected failures.
 
