@@ -33,7 +33,7 @@ The three-stated current at the same bias is subtracted from the enabled current
 
 Transients use gear integration. With trapezoidal integration the current through a meter flips sign from one time point to the next long after an edge, which would keep every edge window open.
 
-ngspice runs in its default compatibility mode, not the hsa mode that the kit's start-up file for libs.tech/combined sets and that signoff writes for its own runs. The 5 um nfet_01v8 and 7 um pfet_01v8_hvt fingers of esso_driver_1v8 lie exactly on bin edges of the kit's models, where the two modes choose different bins. The default mode takes the 3 to 5 um bin of nfet_01v8 and the 5 to 7 um bin of pfet_01v8_hvt, and hsa the bins above. At tt the two bins give the same currents. Under hsa the ss and ff delays and slews of esso_driver_1v8 move by up to 3.3 %, and those of the other two drivers by less than 0.4 % (doc/results.md, Output resistance). The tables hold for the default mode. Note that `ngspice -b` reads a .spiceinit from the working folder or your home folder, so a deck of `essotables deck`, and the second-path runs of the tests, follow one that sets ngbehavior. The build and the benches load libngspice in run folders of their own, and a .spiceinit in the home folder did not change their figures when this was tried.
+ngspice runs in its default compatibility mode, not the hsa mode that the kit's start-up file for libs.tech/combined sets and that signoff writes for its own runs. The 5 um nfet_01v8 and 7 um pfet_01v8_hvt fingers of esso_driver_1v8 lie exactly on bin edges of the kit's models, where the two modes choose different bins. The default mode takes the 3 to 5 um bin of nfet_01v8 and the 5 to 7 um bin of pfet_01v8_hvt, and hsa the bins above. At tt the two bins give the same currents. Under hsa the ss and ff delays and slews of esso_driver_1v8 move by up to 3.3 %, and those of the other two drivers by less than 0.4 % (doc/results.md, Output resistance). The tables hold for the default mode. Note that `ngspice -b` reads a .spiceinit from the working folder or your home folder, so a deck of `essotables deck`, and the second-path runs of the tests, follow one that sets ngbehavior. The build and the benches load libngspice in run folders of their own. A .spiceinit in the home folder did not change the own arc check's figures when this was tried, and the other libngspice runs were not tried (doc/results.md, Output resistance).
 
 ## I-V and ISSO rows
 
